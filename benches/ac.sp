@@ -1,0 +1,76 @@
+tokstop ac: transimpedance, bandwidth, tia loop gain and dac thresholds
+.include $ROOT/benches/channel.inc
+
+vdd vdd 0 {vdd}
+iph 0 pd dc 0 ac 1
+
+* tia loop, broken at its feedback pin for tian's method, loaded by a post-amp as in the channel
+iph_loop 0 pd_loop dc 0
+cpd_loop pd_loop 0 2p
+rpd_loop pd_loop in_loop 20
+vprobe fb_loop in_loop dc 0 ac 0
+iprobe 0 in_loop dc 0 ac 0
+iloop_bias ib_loop 0 20u
+xtia_loop in_loop out_loop fb_loop vdd 0 ib_loop tia
+cw_loop out_loop 0 15f
+vloop_ref ref_loop 0 0.47
+iloop_pa 0 ib_loop_pa 20u
+vloop_cm cm_loop 0 0.75
+xpa_loop ref_loop out_loop pa_loop_p pa_loop_n vdd 0 ib_loop_pa cm_loop postamp
+cpa_loop_p pa_loop_p 0 220f
+cpa_loop_n pa_loop_n 0 220f
+
+.control
+set num_threads=1
+
+* thresholds at the one-bit codes and the nominal codes
+foreach code 01 02 04 08 16 32
+  alterparam code_l = $code
+  alterparam code_u = $code
+  reset
+  op
+  let vth_low = (v(xdut.cmp_low_n) - v(xdut.cmp_low_p)) * 1e3
+  let vth_high = (v(xdut.cmp_high_n) - v(xdut.cmp_high_p)) * 1e3
+  echo "vth_low_c{$code}_mv = $&vth_low"
+  echo "vth_high_c{$code}_mv = $&vth_high"
+  destroy all
+end
+alterparam code_l = 28
+alterparam code_u = 50
+reset
+op
+let vth_low_mv = (v(xdut.cmp_low_n) - v(xdut.cmp_low_p)) * 1e3
+let vth_high_mv = (v(xdut.cmp_high_n) - v(xdut.cmp_high_p)) * 1e3
+echo "vth_low_c28_mv = $&vth_low_mv"
+echo "vth_high_c50_mv = $&vth_high_mv"
+print vth_low_mv vth_high_mv
+
+* channel response at the low comparator input
+ac dec 40 100k 3g
+let zt = vm(xdut.cmp_low_p, xdut.cmp_low_n)
+meas ac zt_mid find zt at=20meg
+let transimpedance_kohm = zt_mid / 1e3
+let zt_corner = zt_mid / sqrt(2)
+meas ac bandwidth when zt=zt_corner fall=1 from=20meg
+let bandwidth_mhz = bandwidth / 1e6
+print transimpedance_kohm bandwidth_mhz
+
+* tia loop gain: voltage then current injection
+alter @iph[acmag] = 0
+alter @vprobe[acmag] = 1
+ac dec 40 100k 10g
+let tv = -v(fb_loop) / v(in_loop)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 100k 10g
+let ti = -i(vprobe) / (1 + i(vprobe))
+let loop = (ac2.tv * ti - 1) / (ac2.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac loop_gain_db find loop_db at=1meg
+meas ac crossover when loop_db=0 fall=1
+meas ac crossover_deg find loop_deg at=crossover
+let phase_margin_deg = 180 + crossover_deg
+print loop_gain_db phase_margin_deg
+.endc
+.end

@@ -1,0 +1,65 @@
+Design notes
+============
+
+Each entry is a design failure met while the first circuit was built, with its cause and its fix.
+Figures are from schematic simulations at the corner named.
+
+TIA
+---
+
+Bandwidth stuck near 120 MHz
+   The PMOS load's gate sat on the high-impedance ibias diode, so its drain-to-gate capacitance moved
+   the gate and the load acted partly as a diode above about 10 MHz. A 10 kOhm rppd and a 3.75 pF
+   cap_cmim from the load gate to vdd hold it; bandwidth rose to 177 MHz before the other fixes, and
+   the filter also keeps bias noise off the load.
+
+Open-loop gain below the first estimate
+   A PMOS load with a 0.2 um channel has only about 1.6 kOhm of output resistance. The load channel is
+   0.3 um, and the rppd shunt at the output is 4 kOhm, for a low-frequency gain near 40 and about 25
+   at 100 to 200 MHz.
+
+Input capacitance of 3.2 to 3.5 pF, not 2 pF
+   The 400 um input device with its Miller capacitance gives about 0.9 pF and the clamp about
+   0.25 pF on top of the photodiode. A wider cascode and a loop gain above the planned 20 cure it,
+   and the phase margin stays at 68 deg or more (``tia_block``, every corner) because the output pole
+   lies well above the crossover.
+
+Clamp rest current
+   With the clamp gate at onset a wide PMOS rests at microamps. The replica sets about 0.1 V less
+   source-to-gate voltage at rest, and a 10 mA echo then needs about 0.6 V more.
+
+Post-amplifier
+--------------
+
+Gain of 6 in the first cut
+   Stage 2's transconductance was too low at 15 um. Stage 2 is 30 um wide, R_L1 1.2 kOhm and R_L2
+   1.1 kOhm, for a gain of 9.9 at tt.
+
+Stage 1 tail out of saturation at the slow corners
+   The tail had 37 to 42 mV of margin at ss_cold and ss_hot. Doubling its width gives 71 mV.
+
+Bias
+----
+
+TIA sinks 11% high
+   The sink drains sit near 0.7 V against the diode's 0.35 V. Cascodes with a replica gate hold the
+   sink drains at the diode's V_GS.
+
+Common-mode references 36 mV apart
+   The two PMOS followers were 5 um and 20 um wide at unequal current density. Both are now built
+   from the same 10 um unit at the same density.
+
+Common-mode reference spread of 0.64 to 0.78 V
+   An I x R plus V_SG reference follows PMOS process. A supply divider with a replica PMOS and
+   followers gives 0.748 to 0.756 V over the corners.
+
+Start-up not exercised, and 2.9% start-up current
+   The core starts by itself during the ramp at most corners, and the first pull-up drew 2.9% of the
+   core current. A weak three-device pull-up stack replaced it, and ``bias_block`` also releases a copy
+   held off at full supply to show the start-up branch starting the core.
+
+Netlists
+--------
+
+Comments beside devices broke the parse
+   ngspice takes ``*`` as a comment only at the start of a line. Same-line reasons use ``$``.

@@ -1,0 +1,131 @@
+import os
+import sys
+
+import numpy as np
+
+from measure.waves import MeasureError, read_waves, rising_edges, supply_volts
+
+COLUMNS = ("time", "v(stop1)", "v(stop2)", "v(stop3)")
+
+# echo timing, as in benches/walk.sp
+ECHO_START = 5e-9
+ECHO_RISE = 1.5e-9
+ECHO_HALF_RISE = ECHO_START + ECHO_RISE / 2
+
+
+def table_amplitudes():
+    return 2e-6 * 5000 ** (np.arange(13) / 12)
+
+
+def check_amplitudes():
+    return 2e-6 * 5000 ** ((np.arange(12) + 0.5) / 12)
+
+
+def echo_edges(path, vdd):
+    waves = read_waves(path, COLUMNS)
+    time = waves["time"]
+    return {name: rising_edges(time, waves[f"v({name})"], vdd) for name in ("stop1", "stop2", "stop3")}
+
+
+def echo_timing(edges):
+    """Delay, width and rise of one echo, or None where it lacks exactly one stop1 then one stop3."""
+    stop1, stop2, stop3 = edges["stop1"], edges["stop2"], edges["stop3"]
+    if len(stop1) != 1 or len(stop3) != 1 or stop3[0] <= stop1[0]:
+        return None
+    rise = stop2[0] - stop1[0] if len(stop2) == 1 else np.nan
+    return stop1[0] - ECHO_HALF_RISE, stop3[0] - stop1[0], rise
+
+
+def pchip(x, y, at):
+    """Monotone piecewise cubic (Fritsch and Carlson) through strictly rising x."""
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    step = np.diff(x)
+    slope = np.diff(y) / step
+    tangent = np.zeros_like(y)
+    if len(x) == 2:
+        tangent[:] = slope[0]
+    else:
+        for index in range(1, len(x) - 1):
+            left, right = slope[index - 1], slope[index]
+            if left * right > 0:
+                w1 = 2 * step[index] + step[index - 1]
+                w2 = step[index] + 2 * step[index - 1]
+                tangent[index] = (w1 + w2) / (w1 / left + w2 / right)
+        tangent[0] = end_tangent(step[0], step[1], slope[0], slope[1])
+        tangent[-1] = end_tangent(step[-1], step[-2], slope[-1], slope[-2])
+
+    at = np.asarray(at, float)
+    segment = np.clip(np.searchsorted(x, at) - 1, 0, len(x) - 2)
+    h = step[segment]
+    s = (at - x[segment]) / h
+    h00 = (1 + 2 * s) * (1 - s) ** 2
+    h10 = s * (1 - s) ** 2
+    h01 = s ** 2 * (3 - 2 * s)
+    h11 = s ** 2 * (s - 1)
+    return h00 * y[segment] + h10 * h * tangent[segment] + h01 * y[segment + 1] + h11 * h * tangent[segment + 1]
+
+
+def end_tangent(h0, h1, s0, s1):
+    tangent = ((2 * h0 + h1) * s0 - h0 * s1) / (h0 + h1)
+    if np.sign(tangent) != np.sign(s0):
+        return 0.0
+    if np.sign(s0) != np.sign(s1) and abs(tangent) > abs(3 * s0):
+        return 3 * s0
+    return tangent
+
+
+def residual_walk(table, checks):
+    """Largest |delay - table(width)| over the check echoes, in seconds.
+
+    table and checks are lists of (delay, width) pairs; the table's widths must rise strictly.
+    """
+    widths = np.array([width for _, width in table])
+    delays = np.array([delay for delay, _ in table])
+    if np.any(np.diff(widths) <= 0):
+        raise MeasureError("table widths do not rise strictly")
+    worst = 0.0
+    for delay, width in checks:
+        if not widths[0] <= width <= widths[-1]:
+            raise MeasureError(f"check width {width * 1e9:.3f} ns lies outside the table")
+        worst = max(worst, abs(delay - pchip(widths, delays, width)))
+    return worst
+
+
+def main(folder):
+    vdd = supply_volts()
+    table = [echo_timing(echo_edges(os.path.join(folder, f"walk_table_{k:02d}.txt"), vdd)) for k in range(13)]
+    checks = [echo_timing(echo_edges(os.path.join(folder, f"walk_check_{k:02d}.txt"), vdd)) for k in range(12)]
+
+    print("walk   amplitude_ua   delay_ps   width_ps   rise_ps")
+    for kind, amplitudes, timings in (("table", table_amplitudes(), table), ("check", check_amplitudes(), checks)):
+        for amplitude, timing in zip(amplitudes, timings):
+            if timing is None:
+                print(f"{kind}  {amplitude * 1e6:12.3f}   missing stops")
+            else:
+                delay, width, rise = timing
+                print(f"{kind}  {amplitude * 1e6:12.3f}  {delay * 1e12:9.1f}  {width * 1e12:9.1f}  {rise * 1e12:8.1f}")
+
+    print(f"table_stops = {sum(timing is not None for timing in table)}")
+    rising = sum(1 for a, b in zip(table, table[1:]) if a is not None and b is not None and b[1] > a[1])
+    print(f"width_rising = {rising}")
+
+    if None in table or None in checks:
+        print("residual walk not computed: an echo lacks its stops", file=sys.stderr)
+        return 0
+    delays = [timing[0] for timing in table]
+    print(f"walk_range_ps = {(max(delays) - min(delays)) * 1e12:.1f}")
+    try:
+        worst = residual_walk([t[:2] for t in table], [c[:2] for c in checks])
+    except MeasureError as error:
+        print(f"residual walk not computed: {error}", file=sys.stderr)
+        return 0
+    print(f"residual_walk_ps = {worst * 1e12:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
+    except MeasureError as error:
+        print(f"walk: {error}", file=sys.stderr)
+        sys.exit(1)

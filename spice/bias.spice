@@ -1,0 +1,70 @@
+.subckt bias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp
+
+* beta multiplier core
+* wide, near weak inversion
+xmcore ng ng vss vss sg13_lv_nmos w=10u l=1u m=2
+* eight times the diode, sets delta vgs
+xmwide pg ng ns vss sg13_lv_nmos w=10u l=1u m=16
+* 20 ua at tt
+xrcore ns vss vss rppd w=1u l=17.6u b=0
+* 20 units of 1 ua
+xmpd pg pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
+* matches the diode
+xmpm ng pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
+
+* start-up
+* weak pull-up stack, under 1% of the core
+xmpulltop pullhi vgate vdd vdd sg13_lv_pmos w=0.15u l=10u
+* weak pull-up stack
+xmpullmid pulllo vgate pullhi vdd sg13_lv_pmos w=0.15u l=10u
+* weak pull-up stack
+xmpulllo su vgate pulllo vdd sg13_lv_pmos w=0.15u l=10u
+* core copy, holds su low once started
+xmsense su ng vss vss sg13_lv_nmos w=10u l=1u m=2
+* pulls the pmos gates down while su is high
+xmsu pg su vss vss sg13_lv_nmos w=1u l=0.5u
+
+* tia sinks
+* 20 ua for the cascode gate
+xmcasref vcas pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
+* replica of the cascodes
+xmcasup vcas vcas vlow vss sg13_lv_nmos w=10u l=1u
+* core copy, sets the sink drains at vgs
+xmcaslo vlow vlow vss vss sg13_lv_nmos w=10u l=1u m=2
+* core copy, 20 ua
+xmtias sinks ng vss vss sg13_lv_nmos w=10u l=1u m=2
+* holds the sink drain at the diode vgs
+xmcass ib_tia_s vcas sinks vss sg13_lv_nmos w=10u l=1u
+* core copy, 20 ua
+xmtiad sinkd ng vss vss sg13_lv_nmos w=10u l=1u m=2
+* holds the sink drain at the diode vgs
+xmcasd ib_tia_d vcas sinkd vss sg13_lv_nmos w=10u l=1u
+
+* sourced currents
+* 20 ua
+xmpa ib_pa pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
+* 20 ua
+xmcmpl ib_cmp_l pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
+* 20 ua
+xmcmph ib_cmp_h pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
+* one unit, 1 ua
+xmrefl iref_l pg vdd vdd sg13_lv_pmos w=2u l=2u m=1
+* four units, 4 ua
+xmrefh iref_h pg vdd vdd sg13_lv_pmos w=2u l=2u m=4
+
+* common-mode references
+* divider top, about 10 ua
+xrtop vdd vtap vss rppd w=0.5u l=80u b=0
+* replica of one follower unit
+xmrep vtap vgate vgate vtap sg13_lv_pmos w=10u l=0.5u
+* divider bottom
+xrbot vgate vss vss rppd w=0.5u l=55u b=0
+* 40 ua follower bias
+xmsrcc vcm_cmp pg vdd vdd sg13_lv_pmos w=2u l=2u m=40
+* four replica units, low output resistance
+xmfolc vss vgate vcm_cmp vcm_cmp sg13_lv_pmos w=10u l=0.5u m=4
+* 10 ua follower bias
+xmsrcp vcm_pa pg vdd vdd sg13_lv_pmos w=2u l=2u m=10
+* one replica unit
+xmfolp vss vgate vcm_pa vcm_pa sg13_lv_pmos w=10u l=0.5u
+.ends bias
