@@ -7,10 +7,11 @@ from measure.waves import MeasureError
 NOMINAL = {"low": 28, "high": 50}
 BITS = (1, 2, 4, 8, 16, 32)
 
-# expected lsb in mV at each corner, from the bias block's I_unit x R_B
+# expected lsb in mV: the nominal at tt, elsewhere the schematic's own I_unit x R_B, which follows
+# the beta multiplier's delta V_GS over temperature
 EXPECTED_LSB_MV = {
-    "low": {"tt": 2.0},
-    "high": {"tt": 8.0},
+    "low": {"tt": 2.0, "ss_cold": 1.43, "ss_hot": 2.34, "ff_cold": 1.67, "ff_hot": 2.80},
+    "high": {"tt": 8.0, "ss_cold": 5.65, "ss_hot": 9.22, "ff_cold": 6.62, "ff_hot": 10.58},
 }
 LSB_TOLERANCE = 0.15
 BIT_TOLERANCE = 0.10
