@@ -58,8 +58,44 @@ Start-up not exercised, and 2.9% start-up current
    core current. A weak three-device pull-up stack replaced it, and ``bias_block`` also releases a copy
    held off at full supply to show the start-up branch starting the core.
 
+Threshold DAC
+-------------
+
+NMOS unit current 32% high
+   The reference diode sat at 0.155 V of drain voltage and the units at 0.7 V, and an 8 um sg13_lv
+   NMOS in weak inversion still follows its drain voltage. Each unit now has a cascode biased from a
+   diode stacked on the reference, so its drain matches the diode's; units give 10.08 nA for 10.
+
+Coupling corner low at the slow corners
+   With 2 pF couplings and the comparator's input capacitance the corner was 0.73 MHz at tt and
+   0.60 MHz at ss_hot. The couplings are 1.73 pF, for 0.83 MHz at tt, 0.69 MHz at ss_hot and
+   1.02 MHz at ff_cold (``comparator_block``). No value fits 0.7 to 1 MHz at every corner, because
+   rppd and cap_cmim both move 10% the same way; this stands in the open items.
+
+Channel transients too slow for CI
+   With one subcircuit instance a unit (63 a side, 441 devices a DAC) a 30 ns channel transient took
+   141 s at tt. Each bit is now one unit instance with ``m`` set to its weight, which gives the same
+   thresholds to 0.01 mV and a 30 ns transient in 26 s. Note that the units of one bit then share
+   one mismatch draw, so a mismatch run overstates the bit errors.
+
+Comparator
+----------
+
+Systematic offset of 2.1 mV, out and outb tripping apart
+   The first inverter's trip point was away from the mirror stage's balanced level, and the gain
+   before the drivers was only about 50. A higher preamplifier W/L at the same 8 um2 and more limiter
+   gain raise it to about 150; the systematic offset at tt is 0.2 mV.
+
 Netlists
 --------
 
 Comments beside devices broke the parse
-   ngspice takes ``*`` as a comment only at the start of a line. Same-line reasons use ``$``.
+   ngspice takes ``*`` as a comment only at the start of a line, and netgen, which will compare the
+   drawn core, refuses ``$`` and ``;`` comments. Each size reason stands on its own line above the
+   device.
+
+Start-up time below zero
+   At every corner the bias reaches 90% of its working-point current before the supply reaches 90%,
+   which gave a negative start time, and a figure that meets a maximum only by being negative
+   proves nothing. The ``startup`` bench prints 0 in that case, the run length when the current is
+   never reached, and the delay otherwise.

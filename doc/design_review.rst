@@ -71,3 +71,27 @@ this project exercises the case today.
      - Faults sit on short benches (``clamp``, ``ac``); the echo step is bounded at 0.2 ns with PWL
        breakpoints; walk windows are at most 60 ns.
      - CI wall time, recorded in the README
+
+A second reading of the plan against the specification added the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R2.1
+     - The only codes simulated were 0, 28 and 50. A DAC with bits 2 and 3 swapped and bit 0 dead
+       gives the same 56 mV and 400 mV at the nominal codes, so every figure holds, while code 24
+       gives 40 mV for 48 mV. A unit current 30% low gives Vth_L = 39 mV, about 5 times the noise
+       instead of 7, and the thresholds were only printed.
+     - a wrong threshold passes every row
+     - ``ac`` measures both DACs at the six one-bit codes and the nominal code at every corner. Each
+       one-bit threshold must lie within 10% (at least half an LSB) of its weight times the LSB
+       measured at the nominal code, and that LSB within 15% of the expected LSB of the corner
+       (2 mV and 8 mV at tt). Row ``dac_codes`` asks all 14 to hold.
+     - ``ac`` at every corner, row ``dac_codes``; fault ``dac_bits_swapped`` (bits 2 and 3 swapped,
+       bit 0 tied off) judged on it

@@ -21,15 +21,15 @@ xm3 dump off tap vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 .subckt threshold_dac inp inn outp outn rbp rbn b5 b4 b3 b2 b1 b0 iref vdd vss
 
 * coupling
-* 2 pF, top plate on the high-impedance side
-xcp outp inp cap_cmim w=36.5u l=36.5u
-* 2 pF, top plate on the high-impedance side
-xcn outn inn cap_cmim w=36.5u l=36.5u
+* 1.73 pF, 0.83 MHz at tt with r_b, top plate on the comparator side
+xcp outp inp cap_cmim w=34u l=34u
+* 1.73 pF, 0.83 MHz at tt with r_b, top plate on the comparator side
+xcn outn inn cap_cmim w=34u l=34u
 
 * input bias resistors
-* 100 kohm, 0.8 MHz corner with the coupling
+* 100 kohm with the coupling
 xrp outp rbp vss rppd w=0.5u l=197u b=0
-* 100 kohm, 0.8 MHz corner with the coupling
+* 100 kohm with the coupling
 xrn outn rbn vss rppd w=0.5u l=197u b=0
 
 * reference
