@@ -1,7 +1,6 @@
 import os
-import sys
 
-from measure.waves import MeasureError, read_waves, rising_edges, supply_volts
+from measure.waves import MeasureError, read_waves, rising_edges, run_post, supply_volts
 
 COLUMNS = ("time", "v(stop1)", "v(stop2)", "v(stop3)")
 
@@ -50,8 +49,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"echo: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "echo")

@@ -1,8 +1,7 @@
 import os
 import re
-import sys
 
-from measure.waves import MeasureError
+from measure.waves import MeasureError, run_post
 
 NOMINAL = {"low": 28, "high": 50}
 BITS = (1, 2, 4, 8, 16, 32)
@@ -73,8 +72,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"thresholds: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "thresholds")

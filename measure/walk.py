@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, read_waves, rising_edges, supply_volts
+from measure.waves import MeasureError, read_waves, rising_edges, run_post, supply_volts
 
 COLUMNS = ("time", "v(stop1)", "v(stop2)", "v(stop3)")
 
@@ -124,8 +124,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
-    except MeasureError as error:
-        print(f"walk: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_post(main, "walk")

@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -67,3 +68,12 @@ def supply_volts():
         return float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError):
         raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+def run_post(main, name):
+    """Runs main on the bench's run folder; a measure error exits 1, so the run counts as failed."""
+    try:
+        sys.exit(main(os.environ.get("SIGNOFF_DIR", ".")))
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

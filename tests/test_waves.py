@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.waves import MeasureError, read_waves, rising_edges
+from measure.waves import MeasureError, read_waves, rising_edges, run_post
 from tests.synthetic import logic_wave, write_stops
 
 
@@ -47,3 +47,14 @@ def test_bad_files_fail(case):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         read_waves(tmp_path / "absent.txt", ("time", "v(stop1)"))
+
+
+def test_post_exits_one_on_a_measure_error(tmp_path, monkeypatch, capsys):
+    def main(folder):
+        raise MeasureError(f"{folder}: nothing there")
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as leaving:
+        run_post(main, "probe")
+    assert leaving.value.code == 1
+    assert "probe:" in capsys.readouterr().err
