@@ -53,6 +53,14 @@ Common-mode reference spread of 0.64 to 0.78 V
    An I x R plus V_SG reference follows PMOS process. A supply divider with a replica PMOS and
    followers gives 0.748 to 0.756 V over the corners.
 
+Thresholds spread wider than planned
+   The plan expected Vth_L from 45 to 73 mV over the corners. The weak-inversion beta multiplier
+   gives an I x R that follows absolute temperature and also moves with process, and ``ac`` measures
+   40.0 mV at ss_cold and 78.4 mV at ff_hot. At ss_cold 40 mV is still 9 times the 4.4 mV rms noise
+   at the comparator input, and at ff_hot a 2 uA echo peaks near 99 mV; the ``echo`` train holds all
+   seven windows at every corner. A reference that holds I x R constant remains the remedy if the
+   margin runs short.
+
 Start-up not exercised, and 2.9% start-up current
    The core starts by itself during the ramp at most corners, and the first pull-up drew 2.9% of the
    core current. A weak three-device pull-up stack replaced it, and ``bias_block`` also releases a copy
