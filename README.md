@@ -69,4 +69,4 @@ Run the measurement tests and then `signoff run` whole on each configuration in 
 | `signoff/` | the sign-off configuration, the specification's limits and the list of open items |
 | `doc/` | design review, design notes and the walk plot |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. A whole `make check` took 1130 s (19 minutes) on 8 cores in a clean clone on 2026-12-19, most of it the five walk runs side by side.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. A whole `make check` took 1114 s (19 minutes) on 8 cores in a clean clone on 2026-12-19, most of it the five walk runs side by side.
