@@ -1,8 +1,6 @@
 import os
 
-from measure.waves import MeasureError, read_waves, rising_edges, run_post, supply_volts
-
-COLUMNS = ("time", "v(stop1)", "v(stop2)", "v(stop3)")
+from measure.waves import MeasureError, run_post, stop_edges, supply_volts
 
 # echo train, as in benches/echo.sp: a quiet window, then one echo a window
 WINDOW = 1e-6
@@ -34,11 +32,9 @@ def correct_windows(edges):
 
 def main(folder):
     vdd = supply_volts()
-    waves = read_waves(os.path.join(folder, "echo.txt"), COLUMNS)
-    end = waves["time"][-1]
+    edges, end = stop_edges(os.path.join(folder, "echo.txt"), vdd)
     if end < len(AMPLITUDES) * WINDOW:
         raise MeasureError(f"the run ends at {end * 1e6:.2f} us, before the last window")
-    edges = {name: rising_edges(waves["time"], waves[f"v({name})"], vdd) for name in ("stop1", "stop2", "stop3")}
 
     verdicts = correct_windows(edges)
     for index, (amplitude, seen, good) in enumerate(verdicts):

@@ -3,9 +3,7 @@ import sys
 
 import numpy as np
 
-from measure.waves import MeasureError, read_waves, rising_edges, run_post, supply_volts
-
-COLUMNS = ("time", "v(stop1)", "v(stop2)", "v(stop3)")
+from measure.waves import MeasureError, run_post, stop_edges, supply_volts
 
 # echo timing, as in benches/walk.sp
 ECHO_START = 5e-9
@@ -22,9 +20,7 @@ def check_amplitudes():
 
 
 def echo_edges(path, vdd):
-    waves = read_waves(path, COLUMNS)
-    time = waves["time"]
-    return {name: rising_edges(time, waves[f"v({name})"], vdd) for name in ("stop1", "stop2", "stop3")}
+    return stop_edges(path, vdd)[0]
 
 
 def echo_timing(edges):

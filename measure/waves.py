@@ -63,6 +63,17 @@ def rising_edges(time, wave, vdd):
     return np.array(edges)
 
 
+STOP_COLUMNS = ("time", "v(stop1)", "v(stop2)", "v(stop3)")
+
+
+def stop_edges(path, vdd):
+    """Rising edges of stop1, stop2 and stop3 in a wrdata file, and the time the run ends."""
+    waves = read_waves(path, STOP_COLUMNS)
+    time = waves["time"]
+    edges = {name: rising_edges(time, waves[f"v({name})"], vdd) for name in ("stop1", "stop2", "stop3")}
+    return edges, time[-1]
+
+
 def supply_volts():
     try:
         return float(os.environ["SIGNOFF_VDD"])
