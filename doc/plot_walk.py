@@ -12,15 +12,10 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), ".."))
 from measure import walk
 
 
-def timings(folder, kind, count, vdd):
-    return np.array([walk.echo_timing(walk.echo_edges(os.path.join(folder, f"walk_{kind}_{k:02d}.txt"), vdd))[:2]
-                     for k in range(count)])
-
-
 def main(folder, vdd):
-    table = timings(folder, "table", 13, vdd)
-    checks = timings(folder, "check", 12, vdd)
-    residual = checks[:, 0] - walk.pchip(table[:, 1], table[:, 0], checks[:, 1])
+    table, checks = walk.run_timings(folder, vdd)
+    table = np.array([timing[:2] for timing in table])
+    residual = walk.residuals(table, [timing[:2] for timing in checks])
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.5), sharex=True)
     upper.semilogx(walk.table_amplitudes() * 1e6, table[:, 0] * 1e12, "o-", label="stop1 delay")

@@ -70,8 +70,8 @@ def end_tangent(h0, h1, s0, s1):
     return tangent
 
 
-def residual_walk(table, checks):
-    """Largest |delay - table(width)| over the check echoes, in seconds.
+def residuals(table, checks):
+    """delay - table(width) of each check echo, in seconds.
 
     table and checks are lists of (delay, width) pairs; the table's widths must rise strictly.
     """
@@ -79,18 +79,23 @@ def residual_walk(table, checks):
     delays = np.array([delay for delay, _ in table])
     if np.any(np.diff(widths) <= 0):
         raise MeasureError("table widths do not rise strictly")
-    worst = 0.0
+    found = []
     for delay, width in checks:
         if not widths[0] <= width <= widths[-1]:
             raise MeasureError(f"check width {width * 1e9:.3f} ns lies outside the table")
-        worst = max(worst, abs(delay - pchip(widths, delays, width)))
-    return worst
+        found.append(delay - pchip(widths, delays, width))
+    return np.array(found)
+
+
+def run_timings(folder, vdd):
+    """Timings of the 13 table echoes and the 12 check echoes of one walk run."""
+    table = [echo_timing(echo_edges(os.path.join(folder, f"walk_table_{k:02d}.txt"), vdd)) for k in range(13)]
+    checks = [echo_timing(echo_edges(os.path.join(folder, f"walk_check_{k:02d}.txt"), vdd)) for k in range(12)]
+    return table, checks
 
 
 def main(folder):
-    vdd = supply_volts()
-    table = [echo_timing(echo_edges(os.path.join(folder, f"walk_table_{k:02d}.txt"), vdd)) for k in range(13)]
-    checks = [echo_timing(echo_edges(os.path.join(folder, f"walk_check_{k:02d}.txt"), vdd)) for k in range(12)]
+    table, checks = run_timings(folder, supply_volts())
 
     print("walk   amplitude_ua   delay_ps   width_ps   rise_ps")
     for kind, amplitudes, timings in (("table", table_amplitudes(), table), ("check", check_amplitudes(), checks)):
@@ -111,7 +116,7 @@ def main(folder):
     delays = [timing[0] for timing in table]
     print(f"walk_range_ps = {(max(delays) - min(delays)) * 1e12:.1f}")
     try:
-        worst = residual_walk([t[:2] for t in table], [c[:2] for c in checks])
+        worst = np.max(np.abs(residuals([t[:2] for t in table], [c[:2] for c in checks])))
     except MeasureError as error:
         print(f"residual walk not computed: {error}", file=sys.stderr)
         return 0
