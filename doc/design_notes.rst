@@ -107,3 +107,22 @@ Start-up time below zero
    which gave a negative start time, and a figure that meets a maximum only by being negative
    proves nothing. The ``startup`` bench prints 0 in that case, the run length when the current is
    never reached, and the delay otherwise.
+
+Benches
+-------
+
+High comparator never tripped in ``offset``
+   The controlled sources that add the fixed shift for the high comparator had their gain signs
+   reversed, so its differential swept away from the threshold and the measure found nothing. The
+   shift source now carries the negative shift and both sides use the same gain signs as the low
+   comparator.
+
+Measures across ngspice plots
+   ``{vdd}`` is not evaluated inside ``.control``, a measure of ``vm(a, b)`` returned nothing, and
+   ``ac1.zt_mid`` was gone once the noise plot was current. The benches take the supply level from
+   the operating point, measure a vector made with ``let``, and carry values between plots in
+   ``set`` variables.
+
+Walk files overwrote each other
+   ``walk_table_$k.txt`` reads as a variable named ``k.txt``, so every echo wrote the same file.
+   The name is written ``walk_table_{$k}.txt``.
