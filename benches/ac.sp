@@ -4,21 +4,29 @@ tokstop ac: transimpedance, bandwidth, tia loop gain and dac thresholds
 vdd vdd 0 {vdd}
 iph 0 pd dc 0 ac 1
 
-* tia loop, broken at its feedback pin for tian's method, loaded by a post-amp as in the channel
+* tia loop, broken at its feedback pin for tian's method, biased and loaded as in the channel
 iph_loop 0 pd_loop dc 0
 cpd_loop pd_loop 0 2p
 rpd_loop pd_loop in_loop 20
 vprobe fb_loop in_loop dc 0 ac 0
 iprobe 0 in_loop dc 0 ac 0
-iloop_bias ib_loop 0 20u
 xtia_loop in_loop out_loop fb_loop vdd 0 ib_loop tia
+xdummy_loop dummy_loop ref_loop dummy_loop vdd 0 ib_loop_d tia
+xcdummy_loop dummy_loop 0 cap_cmim w=36.5u l=36.5u
 cw_loop out_loop 0 15f
-vloop_ref ref_loop 0 0.47
-iloop_pa 0 ib_loop_pa 20u
-vloop_cm cm_loop 0 0.75
+cw_ref_loop ref_loop 0 15f
 xpa_loop ref_loop out_loop pa_loop_p pa_loop_n vdd 0 ib_loop_pa cm_loop postamp
 cpa_loop_p pa_loop_p 0 220f
 cpa_loop_n pa_loop_n 0 220f
+xbias_loop vdd 0 ib_loop ib_loop_d ib_loop_pa cmpl_loop cmph_loop refl_loop refh_loop cm_loop vcmcmp_loop bias
+xccm_loop cm_loop 0 cap_cmim w=40u l=40u
+xcvcmcmp_loop vcmcmp_loop 0 cap_cmim w=58u l=58u
+
+* bias outputs the loop copy does not use, held at their loads' levels
+vcmpl_loop cmpl_loop 0 0.5
+vcmph_loop cmph_loop 0 0.5
+vrefl_loop refl_loop 0 0.5
+vrefh_loop refh_loop 0 0.5
 
 .control
 set num_threads=1

@@ -1,7 +1,5 @@
 post-amplifier with tia-like sources and comparator-network loads
 vdd vdd 0 {vdd}
-vcm vcm 0 0.75
-iib vdd ibias 20u
 
 * tia outputs, dummy to inp and signal to inn
 vsp srcp 0 dc 0.47 ac 0.5 pwl(0 0.47 2.6u 0.47 2.6015u 0.25 2.6215u 0.25 2.623u 0.47)
@@ -14,24 +12,21 @@ vsn srcn 0 dc 0.47 ac -0.5 pwl(0 0.47
 rsp srcp inp 300
 rsn srcn inn 300
 
-xdut inp inn outp outn vdd 0 ibias vcm postamp
-clp outp 0 220f
-cln outn 0 220f
-bdiff diff 0 v=v(outp)-v(outn)
-
-* second copy biased by the bias block, as in the channel
-rsp2 srcp inp2 300
-rsn2 srcn inn2 300
-xbias vdd 0 tias tiad ibias2 cmpl cmph refl refh vcm2 vcmcmp bias
+* bias as in the channel; outputs the bench does not use held at their loads' levels
+xbias vdd 0 tias tiad ibias cmpl cmph refl refh vcm vcmcmp bias
 vtias tias 0 {vdd-0.5}
 vtiad tiad 0 {vdd-0.5}
 vcmpl cmpl 0 0.5
 vcmph cmph 0 0.5
 vrefl refl 0 0.5
 vrefh refh 0 0.5
-xdut2 inp2 inn2 outp2 outn2 vdd 0 ibias2 vcm2 postamp
-clp2 outp2 0 220f
-cln2 outn2 0 220f
+xcvcm vcm 0 cap_cmim w=40u l=40u
+xcvcmcmp vcmcmp 0 cap_cmim w=58u l=58u
+
+xdut inp inn outp outn vdd 0 ibias vcm postamp
+clp outp 0 220f
+cln outn 0 220f
+bdiff diff 0 v=v(outp)-v(outn)
 
 .control
 set num_threads=1
@@ -40,18 +35,14 @@ let pa_idd_ma = 1e3*(@n.xdut.xmtail1.nsg13_lv_nmos[ids] + @n.xdut.xmtail2.nsg13_
 let pa_out_cm_v = (v(outp)+v(outn))/2
 let pa_tail1_headroom_mv = 1e3*(@n.xdut.xmtail1.nsg13_lv_nmos[vds] - @n.xdut.xmtail1.nsg13_lv_nmos[vdss])
 let pa_tail2_headroom_mv = 1e3*(@n.xdut.xmtail2.nsg13_lv_nmos[vds] - @n.xdut.xmtail2.nsg13_lv_nmos[vdss])
-let pa_idd_biased_ma = 1e3*(@n.xdut2.xmtail1.nsg13_lv_nmos[ids] + @n.xdut2.xmtail2.nsg13_lv_nmos[ids] + @n.xdut2.xmdiode.nsg13_lv_nmos[ids])
-let pa_out_cm_biased_v = (v(outp2)+v(outn2))/2
 let pa_pair_cgg_ff = 1e15*(@n.xdut.xm1p.nsg13_lv_nmos[cgg])
-print pa_idd_ma pa_out_cm_v pa_tail1_headroom_mv pa_tail2_headroom_mv pa_idd_biased_ma pa_out_cm_biased_v pa_pair_cgg_ff
+print pa_idd_ma pa_out_cm_v pa_tail1_headroom_mv pa_tail2_headroom_mv pa_pair_cgg_ff
 
 ac dec 40 1k 10g
 let gain = abs(v(outp)-v(outn))
-let gain_biased = abs(v(outp2)-v(outn2))
 let gain_stage1 = abs(v(xdut.mid1p)-v(xdut.mid1n))/abs(v(xdut.gp)-v(xdut.gn))
 let coupling = abs(v(xdut.gp)-v(xdut.gn))/abs(v(inp)-v(inn))
 meas ac pa_gain find gain at=20e6
-meas ac pa_gain_biased find gain_biased at=20e6
 meas ac pa_stage1_gain find gain_stage1 at=20e6
 meas ac pa_coupling find coupling at=20e6
 let gain_3db = pa_gain/sqrt(2)
