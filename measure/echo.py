@@ -1,4 +1,5 @@
 import os
+import sys
 
 from measure.waves import MeasureError, run_post, stop_edges, supply_volts
 
@@ -30,6 +31,25 @@ def correct_windows(edges):
     return verdicts
 
 
+def recovery_shift(edges):
+    """stop1 time and width of each later 2 uA echo against the first one, as (index, shift, width change).
+
+    Each shift is taken from the window start, so the echoes' own placement cancels; a 2 uA window that
+    lacks exactly one stop1 and one stop3 gives None.
+    """
+    weak = [index for index, amplitude in enumerate(AMPLITUDES) if amplitude == AMPLITUDES[1]]
+    timing = {}
+    for index in weak:
+        start, end = index * WINDOW, (index + 1) * WINDOW
+        stop1 = [time - start for time in edges["stop1"] if start <= time < end]
+        stop3 = [time - start for time in edges["stop3"] if start <= time < end]
+        if len(stop1) != 1 or len(stop3) != 1 or stop3[0] <= stop1[0]:
+            return None
+        timing[index] = (stop1[0], stop3[0] - stop1[0])
+    first = timing[weak[0]]
+    return [(index, timing[index][0] - first[0], timing[index][1] - first[1]) for index in weak[1:]]
+
+
 def main(folder):
     vdd = supply_volts()
     edges, end = stop_edges(os.path.join(folder, "echo.txt"), vdd)
@@ -41,6 +61,16 @@ def main(folder):
         label = "quiet" if amplitude is None else f"{amplitude * 1e6:g} uA"
         print(f"window {index}  {label:>10}  {' '.join(seen) or '-':<20}  {'ok' if good else 'wrong'}")
     print(f"correct_windows = {sum(good for _, _, good in verdicts)}")
+
+    shifts = recovery_shift(edges)
+    if shifts is None:
+        print("recovery shift not computed: a 2 uA window lacks its stops", file=sys.stderr)
+        return 0
+    for index, shift, widening in shifts:
+        print(f"window {index}  stop1 {shift * 1e12:+8.1f} ps  width {widening * 1e12:+8.1f} ps  against window 1")
+    worst = max(shifts, key=lambda item: abs(item[1]))
+    print(f"recovery_shift_ps = {worst[1] * 1e12:.1f}")
+    print(f"recovery_widening_ps = {worst[2] * 1e12:.1f}")
     return 0
 
 
