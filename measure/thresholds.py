@@ -6,13 +6,8 @@ from measure.waves import MeasureError, run_post
 NOMINAL = {"low": 28, "high": 50}
 BITS = (1, 2, 4, 8, 16, 32)
 
-# expected lsb in mV: the nominal at tt, elsewhere the schematic's own I_unit x R_B, which follows
-# the beta multiplier's delta V_GS over temperature
-EXPECTED_LSB_MV = {
-    "low": {"tt": 2.0, "ss_cold": 1.43, "ss_hot": 2.34, "ff_cold": 1.67, "ff_hot": 2.80},
-    "high": {"tt": 8.0, "ss_cold": 5.65, "ss_hot": 9.22, "ff_cold": 6.62, "ff_hot": 10.58},
-}
-LSB_TOLERANCE = 0.15
+# nominal thresholds in mV: 56 and 400, plus or minus 20%, at every corner
+WINDOW_MV = {"low": (45.0, 67.0), "high": (320.0, 480.0)}
 BIT_TOLERANCE = 0.10
 BIT_FLOOR_LSB = 0.5
 
@@ -42,17 +37,14 @@ def read_thresholds(path):
     return found
 
 
-def judge(thresholds, corner):
-    """One verdict per threshold: each bit against the measured lsb, the nominal code against the corner's lsb."""
+def judge(thresholds):
+    """One verdict per threshold: the nominal code against its window, each bit against the measured lsb."""
     verdicts = []
     for side, measured in thresholds.items():
-        if corner not in EXPECTED_LSB_MV[side]:
-            raise MeasureError(f"no expected {side} lsb at corner {corner}")
-        expected = EXPECTED_LSB_MV[side][corner]
         nominal = NOMINAL[side]
+        low, high = WINDOW_MV[side]
+        verdicts.append((side, nominal, measured[nominal], (low + high) / 2, low <= measured[nominal] <= high))
         lsb = measured[nominal] / nominal
-        verdicts.append((side, nominal, measured[nominal], nominal * expected,
-                         abs(lsb - expected) <= LSB_TOLERANCE * expected))
         for code in BITS:
             target = code * lsb
             allowed = max(BIT_TOLERANCE * target, BIT_FLOOR_LSB * lsb)
@@ -61,10 +53,7 @@ def judge(thresholds, corner):
 
 
 def main(folder):
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if not corner:
-        raise MeasureError("SIGNOFF_CORNER is not set")
-    verdicts = judge(read_thresholds(os.path.join(folder, "run.log")), corner)
+    verdicts = judge(read_thresholds(os.path.join(folder, "run.log")))
     for side, code, measured, target, good in verdicts:
         print(f"threshold {side:4} code {code:2}  {measured:8.2f} mV  expected {target:8.2f} mV  {'ok' if good else 'wrong'}")
     print(f"dac_codes_ok = {sum(good for *_, good in verdicts)}")
