@@ -11,10 +11,15 @@ xm1 a1n inp tail1 vss sg13_lv_nmos w=16u l=0.5u ng=8
 xm2 a1p inn tail1 vss sg13_lv_nmos w=16u l=0.5u ng=8
 * 200 uA tail, wide for headroom at 1.14 V
 xm3 tail1 ibias vss vss sg13_lv_nmos w=20u l=0.5u ng=10
-* 3.5 kohm load, 0.35 V drop
-xr1 vdd a1n vss rppd w=1u l=13.2u b=0
-* 3.5 kohm load, 0.35 V drop
-xr2 vdd a1p vss rppd w=1u l=13.2u b=0
+* 3.5 kohm load in two halves for the abba layout, 0.35 V drop
+* each half shorter by one head's 35 ohm, so the sum equals one 13.2 um resistor
+xr1a vdd r1m vss rppd w=1u l=6.465u b=0
+* second half of the 3.5 kohm load
+xr1b r1m a1n vss rppd w=1u l=6.465u b=0
+* 3.5 kohm load in two halves, as xr1
+xr2a vdd r2m vss rppd w=1u l=6.465u b=0
+* second half of the 3.5 kohm load
+xr2b r2m a1p vss rppd w=1u l=6.465u b=0
 
 * first limiter
 * wl 3.2 um2, offset divided by preamp gain
@@ -23,10 +28,15 @@ xm4 a2n a1p tail2 vss sg13_lv_nmos w=8u l=0.4u ng=4
 xm5 a2p a1n tail2 vss sg13_lv_nmos w=8u l=0.4u ng=4
 * 280 uA tail
 xm6 tail2 ibias vss vss sg13_lv_nmos w=28u l=0.5u ng=14
-* 2.5 kohm load, 0.35 V drop, low for speed
-xr3 vdd a2n vss rppd w=1u l=9.4u b=0
-* 2.5 kohm load, 0.35 V drop, low for speed
-xr4 vdd a2p vss rppd w=1u l=9.4u b=0
+* 2.5 kohm load in two halves, 0.35 V drop, low for speed
+* each half shorter by one head's 35 ohm, so the sum equals one 9.4 um resistor
+xr3a vdd r3m vss rppd w=1u l=4.565u b=0
+* second half of the 2.5 kohm load
+xr3b r3m a2n vss rppd w=1u l=4.565u b=0
+* 2.5 kohm load in two halves, as xr3
+xr4a vdd r4m vss rppd w=1u l=4.565u b=0
+* second half of the 2.5 kohm load
+xr4b r4m a2p vss rppd w=1u l=4.565u b=0
 
 * second limiter, true side
 * l 0.3 for gain, short enough for speed
