@@ -3,10 +3,14 @@ CONFIG := signoff/tokstop.toml
 BENCHES := ac noise clamp walk offset power startup echo
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: $(BENCHES) test check
+.PHONY: $(BENCHES) test check layout
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# drawn core, before signoff run
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
 test:
 	python3 -m pytest -q

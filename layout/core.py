@@ -9,6 +9,7 @@ ly.dbu = 0.001
 ACTIV = ly.layer(1, 0)
 POLY = ly.layer(5, 0)
 CONT = ly.layer(6, 0)
+VIA2 = ly.layer(29, 0)
 NWELL = ly.layer(31, 0)
 METAL = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0)}
 PIN = {1: ly.layer(8, 2), 2: ly.layer(10, 2), 3: ly.layer(30, 2), 4: ly.layer(50, 2)}
@@ -101,7 +102,6 @@ def tap(cell, x, y, kind, net):
 # rows and wiring
 
 def row(cell, y, devices):
-    """Places devices left to right from x = 0; returns their pins, right edge and top."""
     pins, x, top = [], 0.0, y
     for make, *args in devices:
         new_pins, x, device_top = make(cell, x, y, *args)
@@ -115,7 +115,6 @@ def track_width(net):
 
 
 def channel(cell, pins, order, bottom):
-    """One Metal2 track a net above the row, in the given order from the bottom; every pin rises to it on Metal3."""
     assert {net for net, _, _ in pins} == set(order), sorted({net for net, _, _ in pins} ^ set(order))
     tracks, y = {}, bottom
     for net in order:
@@ -125,8 +124,59 @@ def channel(cell, pins, order, bottom):
     for net, x, y_pin in pins:
         width = 0.3 if net in SUPPLIES else 0.2
         box(cell, METAL[3], x - width / 2, y_pin, x + width / 2, tracks[net] + 0.15)
-        box(cell, ly.layer(29, 0), x - 0.095, tracks[net] - 0.095, x + 0.095, tracks[net] + 0.095)
+        box(cell, VIA2, x - 0.095, tracks[net] - 0.095, x + 0.095, tracks[net] + 0.095)
     return tracks, y
+
+
+def stack(cell, rows, orders, wells=()):
+    """Rows from the bottom, each with one Metal2 track a net above it, in the given order; every pin
+    rises to its track on Metal3. Returns each net's tracks as (y, lowest pin x, highest pin x)."""
+    nets, right, y = {}, 0.0, 0.0
+    for index, devices in enumerate(rows):
+        y += 1.2
+        pins, row_right, top = row(cell, y, devices)
+        if index in wells:
+            box(cell, NWELL, -0.5, y - 1.0, row_right - 0.3, top + 0.2)
+        tracks, y = channel(cell, pins, orders[index], top + 0.4)
+        for net, y_track in tracks.items():
+            xs = [x for name, x, _ in pins if name == net]
+            nets.setdefault(net, []).append((y_track, min(xs), max(xs)))
+        right = max(right, row_right)
+    return nets, right
+
+
+def spines(cell, nets, right):
+    """Draws the tracks; a net on several rows is joined on a Metal4 spine beside the cell, on the side
+    nearer its pins."""
+    left_count, right_count, spine_x = 0, 0, {}
+    for net, spans in nets.items():
+        if len(spans) < 2:
+            continue
+        centre = sum(low + high for _, low, high in spans) / (2 * len(spans))
+        if centre < right / 2:
+            left_count += 1
+            spine_x[net] = -SPINE_PITCH * left_count
+        else:
+            right_count += 1
+            spine_x[net] = right + SPINE_PITCH * right_count
+    for net, spans in nets.items():
+        half = track_width(net) / 2
+        for y_track, low, high in spans:
+            x1, x2 = low - 0.3, high + 0.3
+            if net in spine_x:
+                x1, x2 = min(x1, spine_x[net] - 0.5), max(x2, spine_x[net] + 0.5)
+                via(cell, spine_x[net], y_track, 2, 4, columns=2, rows=1)
+            box(cell, METAL[2], x1, y_track - half, x2, y_track + half)
+        if net in spine_x:
+            ys = [y_track for y_track, _, _ in spans]
+            box(cell, METAL[4], spine_x[net] - half, min(ys) - 0.1, spine_x[net] + half, max(ys) + 0.1)
+
+
+def ports(cell, nets, names):
+    for name in names:
+        y_track, low, _ = min(nets[name])
+        half = track_width(name) / 2
+        port(cell, name, 2, low - 0.3, y_track - half, low + 0.3, y_track + half)
 
 
 def comparator():
@@ -217,55 +267,9 @@ def comparator():
         ["vdd", "d3p", "o3p", "d3n", "o3n", "i4p", "i4n", "out", "outb"],
     ]
 
-    rows = [row0, row1, row2, row3, row4]
-    tracks, right, y = [], 0.0, 0.0
-    for index, devices in enumerate(rows):
-        y += 1.0
-        if devices is row3:
-            y += 0.2
-        pins, row_right, top = row(cell, y, devices)
-        if devices is row4:
-            box(cell, NWELL, -0.5, y - 1.0, row_right - 0.3, top + 0.2)
-        net_tracks, y = channel(cell, pins, orders[index], top + 0.4)
-        tracks.append((net_tracks, pins))
-        right = max(right, row_right)
-
-    # spines join each net's tracks on Metal4 at the cell's left or right side
-    nets = {}
-    for net_tracks, pins in tracks:
-        for net, y_track in net_tracks.items():
-            xs = [x for name, x, _ in pins if name == net]
-            nets.setdefault(net, []).append((y_track, min(xs), max(xs)))
-    left_spines, right_spines = 0, 0
-    spine_x = {}
-    for net, spans in nets.items():
-        if len(spans) < 2:
-            continue
-        centre = sum(low + high for _, low, high in spans) / (2 * len(spans))
-        if centre < right / 2:
-            left_spines += 1
-            spine_x[net] = -SPINE_PITCH * left_spines
-        else:
-            right_spines += 1
-            spine_x[net] = right + SPINE_PITCH * right_spines
-    for net, spans in nets.items():
-        half = track_width(net) / 2
-        for y_track, low, high in spans:
-            x1, x2 = low - 0.3, high + 0.3
-            if net in spine_x:
-                x1, x2 = min(x1, spine_x[net] - 0.5), max(x2, spine_x[net] + 0.5)
-                via(cell, spine_x[net], y_track, 2, 4, columns=2, rows=1)
-            box(cell, METAL[2], x1, y_track - half, x2, y_track + half)
-        if net in spine_x:
-            ys = [y_track for y_track, _, _ in spans]
-            width = 0.6 if net in SUPPLIES else 0.2
-            box(cell, METAL[4], spine_x[net] - width / 2, min(ys) - 0.1, spine_x[net] + width / 2, max(ys) + 0.1)
-
-    # ports on the lowest Metal2 track of each port net
-    for name in ["inp", "inn", "out", "outb", "vdd", "vss", "ibias"]:
-        y_track, low, high = min(nets[name])
-        half = track_width(name) / 2
-        port(cell, name, 2, low - 0.3, y_track - half, low + 0.3, y_track + half)
+    nets, right = stack(cell, [row0, row1, row2, row3, row4], orders, wells=[4])
+    spines(cell, nets, right)
+    ports(cell, nets, ["inp", "inn", "out", "outb", "vdd", "vss", "ibias"])
     return cell
 
 
