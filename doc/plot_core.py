@@ -34,4 +34,5 @@ with tempfile.TemporaryDirectory() as folder:
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    view.save_image("doc/core.png", 1000, 800)
+    height = int(1000 * top.dbbox().height() / top.dbbox().width()) + 40
+    view.save_image("doc/core.png", 1000, height)

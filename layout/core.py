@@ -6,7 +6,6 @@ ly = pya.Layout()
 ly.technology_name = "sg13g2"
 ly.dbu = 0.001
 
-ACTIV = ly.layer(1, 0)
 POLY = ly.layer(5, 0)
 CONT = ly.layer(6, 0)
 VIA2 = ly.layer(29, 0)
@@ -16,7 +15,7 @@ PIN = {1: ly.layer(8, 2), 2: ly.layer(10, 2), 3: ly.layer(30, 2), 4: ly.layer(50
 TEXT = {1: ly.layer(8, 25), 2: ly.layer(10, 25), 3: ly.layer(30, 25), 4: ly.layer(50, 25)}
 METAL_NAME = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4"}
 
-TRACK_PITCH = 0.6
+TRACK_PITCH = 0.8
 SPINE_PITCH = 1.2
 SUPPLIES = ("vdd", "vss")
 
@@ -49,11 +48,13 @@ def port(cell, name, level, x1, y1, x2, y2):
     cell.shapes(TEXT[level]).insert(pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2)))
 
 
-# devices; each returns its pins as (net, x, y) on Metal3 and its right edge
+# devices; each returns its pins as (net, x, y) on Metal3, the next free x and its top
 
 def mos(cell, x, y, kind, w, l, ng, drain, gate, source):
     pitch = l + 0.38
     height = w / ng
+    # the PCell draws no contacts on a finger off the 10 nm grid
+    assert abs(height * 100 - round(height * 100)) < 1e-6, (w, ng)
     place(cell, kind, x, y, w=f"{w}u", l=f"{l}u", ng=str(ng))
     strips = [x + 0.15 + k * pitch for k in range(ng + 1)]
     gates = [x + 0.34 + k * pitch + l / 2 for k in range(ng)]
@@ -101,8 +102,8 @@ def tap(cell, x, y, kind, net):
 
 # rows and wiring
 
-def row(cell, y, devices):
-    pins, x, top = [], 0.0, y
+def row(cell, x, y, devices):
+    pins, top = [], y
     for make, *args in devices:
         new_pins, x, device_top = make(cell, x, y, *args)
         pins += new_pins
@@ -128,55 +129,59 @@ def channel(cell, pins, order, bottom):
     return tracks, y
 
 
-def stack(cell, rows, orders, wells=()):
-    """Rows from the bottom, each with one Metal2 track a net above it, in the given order; every pin
-    rises to its track on Metal3. Returns each net's tracks as (y, lowest pin x, highest pin x)."""
-    nets, right, y = {}, 0.0, 0.0
+# rows from the bottom, each with one Metal2 track a net in the channel above it; every pin rises
+# to its track on Metal3. Each net's tracks are kept as (y, lowest pin x, highest pin x).
+def stack(cell, x, rows, orders, nets, wells=()):
+    right, y = x, 0.0
     for index, devices in enumerate(rows):
         y += 1.2
-        pins, row_right, top = row(cell, y, devices)
+        pins, row_right, top = row(cell, x, y, devices)
         if index in wells:
-            box(cell, NWELL, -0.5, y - 1.0, row_right - 0.3, top + 0.2)
+            box(cell, NWELL, x - 0.5, y - 1.0, row_right - 0.3, top + 0.2)
         tracks, y = channel(cell, pins, orders[index], top + 0.4)
         for net, y_track in tracks.items():
-            xs = [x for name, x, _ in pins if name == net]
+            xs = [pin_x for name, pin_x, _ in pins if name == net]
             nets.setdefault(net, []).append((y_track, min(xs), max(xs)))
         right = max(right, row_right)
-    return nets, right
+    return right
 
 
-def spines(cell, nets, right):
-    """Draws the tracks; a net on several rows is joined on a Metal4 spine beside the cell, on the side
-    nearer its pins."""
-    left_count, right_count, spine_x = 0, 0, {}
-    for net, spans in nets.items():
+# a net on several rows is joined on a Metal4 spine at the stack side nearest its pins;
+# sides are (x, direction), and each side's spines are stepped outwards from its x.
+# Supplies take the outermost spines, so that their tracks from the far stack cross no other.
+def spines(cell, nets, sides):
+    count, spine_x = [0] * len(sides), {}
+    for net in sorted(nets, key=lambda name: name in SUPPLIES):
+        spans = nets[net]
         if len(spans) < 2:
             continue
         centre = sum(low + high for _, low, high in spans) / (2 * len(spans))
-        if centre < right / 2:
-            left_count += 1
-            spine_x[net] = -SPINE_PITCH * left_count
-        else:
-            right_count += 1
-            spine_x[net] = right + SPINE_PITCH * right_count
+        side = min(range(len(sides)), key=lambda index: abs(sides[index][0] - centre))
+        count[side] += 1
+        spine_x[net] = sides[side][0] + sides[side][1] * SPINE_PITCH * count[side]
+    tracks = []
     for net, spans in nets.items():
         half = track_width(net) / 2
         for y_track, low, high in spans:
             x1, x2 = low - 0.3, high + 0.3
             if net in spine_x:
-                x1, x2 = min(x1, spine_x[net] - 0.5), max(x2, spine_x[net] + 0.5)
+                x1, x2 = min(x1, spine_x[net] - 0.45), max(x2, spine_x[net] + 0.45)
                 via(cell, spine_x[net], y_track, 2, 4, columns=2, rows=1)
             box(cell, METAL[2], x1, y_track - half, x2, y_track + half)
+            tracks.append((net, x1, x2, y_track - half, y_track + half))
         if net in spine_x:
             ys = [y_track for y_track, _, _ in spans]
-            box(cell, METAL[4], spine_x[net] - half, min(ys) - 0.1, spine_x[net] + half, max(ys) + 0.1)
+            box(cell, METAL[4], spine_x[net] - half, min(ys) - 0.4, spine_x[net] + half, max(ys) + 0.4)
 
-
-def ports(cell, nets, names):
-    for name in names:
-        y_track, low, _ = min(nets[name])
-        half = track_width(name) / 2
-        port(cell, name, 2, low - 0.3, y_track - half, low + 0.3, y_track + half)
+    # tracks of two stacks can meet where they run out to a spine; a narrow gap
+    # between two tracks of one net is filled
+    for index, (net, x1, x2, y1, y2) in enumerate(tracks):
+        for other, u1, u2, v1, v2 in tracks[index + 1:]:
+            if x1 < u2 + 0.25 and u1 < x2 + 0.25 and y1 < v2 + 0.25 and v1 < y2 + 0.25:
+                if net != other:
+                    raise ValueError(f"tracks of {net} and {other} meet near ({max(x1, u1):.2f}, {y1:.2f})")
+                box(cell, METAL[2], max(x1, u1), min(y2, v2), min(x2, u2), max(y1, v1))
+    return spine_x
 
 
 def comparator():
@@ -184,92 +189,64 @@ def comparator():
     n, p = "nmos", "pmos"
     ptap, ntap = (tap, "ptap1", "vss"), (tap, "ntap1", "vdd")
 
-    # tails and bias diode
-    row0 = [
-        ptap,
-        (mos, n, 2, 0.5, 1, "ibias", "ibias", "vss"),
-        (mos, n, 20, 0.5, 10, "tail1", "ibias", "vss"),
-        (mos, n, 28, 0.5, 14, "tail2", "ibias", "vss"),
-        ptap,
-        (mos, n, 18, 0.5, 9, "tail3p", "ibias", "vss"),
-        (mos, n, 18, 0.5, 9, "tail3n", "ibias", "vss"),
-        ptap,
-    ]
-
-    # input and first limiter pairs, ABBA over two rows with dummies at the ends
+    # input pair and first limiter, ABBA over two rows with dummies at the ends
     xm1 = (mos, n, 4, 0.5, 2, "a1n", "inp", "tail1")
     xm2 = (mos, n, 4, 0.5, 2, "a1p", "inn", "tail1")
     dummy1 = (mos, n, 2, 0.5, 1, "vss", "vss", "vss")
     xm4 = (mos, n, 2, 0.4, 1, "a2n", "a1p", "tail2")
     xm5 = (mos, n, 2, 0.4, 1, "a2p", "a1n", "tail2")
     dummy2 = (mos, n, 2, 0.4, 1, "vss", "vss", "vss")
-    row1 = [
-        ptap,
-        dummy1, xm1, xm2, xm2, xm1, dummy1,
-        ptap,
-        dummy2, xm4, xm5, xm5, xm4, dummy2,
-        ptap,
-        (mos, n, 6, 0.3, 3, "d3p", "a2p", "tail3p"),
-        (mos, n, 6, 0.3, 3, "o3p", "a2n", "tail3p"),
-        (mos, n, 6, 0.3, 3, "o3n", "a2p", "tail3n"),
-        (mos, n, 6, 0.3, 3, "d3n", "a2n", "tail3n"),
-        ptap,
-    ]
-    row2 = [
-        ptap,
-        dummy1, xm2, xm1, xm1, xm2, dummy1,
-        ptap,
-        dummy2, xm5, xm4, xm4, xm5, dummy2,
-        ptap,
-        (mos, n, 1, 0.13, 1, "i4p", "o3p", "vss"),
-        (mos, n, 3, 0.13, 2, "out", "i4p", "vss"),
-        (mos, n, 1, 0.13, 1, "i4n", "o3n", "vss"),
-        (mos, n, 3, 0.13, 2, "outb", "i4n", "vss"),
-        ptap,
-    ]
 
-    # loads, each cut in two halves in series, interleaved ABBA; the halves are
-    # shortened so that the two extra heads leave the total resistance unchanged
+    # loads cut in series halves and interleaved ABBA; each half is shorter by one head,
+    # so the pair adds up to the whole resistor
     half1, half3 = 6.465, 4.565
-    row3 = [
-        (rppd, half1, "r1m", "vdd"),
-        (rppd, half1, "r2m", "vdd"),
-        (rppd, half1, "r2m", "a1p"),
-        (rppd, half1, "r1m", "a1n"),
-        (rppd, half3, "r3m", "vdd"),
-        (rppd, half3, "r4m", "vdd"),
-        (rppd, half3, "r4m", "a2p"),
-        (rppd, half3, "r3m", "a2n"),
+
+    gain_rows = [
+        [ptap, (mos, n, 20, 0.5, 10, "tail1", "ibias", "vss"), (mos, n, 28, 0.5, 14, "tail2", "ibias", "vss"),
+         (mos, n, 2, 0.5, 1, "ibias", "ibias", "vss"), ptap],
+        [ptap, dummy1, xm1, xm2, xm2, xm1, dummy1, ptap, dummy2, xm4, xm5, xm5, xm4, dummy2, ptap],
+        [ptap, dummy1, xm2, xm1, xm1, xm2, dummy1, ptap, dummy2, xm5, xm4, xm4, xm5, dummy2, ptap],
+        [(rppd, half1, "r1m", "vdd"), (rppd, half1, "r2m", "vdd"), (rppd, half1, "r2m", "a1p"),
+         (rppd, half1, "r1m", "a1n"), (rppd, half3, "r3m", "vdd"), (rppd, half3, "r4m", "vdd"),
+         (rppd, half3, "r4m", "a2p"), (rppd, half3, "r3m", "a2n")],
+    ]
+    gain_orders = [
+        ["tail1", "tail2", "ibias", "vss"],
+        ["inp", "inn", "tail1", "a1p", "a2p", "vss", "a2n", "a1n", "tail2"],
+        ["inp", "inn", "tail1", "a1p", "a2p", "vss", "a2n", "a1n", "tail2"],
+        ["r2m", "r4m", "a1p", "a2p", "vdd", "a2n", "a1n", "r3m", "r1m"],
     ]
 
-    # mirrors and driver pmos
-    row4 = [
-        ntap,
-        (mos, p, 12, 0.3, 6, "d3p", "d3p", "vdd"),
-        (mos, p, 12, 0.3, 6, "o3p", "d3p", "vdd"),
-        ntap,
-        (mos, p, 12, 0.3, 6, "o3n", "d3n", "vdd"),
-        (mos, p, 12, 0.3, 6, "d3n", "d3n", "vdd"),
-        (mos, p, 2, 0.13, 1, "i4p", "o3p", "vdd"),
-        (mos, p, 6, 0.13, 2, "out", "i4p", "vdd"),
-        (mos, p, 2, 0.13, 1, "i4n", "o3n", "vdd"),
-        (mos, p, 6, 0.13, 2, "outb", "i4n", "vdd"),
-        ntap,
+    # second limiter with its pmos mirrors, and the drivers
+    output_rows = [
+        [ptap, (mos, n, 18, 0.5, 9, "tail3p", "ibias", "vss"), (mos, n, 18, 0.5, 9, "tail3n", "ibias", "vss"), ptap],
+        [ptap, (mos, n, 6, 0.3, 3, "d3p", "a2p", "tail3p"), (mos, n, 6, 0.3, 3, "o3p", "a2n", "tail3p"),
+         (mos, n, 6, 0.3, 3, "o3n", "a2p", "tail3n"), (mos, n, 6, 0.3, 3, "d3n", "a2n", "tail3n"), ptap,
+         (mos, n, 1, 0.13, 1, "i4p", "o3p", "vss"), (mos, n, 3, 0.13, 2, "out", "i4p", "vss"),
+         (mos, n, 1, 0.13, 1, "i4n", "o3n", "vss"), (mos, n, 3, 0.13, 2, "outb", "i4n", "vss"), ptap],
+        [ntap, (mos, p, 12, 0.3, 6, "d3p", "d3p", "vdd"), (mos, p, 12, 0.3, 6, "o3p", "d3p", "vdd"), ntap,
+         (mos, p, 12, 0.3, 6, "o3n", "d3n", "vdd"), (mos, p, 12, 0.3, 6, "d3n", "d3n", "vdd"), ntap,
+         (mos, p, 2, 0.13, 1, "i4p", "o3p", "vdd"), (mos, p, 6, 0.13, 2, "out", "i4p", "vdd"),
+         (mos, p, 2, 0.13, 1, "i4n", "o3n", "vdd"), (mos, p, 6, 0.13, 2, "outb", "i4n", "vdd"), ntap],
+    ]
+    output_orders = [
+        ["tail3p", "tail3n", "ibias", "vss"],
+        ["a2p", "o3p", "d3n", "i4n", "out", "tail3p", "vss", "tail3n", "outb", "i4p", "d3p", "o3n", "a2n"],
+        ["o3p", "d3n", "i4n", "out", "vdd", "outb", "i4p", "d3p", "o3n"],
     ]
 
-    orders = [
-        ["vss", "ibias", "tail3n", "tail3p", "tail2", "tail1"],
-        ["tail1", "tail2", "tail3p", "tail3n", "inp", "inn", "a1n", "a1p", "a2n", "a2p",
-         "d3p", "o3p", "d3n", "o3n", "vss"],
-        ["vss", "tail1", "tail2", "inp", "inn", "a1n", "a1p", "a2n", "a2p",
-         "o3p", "o3n", "i4p", "i4n", "out", "outb"],
-        ["r1m", "r2m", "r3m", "r4m", "a1n", "a1p", "a2n", "a2p", "vdd"],
-        ["vdd", "d3p", "o3p", "d3n", "o3n", "i4p", "i4n", "out", "outb"],
-    ]
+    nets = {}
+    gain_right = stack(cell, 0.0, gain_rows, gain_orders, nets)
+    output_left = gain_right + 15.6
+    output_right = stack(cell, output_left, output_rows, output_orders, nets, wells=[2])
+    spine_x = spines(cell, nets, [(-0.6, -1), (gain_right, 1), (output_left, -1), (output_right, 1)])
+    middle = sorted(x for x in spine_x.values() if gain_right < x < output_left)
+    assert all(right - left > SPINE_PITCH - 0.01 for left, right in zip(middle, middle[1:])), middle
 
-    nets, right = stack(cell, [row0, row1, row2, row3, row4], orders, wells=[4])
-    spines(cell, nets, right)
-    ports(cell, nets, ["inp", "inn", "out", "outb", "vdd", "vss", "ibias"])
+    for name in ["inp", "inn", "out", "outb", "vdd", "vss", "ibias"]:
+        y_track, low, _ = min(nets[name])
+        half = track_width(name) / 2
+        port(cell, name, 2, low - 0.3, y_track - half, low + 0.3, y_track + half)
     return cell
 
 
