@@ -8,12 +8,12 @@ ly.dbu = 0.001
 
 POLY = ly.layer(5, 0)
 CONT = ly.layer(6, 0)
-VIA2 = ly.layer(29, 0)
+VIA3 = ly.layer(49, 0)
 NWELL = ly.layer(31, 0)
-METAL = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0)}
+METAL = {1: ly.layer(8, 0), 2: ly.layer(10, 0), 3: ly.layer(30, 0), 4: ly.layer(50, 0), 5: ly.layer(67, 0)}
 PIN = {1: ly.layer(8, 2), 2: ly.layer(10, 2), 3: ly.layer(30, 2), 4: ly.layer(50, 2)}
 TEXT = {1: ly.layer(8, 25), 2: ly.layer(10, 25), 3: ly.layer(30, 25), 4: ly.layer(50, 25)}
-METAL_NAME = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4"}
+METAL_NAME = {1: "Metal1", 2: "Metal2", 3: "Metal3", 4: "Metal4", 5: "Metal5"}
 
 TRACK_PITCH = 0.8
 SPINE_PITCH = 1.2
@@ -125,11 +125,11 @@ def channel(cell, pins, order, bottom):
     for net, x, y_pin in pins:
         width = 0.3 if net in SUPPLIES else 0.2
         box(cell, METAL[3], x - width / 2, y_pin, x + width / 2, tracks[net] + 0.15)
-        box(cell, VIA2, x - 0.095, tracks[net] - 0.095, x + 0.095, tracks[net] + 0.095)
+        box(cell, VIA3, x - 0.095, tracks[net] - 0.095, x + 0.095, tracks[net] + 0.095)
     return tracks, y
 
 
-# rows from the bottom, each with one Metal2 track a net in the channel above it; every pin rises
+# rows from the bottom, each with one Metal4 track a net in the channel above it; every pin rises
 # to its track on Metal3. Each net's tracks are kept as (y, lowest pin x, highest pin x).
 def stack(cell, x, rows, orders, nets, wells=()):
     right, y = x, 0.0
@@ -146,7 +146,7 @@ def stack(cell, x, rows, orders, nets, wells=()):
     return right
 
 
-# a net on several rows is joined on a Metal4 spine at the stack side nearest its pins;
+# a net on several rows is joined on a Metal5 spine at the stack side nearest its pins;
 # sides are (x, direction), and each side's spines are stepped outwards from its x.
 # Supplies take the outermost spines, so that their tracks from the far stack cross no other.
 def spines(cell, nets, sides):
@@ -166,12 +166,12 @@ def spines(cell, nets, sides):
             x1, x2 = low - 0.3, high + 0.3
             if net in spine_x:
                 x1, x2 = min(x1, spine_x[net] - 0.45), max(x2, spine_x[net] + 0.45)
-                via(cell, spine_x[net], y_track, 2, 4, columns=2, rows=1)
-            box(cell, METAL[2], x1, y_track - half, x2, y_track + half)
+                via(cell, spine_x[net], y_track, 4, 5, columns=2, rows=1)
+            box(cell, METAL[4], x1, y_track - half, x2, y_track + half)
             tracks.append((net, x1, x2, y_track - half, y_track + half))
         if net in spine_x:
             ys = [y_track for y_track, _, _ in spans]
-            box(cell, METAL[4], spine_x[net] - half, min(ys) - 0.4, spine_x[net] + half, max(ys) + 0.4)
+            box(cell, METAL[5], spine_x[net] - half, min(ys) - 0.4, spine_x[net] + half, max(ys) + 0.4)
 
     # tracks of two stacks can meet where they run out to a spine; a narrow gap
     # between two tracks of one net is filled
@@ -180,7 +180,7 @@ def spines(cell, nets, sides):
             if x1 < u2 + 0.25 and u1 < x2 + 0.25 and y1 < v2 + 0.25 and v1 < y2 + 0.25:
                 if net != other:
                     raise ValueError(f"tracks of {net} and {other} meet near ({max(x1, u1):.2f}, {y1:.2f})")
-                box(cell, METAL[2], max(x1, u1), min(y2, v2), min(x2, u2), max(y1, v1))
+                box(cell, METAL[4], max(x1, u1), min(y2, v2), min(x2, u2), max(y1, v1))
     return spine_x
 
 
@@ -199,17 +199,19 @@ def comparator():
 
     # loads cut in series halves and interleaved ABBA; each half is shorter by one head,
     # so the pair adds up to the whole resistor
-    half1, half3 = 6.465, 4.565
+    preamp_half, limiter_half = 6.465, 4.565
 
     gain_rows = [
         [ptap, (mos, n, 20, 0.5, 10, "tail1", "ibias", "vss"), (mos, n, 28, 0.5, 14, "tail2", "ibias", "vss"),
          (mos, n, 2, 0.5, 1, "ibias", "ibias", "vss"), ptap],
         [ptap, dummy1, xm1, xm2, xm2, xm1, dummy1, ptap, dummy2, xm4, xm5, xm5, xm4, dummy2, ptap],
         [ptap, dummy1, xm2, xm1, xm1, xm2, dummy1, ptap, dummy2, xm5, xm4, xm4, xm5, dummy2, ptap],
-        [(rppd, half1, "r1m", "vdd"), (rppd, half1, "r2m", "vdd"), (rppd, half1, "r2m", "a1p"),
-         (rppd, half1, "r1m", "a1n"), (rppd, half3, "r3m", "vdd"), (rppd, half3, "r4m", "vdd"),
-         (rppd, half3, "r4m", "a2p"), (rppd, half3, "r3m", "a2n")],
+        [(rppd, preamp_half, "r1m", "vdd"), (rppd, preamp_half, "r2m", "vdd"), (rppd, preamp_half, "r2m", "a1p"),
+         (rppd, preamp_half, "r1m", "a1n"), (rppd, limiter_half, "r3m", "vdd"), (rppd, limiter_half, "r4m", "vdd"),
+         (rppd, limiter_half, "r4m", "a2p"), (rppd, limiter_half, "r3m", "a2n")],
     ]
+    # track orders; nets of one phase are neighbours, and a tail or supply separates the phases,
+    # so that the coupling between neighbouring tracks adds no Miller capacitance
     gain_orders = [
         ["tail1", "tail2", "ibias", "vss"],
         ["inp", "inn", "tail1", "a1p", "a2p", "vss", "a2n", "a1n", "tail2"],
@@ -240,13 +242,15 @@ def comparator():
     output_left = gain_right + 15.6
     output_right = stack(cell, output_left, output_rows, output_orders, nets, wells=[2])
     spine_x = spines(cell, nets, [(-0.6, -1), (gain_right, 1), (output_left, -1), (output_right, 1)])
+    # the gap between the stacks must hold the spines of both sides
     middle = sorted(x for x in spine_x.values() if gain_right < x < output_left)
     assert all(right - left > SPINE_PITCH - 0.01 for left, right in zip(middle, middle[1:])), middle
 
+    # ports at the left end of each port net's lowest track
     for name in ["inp", "inn", "out", "outb", "vdd", "vss", "ibias"]:
         y_track, low, _ = min(nets[name])
         half = track_width(name) / 2
-        port(cell, name, 2, low - 0.3, y_track - half, low + 0.3, y_track + half)
+        port(cell, name, 4, low - 0.3, y_track - half, low + 0.3, y_track + half)
     return cell
 
 
