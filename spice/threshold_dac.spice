@@ -1,23 +1,3 @@
-.subckt threshold_dac_sink drain dump on off gate cascode vss
-* 8 um2 for 4 % unit match at 10 nA
-xm1 source gate vss vss sg13_lv_nmos w=1u l=8u ng=1
-* holds the unit drain at the reference diode voltage
-xm4 tap cascode source vss sg13_lv_nmos w=1u l=1u ng=1
-* switch, minimum useful size
-xm2 drain on tap vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-* switch, minimum useful size
-xm3 dump off tap vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-.ends threshold_dac_sink
-
-.subckt threshold_dac_source drain dump on off gate vdd
-* 8 um2, weak inversion keeps vds low at 1.14 V
-xm1 tap gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1
-* switch, minimum useful size
-xm2 drain on tap vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-* switch, minimum useful size
-xm3 dump off tap vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-.ends threshold_dac_source
-
 .subckt threshold_dac inp inn outp outn rbp rbn b5 b4 b3 b2 b1 b0 iref vdd vss
 
 * coupling
@@ -70,20 +50,92 @@ xm14 b0n b0 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 * static, minimum size
 xm15 b0n b0 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 
-* sink array, one instance a bit
-xn5 outp rbp b5 b5n gn iref vss threshold_dac_sink m=32
-xn4 outp rbp b4 b4n gn iref vss threshold_dac_sink m=16
-xn3 outp rbp b3 b3n gn iref vss threshold_dac_sink m=8
-xn2 outp rbp b2 b2n gn iref vss threshold_dac_sink m=4
-xn1 outp rbp b1 b1n gn iref vss threshold_dac_sink m=2
-xn0 outp rbp b0 b0n gn iref vss threshold_dac_sink m=1
+* sink array, 1 um by 8 um units, bit k as 2^k fingers
+* 32 units, 8 um2 for 4 % unit match at 10 nA
+xsink5 sink5 gn vss vss sg13_lv_nmos w=32u l=8u ng=32
+* 32 cascodes, holds the units' drains at the reference diode voltage
+xcascode5 sink5_tap iref sink5 vss sg13_lv_nmos w=32u l=1u ng=32
+* 32 switch fingers, minimum useful size
+xswitch_n5 outp b5 sink5_tap vss sg13_lv_nmos w=9.6u l=0.13u ng=32
+* 32 switch fingers, minimum useful size
+xdump_n5 rbp b5n sink5_tap vss sg13_lv_nmos w=9.6u l=0.13u ng=32
+* 16 units, 8 um2 for 4 % unit match at 10 nA
+xsink4 sink4 gn vss vss sg13_lv_nmos w=16u l=8u ng=16
+* 16 cascodes, holds the units' drains at the reference diode voltage
+xcascode4 sink4_tap iref sink4 vss sg13_lv_nmos w=16u l=1u ng=16
+* 16 switch fingers, minimum useful size
+xswitch_n4 outp b4 sink4_tap vss sg13_lv_nmos w=4.8u l=0.13u ng=16
+* 16 switch fingers, minimum useful size
+xdump_n4 rbp b4n sink4_tap vss sg13_lv_nmos w=4.8u l=0.13u ng=16
+* 8 units, 8 um2 for 4 % unit match at 10 nA
+xsink3 sink3 gn vss vss sg13_lv_nmos w=8u l=8u ng=8
+* 8 cascodes, holds the units' drains at the reference diode voltage
+xcascode3 sink3_tap iref sink3 vss sg13_lv_nmos w=8u l=1u ng=8
+* 8 switch fingers, minimum useful size
+xswitch_n3 outp b3 sink3_tap vss sg13_lv_nmos w=2.4u l=0.13u ng=8
+* 8 switch fingers, minimum useful size
+xdump_n3 rbp b3n sink3_tap vss sg13_lv_nmos w=2.4u l=0.13u ng=8
+* 4 units, 8 um2 for 4 % unit match at 10 nA
+xsink2 sink2 gn vss vss sg13_lv_nmos w=4u l=8u ng=4
+* 4 cascodes, holds the units' drains at the reference diode voltage
+xcascode2 sink2_tap iref sink2 vss sg13_lv_nmos w=4u l=1u ng=4
+* 4 switch fingers, minimum useful size
+xswitch_n2 outp b2 sink2_tap vss sg13_lv_nmos w=1.2u l=0.13u ng=4
+* 4 switch fingers, minimum useful size
+xdump_n2 rbp b2n sink2_tap vss sg13_lv_nmos w=1.2u l=0.13u ng=4
+* 2 units, 8 um2 for 4 % unit match at 10 nA
+xsink1 sink1 gn vss vss sg13_lv_nmos w=2u l=8u ng=2
+* 2 cascodes, holds the units' drains at the reference diode voltage
+xcascode1 sink1_tap iref sink1 vss sg13_lv_nmos w=2u l=1u ng=2
+* 2 switch fingers, minimum useful size
+xswitch_n1 outp b1 sink1_tap vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+* 2 switch fingers, minimum useful size
+xdump_n1 rbp b1n sink1_tap vss sg13_lv_nmos w=0.6u l=0.13u ng=2
+* one unit, 8 um2 for 4 % unit match at 10 nA
+xsink0 sink0 gn vss vss sg13_lv_nmos w=1u l=8u ng=1
+* one cascode, holds the units' drains at the reference diode voltage
+xcascode0 sink0_tap iref sink0 vss sg13_lv_nmos w=1u l=1u ng=1
+* one switch, minimum useful size
+xswitch_n0 outp b0 sink0_tap vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+* one switch, minimum useful size
+xdump_n0 rbp b0n sink0_tap vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* source array, one instance a bit
-xp5 outn rbn b5n b5 gp vdd threshold_dac_source m=32
-xp4 outn rbn b4n b4 gp vdd threshold_dac_source m=16
-xp3 outn rbn b3n b3 gp vdd threshold_dac_source m=8
-xp2 outn rbn b2n b2 gp vdd threshold_dac_source m=4
-xp1 outn rbn b1n b1 gp vdd threshold_dac_source m=2
-xp0 outn rbn b0n b0 gp vdd threshold_dac_source m=1
+* source array, 2 um by 4 um units, bit k as 2^k fingers
+* 32 units, 8 um2, weak inversion keeps vds low at 1.14 V
+xsource5 source5_tap gp vdd vdd sg13_lv_pmos w=64u l=4u ng=32
+* 32 switch fingers, minimum useful size
+xswitch_p5 outn b5n source5_tap vdd sg13_lv_pmos w=9.6u l=0.13u ng=32
+* 32 switch fingers, minimum useful size
+xdump_p5 rbn b5 source5_tap vdd sg13_lv_pmos w=9.6u l=0.13u ng=32
+* 16 units, 8 um2, weak inversion keeps vds low at 1.14 V
+xsource4 source4_tap gp vdd vdd sg13_lv_pmos w=32u l=4u ng=16
+* 16 switch fingers, minimum useful size
+xswitch_p4 outn b4n source4_tap vdd sg13_lv_pmos w=4.8u l=0.13u ng=16
+* 16 switch fingers, minimum useful size
+xdump_p4 rbn b4 source4_tap vdd sg13_lv_pmos w=4.8u l=0.13u ng=16
+* 8 units, 8 um2, weak inversion keeps vds low at 1.14 V
+xsource3 source3_tap gp vdd vdd sg13_lv_pmos w=16u l=4u ng=8
+* 8 switch fingers, minimum useful size
+xswitch_p3 outn b3n source3_tap vdd sg13_lv_pmos w=2.4u l=0.13u ng=8
+* 8 switch fingers, minimum useful size
+xdump_p3 rbn b3 source3_tap vdd sg13_lv_pmos w=2.4u l=0.13u ng=8
+* 4 units, 8 um2, weak inversion keeps vds low at 1.14 V
+xsource2 source2_tap gp vdd vdd sg13_lv_pmos w=8u l=4u ng=4
+* 4 switch fingers, minimum useful size
+xswitch_p2 outn b2n source2_tap vdd sg13_lv_pmos w=1.2u l=0.13u ng=4
+* 4 switch fingers, minimum useful size
+xdump_p2 rbn b2 source2_tap vdd sg13_lv_pmos w=1.2u l=0.13u ng=4
+* 2 units, 8 um2, weak inversion keeps vds low at 1.14 V
+xsource1 source1_tap gp vdd vdd sg13_lv_pmos w=4u l=4u ng=2
+* 2 switch fingers, minimum useful size
+xswitch_p1 outn b1n source1_tap vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
+* 2 switch fingers, minimum useful size
+xdump_p1 rbn b1 source1_tap vdd sg13_lv_pmos w=0.6u l=0.13u ng=2
+* one unit, 8 um2, weak inversion keeps vds low at 1.14 V
+xsource0 source0_tap gp vdd vdd sg13_lv_pmos w=2u l=4u ng=1
+* one switch, minimum useful size
+xswitch_p0 outn b0n source0_tap vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+* one switch, minimum useful size
+xdump_p0 rbn b0 source0_tap vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 .ends threshold_dac
