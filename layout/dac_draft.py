@@ -298,10 +298,11 @@ def threshold_dac(out_path):
     reach("vdd", -1.0)
     label("Metal1", -1.5, 42.4, "vdd")
 
-    # r_b, four series segments a side, interdigitated
-    x_r = max(right_n, right_p) + 6.0
-    segment = 197.0 / 4
-    bottom, top_end = -3.0, -3.0 + segment
+    # r_b, four series segments a side, interdigitated, beside the switches to keep outp and outn short
+    x_r = right_p + 5.0
+    # each segment 0.205 um short: the three extra pairs of end contacts add 420 ohm to a side
+    segment = 197.0 / 4 - 0.205
+    bottom, top_end = 14.0, 14.0 + segment
     columns = [x_r + 2.0 * j for j in range(8)]
     for j, column in enumerate(columns):
         place("rppd", {"w": "0.5u", "l": f"{segment:g}u", "b": "0"}, column, bottom)
@@ -332,11 +333,11 @@ def threshold_dac(out_path):
     x_c = columns[-1] + 10.0
     for offset, track, net, pin in ((0.0, track_outp, "outp", "inp"), (44.0, track_outn, "outn", "inn")):
         left = x_c + offset
-        place("cmim", {"w": "34u", "l": "34u"}, left, 0.0)
+        place("cmim", {"w": "34u", "l": "34u"}, left, 14.0)
         via("Metal3", "TopMetal1", left - 4.0, track)
         rect("TopMetal1", left - 4.82, track - 0.82, left + 1.0, track + 0.82)
         reach(net, left - 4.0)
-        label("Metal5", left + 17.0, -0.35, pin)
+        label("Metal5", left + 17.0, 13.65, pin)
 
     # tracks
     heights = {"gn": track_gn, "gpc": track_gpc, "vss": track_vss, "outp": track_outp, "rbp": track_rbp,
