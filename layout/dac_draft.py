@@ -72,7 +72,6 @@ def reach(track, x):
 
 
 def stub(x, y_from, y_to, layer, track=None):
-    """a straight wire from a device strap (metal 1) to a metal 3 track"""
     via("Metal1", layer, x, y_from)
     vwire(layer, x, y_from, y_to)
     if layer == "Metal2":
@@ -83,17 +82,15 @@ def stub(x, y_from, y_to, layer, track=None):
         reach(track, x)
 
 
+# a multi-finger device: even diffusion columns go to the far strap, odd columns to the near strap,
+# and the gates to a contacted poly bar beyond the near strap; flip mirrors it about its base line
 class Mos:
-    """a multi-finger PCell device with its straps: even diffusion columns to the far strap,
-    odd columns to the near strap and every gate to a poly bar past the near strap;
-    flip turns it upside down about its base line"""
 
     GATE_EXTENSION = 1.3
 
     def __init__(self, kind, x, base, flip, width, length, fingers, dummy=False, diode=False):
         self.x, self.base, self.sign = x, base, -1 if flip else 1
         self.height = width / fingers
-        self.length = length
         pitch = length + 0.38
         self.columns = [x + 0.15 + i * pitch for i in range(fingers + 1)]
         self.gates = [x + 0.34 + i * pitch for i in range(fingers)]
@@ -121,12 +118,11 @@ class Mos:
         right = self.gates[-1] + length + (0.3 if dummy else self.GATE_EXTENSION)
         self.box("GatPoly", left, h + 1.3, right, h + 1.7)
         self.box("Metal1", left, h + 1.3, right, h + 1.7)
-        count = max(1, int((right - left - 0.3) / 1.0) + 1)
-        step = (right - left - 0.3) / max(1, count - 1) if count > 1 else 0
-        for i in range(count):
-            contact = left + 0.15 + i * step + (0 if count > 1 else (right - left - 0.3) / 2)
-            contact = round(contact / 0.005) * 0.005
-            self.box("Cont", contact - 0.08, h + 1.42, contact + 0.08, h + 1.58)
+        contact = left + 0.15
+        while contact <= right - 0.15:
+            snapped = round(contact / 0.005) * 0.005
+            self.box("Cont", snapped - 0.08, h + 1.42, snapped + 0.08, h + 1.58)
+            contact += 1.0
         if dummy:
             self.box("Metal1", self.columns[-1] - 0.08, -0.9, self.columns[-1] + 0.08, h + 1.7)
         self.gate_right = right
@@ -159,7 +155,6 @@ class Mos:
 
 
 def row(kind, base, flip, x, devices, gap=1.5):
-    """devices in a row left to right, each given as (width, length, fingers, options)"""
     placed = []
     for width, length, fingers, options in devices:
         device = Mos(kind, x, base, flip, width, length, fingers, **options)
