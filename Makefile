@@ -1,9 +1,10 @@
 CORNER ?= tt
 CONFIG := signoff/tokstop.toml
-BENCHES := ac noise clamp walk offset power startup echo
+BENCHES := ac noise clamp walk offset power startup echo weak_echo
+DRAWN := comparator threshold_dac
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: $(BENCHES) test check layout
+.PHONY: $(BENCHES) test check layout extracted crossings
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -12,12 +13,31 @@ $(BENCHES):
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
+# magic writes a device a finger; the channel simulates the merged copy
+extracted: layout
+	signoff extract signoff/core.toml $(DRAWN)
+	for cell in $(DRAWN); do \
+	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 test:
 	python3 -m pytest -q
 
-# tests, then every configuration whole; the last line counts both
+# crossed corners, once outside ci: each block's shortest bench and the short channel benches
+CROSSINGS := ss_cold_hv ff_hot_lv ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf_cold sf_hot fs_cold fs_hot
+CROSSING_BENCHES := tia_block postamp_block bias_block comparator_block ac clamp startup
+
+crossings: extracted
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner | tee -a build/crossings.log; \
+	  done; \
+	done
+
+# drawn core, tests, then every configuration whole; the last line counts them
 check:
 	@passed=0; failed=0; start=$$(date +%s); \
+	if $(MAKE) --no-print-directory extracted; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	if python3 -m pytest -q; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
 	for config in $(CONFIGS); do \
 	  if signoff run $$config; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
