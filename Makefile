@@ -44,5 +44,6 @@ check:
 	done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; \
 	echo "wall time: $$(( $$(date +%s) - start )) s"; \
+	times > build/cpu_time.txt; echo "cpu time, user and system, of every run: $$(tail -n 1 build/cpu_time.txt)"; \
 	echo "check: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0

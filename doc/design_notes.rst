@@ -38,6 +38,11 @@ Gain of 6 in the first cut
 Stage 1 tail out of saturation at the slow corners
    The tail had 37 to 42 mV of margin at ss_cold and ss_hot. Doubling its width gives 71 mV.
 
+Input high-pass corner above 1 MHz with low-resistance passives
+   The input coupling gave 1018 kHz at ff_cold and 1001.5 kHz with ss transistors and bcs passives at
+   85 C (``postamp_block``), against a corner that must stay below 1 MHz. The common-mode resistors
+   are 189 um long (99 kOhm), for 785 kHz at tt, 971 kHz at ff_cold and 646 kHz at ss_hot.
+
 Bias
 ----
 
@@ -82,9 +87,15 @@ Coupling corner low at the slow corners
 
 Channel transients too slow for CI
    With one subcircuit instance a unit (63 a side, 441 devices a DAC) a 30 ns channel transient took
-   141 s at tt. Each bit is now one unit instance with ``m`` set to its weight, which gives the same
-   thresholds to 0.01 mV and a 30 ns transient in 26 s. Note that the units of one bit then share
-   one mismatch draw, so a mismatch run overstates the bit errors.
+   141 s at tt. Each bit is now a source, a cascode and two switches whose width and finger count carry
+   the bit's weight, on nets of its own, which gives the same thresholds to 0.01 mV. The kit scales
+   the mismatch of a device with its whole area, so a bit drawn as one device has the spread of its
+   units taken together.
+
+Bandwidth moved with the netlist form
+   Writing each bit as one multi-finger device in place of ``m`` copies of a unit raised the channel
+   bandwidth at tt from 204.4 to 210.4 MHz (schematic), because the kit gives shared diffusions to
+   a multi-finger device and the switch drains on the comparator inputs shrink.
 
 Comparator
 ----------
@@ -93,6 +104,65 @@ Systematic offset of 2.1 mV, out and outb tripping apart
    The first inverter's trip point was away from the mirror stage's balanced level, and the gain
    before the drivers was only about 50. A higher preamplifier W/L at the same 8 um2 and more limiter
    gain raise it to about 150; the systematic offset at tt is 0.2 mV.
+
+Channel
+-------
+
+Baseline shift after an overload
+   A 2 uA echo 1 us after the 10 mA echo tripped 125.7 ps earlier and was 251 ps wider than the first
+   2 uA echo (``echo`` at tt, schematic). The input coupling of the post-amp charges during the
+   clipped echo, and its tail (30 mV at the stage 1 inputs 20 ns after the echo) drives the post-amp
+   output to -300 mV, which decays with the 190 ns time constant. The comparator coupling, the second
+   high-pass of equal time constant, turns that long negative excursion into a positive tail, 6.2 mV
+   toward the threshold 1 us later. A baseline shift moves width and delay together, as a larger
+   echo would: the Walk_vs_Width table of the ``walk`` run at tt takes back 142.9 ps of the 125.7 ps,
+   which leaves +17.2 ps (+20.5 ps for the echo after 1 mA). Both corners are held below 1 MHz and
+   near 0.8 MHz, and the clipped width must keep encoding amplitude, so the shift is printed as
+   ``recovery_shift_ps`` and not reduced.
+
+Layout
+------
+
+A device a finger in the extraction
+   Magic writes every finger as its own device, so the extracted DAC held 727 devices and the
+   comparator 131, against 71 and 29 in the schematic, and a 30 ns channel transient took 169 to
+   200 s against 24 s. ``layout/merge_fingers.py`` joins fingers with the same nets, model, width and
+   length into one device with ``m`` and their mean junction areas, and the channel simulates that
+   copy (61 and 27 MOS devices). The ``clamp`` transient then takes 33 s at tt with both cells
+   extracted.
+
+Comparator load resistors short after the series merge
+   netgen merges the series halves of a load and compares the sum of their lengths, 12.93 um against
+   13.2 um, because each half has its own heads. The schematic writes each load as the same two
+   shortened halves, which together equal the old resistor within 0.2% at every corner.
+
+Slow first comparator layout
+   One stack with its spines at the sides gave 315 fF of wiring, 2252 ps of delay at 5 mV overdrive
+   and 195 ps of path skew. Two stacks, with the nets of one phase side by side and a tail or a
+   supply between the phases, give 265 fF, 1824 ps and 85 ps. The drawn comparator stays about 38%
+   slower than the schematic (1325 ps), spread evenly over its stages, and the per-corner
+   Walk_vs_Width table absorbs it.
+
+Comparator tracks meeting near the spines
+   Tracks from the two stacks crossed where they ran out to their spines (vss met a2n), and two vss
+   tracks left a 0.2 um notch (M2.b). The supplies take the outermost spines, the script stops on
+   tracks of two nets that meet, and narrow gaps within one net are filled. A spine joining two tracks
+   at almost the same height was under the Metal4 minimum area (M4.d) and now runs 0.4 um past them.
+
+R_B high by its extra contacts
+   Each R_B drawn as four interdigitated segments read 0.42% high (57.29 against 57.05 mV), because
+   the six extra heads add 420 Ohm a side. Each segment is 0.205 um shorter, which holds the threshold
+   within 0.01 mV at tt, ss_cold and ff_hot.
+
+Comparator inputs loaded by the DAC wiring
+   With R_B and the couplings at the far end of the DAC the comparator inputs carried 88 and 99 fF of
+   wiring, and the channel gave 184 MHz and 49.8 kOhm at tt. Beside the switches they carry 50 and
+   60 fF.
+
+Kit cells in the script
+   The ``via_stack`` PCell raises a TypeError when its via counts are strings, so they are passed as
+   integers. Contacts drawn by the script are snapped to the 5 nm grid, and the inner pads of a via
+   stack are widened to the Metal2 to Metal4 minimum area.
 
 Netlists
 --------
