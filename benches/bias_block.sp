@@ -8,8 +8,9 @@ vtiad tiad 0 {vdd-0.5}
 vpa pa 0 0.5
 vcmpl cmpl 0 0.5
 vcmph cmph 0 0.5
-vrefl refl 0 0.5
-vrefh refh 0 0.5
+* dac reference diodes at their tt levels
+vrefl refl 0 0.31
+vrefh refh 0 0.41
 
 * dac net current and r_b coupling
 icmp vcmcmp 0 dc 0
@@ -42,10 +43,14 @@ let idd_ua = -1e6*i(vdd)
 let core_ua = 1e6*@n.xdut.xmcore.nsg13_lv_nmos[ids]
 let pullup_na = 1e9*abs(@n.xdut.xmpulllo.nsg13_lv_pmos[ids])
 let pullup_pct = 100*pullup_na*1e-9/@n.xdut.xmcore.nsg13_lv_nmos[ids]
+let refx_v = v(xdut.refx)
+let follower_vds_v = v(xdut.refe) - v(xdut.refx)
+let feed_vsd_v = v(vdd) - v(xdut.refd)
 let icore_op = 0.9*@n.xdut.xmcore.nsg13_lv_nmos[ids]
 set core_threshold = $&icore_op
 print ib_tia_s_ua ib_tia_d_ua ib_pa_ua ib_cmp_l_ua ib_cmp_h_ua iref_l_ua iref_h_ua
 print vcm_pa_v vcm_cmp_v idd_ua core_ua pullup_na pullup_pct
+print refx_v follower_vds_v feed_vsd_v
 
 * vcm_cmp with 2.5 ua out of and into the pin
 alter icmp dc=2.5u

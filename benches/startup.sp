@@ -1,45 +1,52 @@
-tokstop startup: supply ramped from 0 V in 10 us, against the working point of an .op
+tokstop startup: bias core held off with the supply up, then released at t = 0
 .include $ROOT/benches/channel.inc
 
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vdd vdd 0 {vdd}
 iph 0 pd 0
 
+* the .op takes the nodeset, the transient's initial point the .ic
 .nodeset v(xdut.xbias.ng)=0.35 v(xdut.xbias.pg)=0.7
+.ic v(xdut.xbias.ng)=0 v(xdut.xbias.pg)={vdd}
 
 .control
 set num_threads=1
 
-* working point at full supply
+* working point
 op
 let core_op = @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids]
+let ref_op = @n.xdut.xbias.xmrefl.nsg13_lv_pmos[ids]
 let core_target = 0.9 * core_op
 set core_threshold = $&core_target
-let supply_target = 0.9 * v(vdd)
-set supply_threshold = $&supply_target
-print core_op
+set core_working = $&core_op
+set ref_working = $&ref_op
+print core_op ref_op
 
-* ramp; the start-up branch is the pull-up stack and the gate pull-down
-save v(vdd) @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids] @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
-+ @n.xdut.xbias.xmpulllo.nsg13_lv_pmos[ids]
+* release; the start-up branch is the pull-up stack and the gate pull-down
+save @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids] @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
++ @n.xdut.xbias.xmpulllo.nsg13_lv_pmos[ids] @n.xdut.xbias.xmrefl.nsg13_lv_pmos[ids]
 tran 20n 30u
 let core = @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids]
 let branch = abs(@n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpulllo.nsg13_lv_pmos[ids])
-meas tran supply_up when v(vdd)=$supply_threshold rise=1
+let reference = @n.xdut.xbias.xmrefl.nsg13_lv_pmos[ids]
+let held_pct = 100 * core[0] / $core_working
+print held_pct
 
-* a core that never reaches its working point reports the run length
+* a core that was not held off, or never reaches its working point, reports the run length
 let core_up = -1
 meas tran core_up when core=$core_threshold rise=1
 if core_up < 0
   let start_us = 30
 else
-  let start_us = 1e6 * (core_up - supply_up)
-  if start_us < 0
-    let start_us = 0
-  end
+  let start_us = 1e6 * core_up
+end
+if held_pct > 1
+  let start_us = 30
 end
 meas tran branch_end find branch at=30u
 meas tran core_end find core at=30u
+meas tran reference_end find reference at=30u
 let startup_leak_pct = 100 * branch_end / core_end
-print start_us startup_leak_pct
+let reference_end_pct = 100 * reference_end / $ref_working
+print start_us startup_leak_pct reference_end_pct
 .endc
 .end

@@ -13,12 +13,12 @@ xmpd pg pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
 xmpm ng pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
 
 * start-up
-* weak pull-up stack, under 1% of the core
-xmpulltop pullhi vgate vdd vdd sg13_lv_pmos w=0.15u l=10u
+* 90 um of channel in the stack, at most 0.35% of the core
+xmpulltop pullhi vgate vdd vdd sg13_lv_pmos w=0.15u l=30u
 * weak pull-up stack
-xmpullmid pulllo vgate pullhi vdd sg13_lv_pmos w=0.15u l=10u
+xmpullmid pulllo vgate pullhi vdd sg13_lv_pmos w=0.15u l=30u
 * weak pull-up stack
-xmpulllo su vgate pulllo vdd sg13_lv_pmos w=0.15u l=10u
+xmpulllo su vgate pulllo vdd sg13_lv_pmos w=0.15u l=30u
 * core copy, holds su low once started
 xmsense su ng vss vss sg13_lv_nmos w=10u l=1u m=2
 * pulls the pmos gates down while su is high
@@ -47,10 +47,26 @@ xmpa ib_pa pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
 xmcmpl ib_cmp_l pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
 * 20 ua
 xmcmph ib_cmp_h pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
+
+* dac reference
+* refx sits at the vgs of xmvgs plus a ptat drop whose slopes cancel, so iref times r_b
+* follows only the ratio of r_b to xrref
+* one core unit, 1 ua ptat
+xmfeed refd pg vdd vdd sg13_lv_pmos w=2u l=2u m=1
+* wide, deep weak inversion for a steep falling vgs
+xmvgs refd refx refs vss sg13_lv_nmos w=40u l=2u
+* ptat drop, sets the balance of the two slopes
+xrptat refs vss vss rppd w=0.5u l=380u b=0
+* follower, carries the reference current
+xmfollow refe refd refx vss sg13_lv_nmos w=10u l=1u
+* 5 ua at tt, same width as r_b
+xrref refx vss vss rppd w=0.5u l=124u b=0
+* five long units, 32 um2 each for matching
+xmrefd refe refe vdd vdd sg13_lv_pmos w=4u l=8u m=5
 * one unit, 1 ua
-xmrefl iref_l pg vdd vdd sg13_lv_pmos w=2u l=2u m=1
+xmrefl iref_l refe vdd vdd sg13_lv_pmos w=4u l=8u m=1
 * four units, 4 ua
-xmrefh iref_h pg vdd vdd sg13_lv_pmos w=2u l=2u m=4
+xmrefh iref_h refe vdd vdd sg13_lv_pmos w=4u l=8u m=4
 
 * common-mode references
 * divider top, about 10 ua
