@@ -46,11 +46,12 @@ let pullup_pct = 100*pullup_na*1e-9/@n.xdut.xmcore.nsg13_lv_nmos[ids]
 let refx_v = v(xdut.refx)
 let follower_vds_v = v(xdut.refe) - v(xdut.refx)
 let feed_vsd_v = v(vdd) - v(xdut.refd)
+let startup_node_v = v(xdut.su)
 let icore_op = 0.9*@n.xdut.xmcore.nsg13_lv_nmos[ids]
 set core_threshold = $&icore_op
 print ib_tia_s_ua ib_tia_d_ua ib_pa_ua ib_cmp_l_ua ib_cmp_h_ua iref_l_ua iref_h_ua
 print vcm_pa_v vcm_cmp_v idd_ua core_ua pullup_na pullup_pct
-print refx_v follower_vds_v feed_vsd_v
+print refx_v follower_vds_v feed_vsd_v startup_node_v
 
 * vcm_cmp with 2.5 ua out of and into the pin
 alter icmp dc=2.5u

@@ -19,8 +19,8 @@ xmpulltop pullhi vgate vdd vdd sg13_lv_pmos w=0.15u l=30u
 xmpullmid pulllo vgate pullhi vdd sg13_lv_pmos w=0.15u l=30u
 * weak pull-up stack
 xmpulllo su vgate pulllo vdd sg13_lv_pmos w=0.15u l=30u
-* core copy, holds su low once started
-xmsense su ng vss vss sg13_lv_nmos w=10u l=1u m=2
+* long, driven from the cascode gate, off at zero core current even hot
+xmsense su vcas vss vss sg13_lv_nmos w=0.5u l=4u
 * pulls the pmos gates down while su is high
 xmsu pg su vss vss sg13_lv_nmos w=1u l=0.5u
 
