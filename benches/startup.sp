@@ -4,7 +4,8 @@ tokstop startup: bias core held off with the supply up, then released at t = 0
 vdd vdd 0 {vdd}
 iph 0 pd 0
 
-* the .op takes the nodeset, the transient's initial point the .ic
+* .ic without uic applies only to the transient's initial point, so the op below still finds
+* the working point and the transient starts from a core held off
 .nodeset v(xdut.xbias.ng)=0.35 v(xdut.xbias.pg)=0.7
 .ic v(xdut.xbias.ng)=0 v(xdut.xbias.pg)={vdd}
 

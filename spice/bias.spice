@@ -19,7 +19,7 @@ xmpulltop pullhi vgate vdd vdd sg13_lv_pmos w=0.15u l=30u
 xmpullmid pulllo vgate pullhi vdd sg13_lv_pmos w=0.15u l=30u
 * weak pull-up stack
 xmpulllo su vgate pulllo vdd sg13_lv_pmos w=0.15u l=30u
-* long, driven from the cascode gate, off at zero core current even hot
+* narrow and long, so its current at zero vcas stays under the pull-up when hot
 xmsense su vcas vss vss sg13_lv_nmos w=0.5u l=4u
 * pulls the pmos gates down while su is high
 xmsu pg su vss vss sg13_lv_nmos w=1u l=0.5u
