@@ -1,25 +1,30 @@
-import glob
 import os
 import tempfile
 
 import pya
 
 PROPERTIES = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (49, 0), (50, 0),
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (36, 0), (49, 0), (50, 0),
          (128, 0), (8, 2), (10, 2)}
 
-# every drawn cell side by side in one picture
+# the drawn cells one above another, each enlarged to the width of the widest
 layout = pya.Layout()
 top = layout.create_cell("core")
-x = 0.0
-for path in sorted(glob.glob("build/gds/*.gds")):
-    before = {cell.cell_index() for cell in layout.each_cell()}
-    layout.read(path)
-    for cell in layout.top_cells():
-        if cell.cell_index() not in before and cell is not top:
-            box = cell.dbbox()
-            top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x - box.left, -box.bottom)))
-            x += box.width() + 10.0
+options = pya.LoadLayoutOptions()
+options.cell_conflict_resolution = pya.LoadLayoutOptions.RenameCell
+cells = []
+for name in ["threshold_dac", "comparator"]:
+    layout.read(f"build/gds/{name}.gds", options)
+    cells.append(layout.cell(name))
+widest = max(cell.dbbox().width() for cell in cells)
+y = 0.0
+for cell in cells:
+    box = cell.dbbox()
+    scale = widest / box.width()
+    y -= box.height() * scale
+    top.insert(pya.DCellInstArray(cell.cell_index(),
+                                  pya.DCplxTrans(scale, 0, False, -box.left * scale, y - box.bottom * scale)))
+    y -= 20.0
 
 with tempfile.TemporaryDirectory() as folder:
     merged = os.path.join(folder, "core.gds")
@@ -34,5 +39,5 @@ with tempfile.TemporaryDirectory() as folder:
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
-    height = int(1000 * top.dbbox().height() / top.dbbox().width()) + 40
-    view.save_image("doc/core.png", 1000, height)
+    height = int(1600 * top.dbbox().height() / top.dbbox().width()) + 40
+    view.save_image("doc/core.png", 1600, height)
