@@ -95,3 +95,89 @@ A second reading of the plan against the specification added the case below.
        (2 mV and 8 mV at tt). Row ``dac_codes`` asks all 14 to hold.
      - ``ac`` at every corner, row ``dac_codes``; fault ``dac_bits_swapped`` (bits 2 and 3 swapped,
        bit 0 tied off) judged on it
+
+The landed channel was read against its benches and run at the crossed corners. Each row gives the
+case that failed or proved nothing, the fix, and the test or run that covers it now. Crossed corners
+are the five sign-off corners with one setting changed: ss at -40 C with 1.26 V (``ss_cold_hv``), ff at
+85 C with 1.14 V (``ff_hot_lv``), ss transistors with bcs passives and ff with wcs passives at both
+temperatures (``ss_bcs_cold``, ``ss_bcs_hot``, ``ff_wcs_cold``, ``ff_wcs_hot``), and sf and fs at
+1.14 V and both temperatures. ``make crossings`` runs each block's bench and the ``ac``, ``clamp`` and
+``startup`` benches there, once, outside CI. Figures are from the schematic unless a row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The ``startup`` bench only ramped the supply, and the core starts by itself during the ramp at
+       most corners, so ``bias_startup`` read 0 with a dead start-up branch. Held at zero current with
+       the supply up, the core then showed the branch dead at 85 C: the start-up sense device drew
+       more at zero gate voltage than the pull-up stack gave, and the core started from its own
+       leakage in 0.4 to 2.1 us.
+     - the start-up row proved nothing
+     - The bench holds the core off by an initial condition with the supply up and times from the
+       release; the sense device is a narrow long NMOS gated from the cascode bias, which is zero while
+       the core is off. The branch starts the core in 8 to 18 ns at every corner and crossing.
+     - ``startup`` at every corner; fault ``startup_cut`` (pull-down gate on vss). At 27 and 85 C the
+       core still starts from the leakage of its wide device within 0.4 to 5.3 us, so the cut shows
+       only at the three -40 C sign-off corners (30 us and 29 us), which fails the row.
+   * - R2
+     - Vth_L at code 28 followed the beta multiplier's ΔV_GS over R: 40.0 mV at ss_cold to 78.4 mV at
+       ff_hot, 41.1 to 77.3 mV at the crossings. At ff_hot one of ten mismatch samples missed the
+       2 uA echo altogether.
+     - blocks the function at ff_hot over mismatch
+     - The DAC reference is V_GS of a wide NMOS in weak inversion plus a PTAT drop, over an rppd of
+       R_B's width, so the threshold follows only the ratio of two rppd resistors: 51.5 to 61.1 mV and
+       365.6 to 431.4 mV over every corner and crossing.
+     - rows ``threshold_low`` (45 to 67 mV) and ``threshold_high`` (320 to 480 mV) from ``ac`` at
+       every corner; rows ``weak_echo`` (ten samples at tt, ss_cold, ff_hot) and
+       ``weak_echo_low_supply`` (ten samples at ff_hot with 1.14 V)
+   * - R3
+     - ``dac_codes`` held the nominal LSB to a table of the circuit's own earlier results per corner,
+       had no entry for a crossed corner, and so failed the ``ac`` post step there.
+     - a crossed corner could not be judged
+     - The nominal thresholds are judged against the fixed windows of R2; the one-bit codes against the
+       LSB measured at the nominal code.
+     - ``ac`` at every corner and crossing, row ``dac_codes``
+   * - R4
+     - The TIA loop copy in ``ac`` and the block benches ran from an ideal 20 uA, while the bias core
+       gives 13 to 30 uA over the corners.
+     - the phase-margin row was taken at a bias the channel never has
+     - The loop copy has its own ``bias`` instance, dummy TIA and post-amp, as in the channel; the
+       block benches take their currents from a ``bias`` instance.
+     - ``ac`` phase margin at every corner; ``tia_block``, ``postamp_block``, ``comparator_block``
+   * - R5
+     - The start-up branch took 0.80% of the core at ff_cold and 0.996% with ff transistors and wcs
+       passives at -40 C and 1.26 V, against the 1% row.
+     - degrades the start-up row's margin
+     - A 3 x 30 um pull-up stack: at most 0.331% at every corner and crossing.
+     - ``startup`` at every corner, row ``bias_startup_off``; ``make crossings``
+   * - R6
+     - A 2 uA echo 1 us after the 10 mA echo tripped 125.7 ps earlier and was 251 ps wider (``echo``
+       at tt): the two equal high-pass corners in cascade leave 6.2 mV of baseline shift toward the
+       threshold.
+     - eats residual walk budget
+     - Printed as ``recovery_shift_ps``; the cause and the share that the width table takes back
+       (all but +17 to +20 ps at tt) are in the design notes. Not reduced, because both corners are
+       held under 1 MHz and the clipped width must keep encoding amplitude.
+     - ``echo`` at every corner, figures ``recovery_shift_ps`` and ``recovery_widening_ps``
+   * - R7
+     - Magic extracts each finger as a device: 727 devices in the DAC and 131 in the comparator made a
+       30 ns channel transient 169 to 200 s against 24 s.
+     - would put ``walk`` past its hour
+     - Parallel fingers of the extraction are merged into one device with ``m`` before the channel
+       simulates it (61 and 27 MOS devices); ``clamp`` takes 33 s at tt with both cells extracted.
+     - ``make extracted`` in CI; tests of ``layout/merge_fingers.py``; CI wall time in the README
+   * - X1
+     - The post-amp input high-pass corner was 1018 kHz at ff_cold and 1001.5 kHz with ss transistors
+       and bcs passives at 85 C, above the specification's 1 MHz.
+     - misses a stated property
+     - 99 kOhm common-mode resistors: 646 to 971 kHz over the sign-off corners, 954 kHz at the
+       crossing.
+     - ``postamp_block`` at every corner and crossing; open item ``highpass-corner`` for the plan's
+       0.7 MHz lower bound
