@@ -23,16 +23,16 @@ extracted: layout
 test:
 	python3 -m pytest -q
 
-# crossed corners, once outside ci: each block's shortest bench and the short channel benches
+# crossed corners, once outside ci (make -j7 crossings): each block's bench and the short channel benches
 CROSSINGS := ss_cold_hv ff_hot_lv ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf_cold sf_hot fs_cold fs_hot
 CROSSING_BENCHES := tia_block postamp_block bias_block comparator_block ac clamp startup
 
-crossings: extracted
-	for bench in $(CROSSING_BENCHES); do \
-	  for corner in $(CROSSINGS); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner | tee -a build/crossings.log; \
-	  done; \
-	done
+crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
+
+crossings-%: extracted
+	rm -f build/crossings-$*.log; status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $* --corner $$corner >> build/crossings-$*.log 2>&1 || status=1; \
+	done; exit $$status
 
 # drawn core, tests, then every configuration whole; the last line counts them
 check:
