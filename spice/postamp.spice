@@ -13,28 +13,28 @@ xrcmn gn vcm vss rppd w=0.5u l=189u b=0
 * tail mirror
 * unit for 20 ua
 xmdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u
-* 25 units, 0.5 ma, wide for low vdsat
-xmtail1 tail1 ibias vss vss sg13_lv_nmos w=4u l=0.5u m=25
 * 30 units, 0.6 ma, wide for low vdsat
-xmtail2 tail2 ibias vss vss sg13_lv_nmos w=4u l=0.5u m=30
+xmtail1 tail1 ibias vss vss sg13_lv_nmos w=4u l=0.5u m=30
+* 60 units, 1.2 ma, gm for the low r_l2
+xmtail2 tail2 ibias vss vss sg13_lv_nmos w=4u l=0.5u m=60
 
 * stage 1
 * wide for headroom at 0.75 v input
-xm1p mid1n gp tail1 vss sg13_lv_nmos w=30u l=0.18u ng=6
+xm1p mid1n gp tail1 vss sg13_lv_nmos w=36u l=0.18u ng=6
 * wide for headroom at 0.75 v input
-xm1n mid1p gn tail1 vss sg13_lv_nmos w=30u l=0.18u ng=6
-* gain 3.2, sets stage 2 input level
-xrl1p vdd mid1p vss rppd w=2u l=9.2u b=0
-* gain 3.2, sets stage 2 input level
-xrl1n vdd mid1n vss rppd w=2u l=9.2u b=0
+xm1n mid1p gn tail1 vss sg13_lv_nmos w=36u l=0.18u ng=6
+* 1.3 kohm, sets stage 2 input level
+xrl1p vdd mid1p vss rppd w=2u l=10u b=0
+* 1.3 kohm, sets stage 2 input level
+xrl1n vdd mid1n vss rppd w=2u l=10u b=0
 
 * stage 2
-* gm 3.6 ms at 0.3 ma
-xm2p outp mid1n tail2 vss sg13_lv_nmos w=30u l=0.18u ng=6
-* gm 3.6 ms at 0.3 ma
-xm2n outn mid1p tail2 vss sg13_lv_nmos w=30u l=0.18u ng=6
-* 1.1 kohm, 700 mhz with 220 ff
-xrl2p vdd outp vss rppd w=2u l=8.5u b=0
-* 1.1 kohm, 700 mhz with 220 ff
-xrl2n vdd outn vss rppd w=2u l=8.5u b=0
+* gm 7.5 ms at 0.6 ma
+xm2p outp mid1n tail2 vss sg13_lv_nmos w=60u l=0.18u ng=12
+* gm 7.5 ms at 0.6 ma
+xm2n outn mid1p tail2 vss sg13_lv_nmos w=60u l=0.18u ng=12
+* 0.7 kohm, drives both comparator networks, about 330 ff
+xrl2p vdd outp vss rppd w=2u l=5.4u b=0
+* 0.7 kohm, drives both comparator networks, about 330 ff
+xrl2n vdd outn vss rppd w=2u l=5.4u b=0
 .ends postamp

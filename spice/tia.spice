@@ -15,20 +15,20 @@ xmpl out pg vdd vdd sg13_lv_pmos w=90u l=0.3u ng=15
 xmin mid in vss vss sg13_lv_nmos w=400u l=0.13u ng=40
 * wide so in-to-mid gain stays near 2
 xmcas out cg mid vss sg13_lv_nmos w=100u l=0.13u ng=20
-* 4k shunt, open-loop gain near 40
-xrsh vdd out vss rppd w=2u l=30.7u b=0
+* 6k shunt, more loop gain for bandwidth
+xrsh vdd out vss rppd w=2u l=46u b=0
 
 * feedback
-* r_f 6k, narrow for low plate cap
-xrf out fb vss rppd w=1u l=22.8u b=0
+* r_f 5k for bandwidth at wcs, narrow for low plate cap
+xrf out fb vss rppd w=1u l=19u b=0
 
 * cascode gate
 * 20 uA from the load mirror
 xmpc cg pg vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1
 * cascode replica at its density
 xmcr cg cg cs vss sg13_lv_nmos w=1.1u l=0.13u ng=1
-* 10k at 20 uA, 0.2 V across the input device
-xrcs cs vss vss rppd w=0.5u l=19u b=0
+* 9k at 20 uA, leaves the cascode room at ff hot
+xrcs cs vss vss rppd w=0.5u l=17.1u b=0
 * 0.6 pF, holds cascode gate
 xccg cg vss cap_cmim w=20u l=20u
 
