@@ -11,22 +11,22 @@ xrcmp gp vcm vss rppd w=0.5u l=189u b=0
 xrcmn gn vcm vss rppd w=0.5u l=189u b=0
 
 * tail mirror
-* unit for 20 ua
-xmdiode ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u
-* 30 units, 0.6 ma, wide for low vdsat
-xmtail1 tail1 ibias vss vss sg13_lv_nmos w=4u l=0.5u m=30
+* unit for 20 ua, wide for low vdsat in the tails
+xmdiode ibias ibias vss vss sg13_lv_nmos w=8u l=0.5u
+* 30 units, 0.6 ma
+xmtail1 tail1 ibias vss vss sg13_lv_nmos w=8u l=0.5u m=30
 * 60 units, 1.2 ma, gm for the low r_l2
-xmtail2 tail2 ibias vss vss sg13_lv_nmos w=4u l=0.5u m=60
+xmtail2 tail2 ibias vss vss sg13_lv_nmos w=8u l=0.5u m=60
 
 * stage 1
-* wide for headroom at 0.75 v input
-xm1p mid1n gp tail1 vss sg13_lv_nmos w=36u l=0.18u ng=6
-* wide for headroom at 0.75 v input
-xm1n mid1p gn tail1 vss sg13_lv_nmos w=36u l=0.18u ng=6
-* 1.3 kohm, sets stage 2 input level
-xrl1p vdd mid1p vss rppd w=2u l=10u b=0
-* 1.3 kohm, sets stage 2 input level
-xrl1n vdd mid1n vss rppd w=2u l=10u b=0
+* wide, gain with little drop across r_l1
+xm1p mid1n gp tail1 vss sg13_lv_nmos w=72u l=0.18u ng=12
+* wide, gain with little drop across r_l1
+xm1n mid1p gn tail1 vss sg13_lv_nmos w=72u l=0.18u ng=12
+* 1.1 kohm, keeps stage 2 tail out of triode at ss hot
+xrl1p vdd mid1p vss rppd w=2u l=8.4u b=0
+* 1.1 kohm, keeps stage 2 tail out of triode at ss hot
+xrl1n vdd mid1n vss rppd w=2u l=8.4u b=0
 
 * stage 2
 * gm 7.5 ms at 0.6 ma
