@@ -1,4 +1,5 @@
 post-amplifier with tia-like sources and comparator-network loads
+* stage 2 load: both comparator networks of a side, drawn and extracted, about 330 fF
 vdd vdd 0 {vdd}
 
 * tia outputs, dummy to inp and signal to inn
@@ -24,8 +25,8 @@ xcvcm vcm 0 cap_cmim w=40u l=40u
 xcvcmcmp vcmcmp 0 cap_cmim w=58u l=58u
 
 xdut inp inn outp outn vdd 0 ibias vcm postamp
-clp outp 0 220f
-cln outn 0 220f
+clp outp 0 330f
+cln outn 0 330f
 bdiff diff 0 v=v(outp)-v(outn)
 
 .control
