@@ -28,6 +28,13 @@ Clamp rest current
    With the clamp gate at onset a wide PMOS rests at microamps. The replica sets about 0.1 V less
    source-to-gate voltage at rest, and a 10 mA echo then needs about 0.6 V more.
 
+Bandwidth lost at fast, hot silicon with high-resistance passives
+   With ff transistors, wcs passives and 85 C the TIA alone reached only 163 MHz and the channel
+   142.9 MHz. The input sits at 0.39 V there, which left the cascode 56 mV into triode. A 9 kOhm
+   cascode-gate resistor and a 6 kOhm output shunt (4 kOhm before) raised the TIA to 183 MHz, and
+   R_F of 5 kOhm with the gain moved into the post-amp to 218 MHz. A 200 um cascode was slower
+   (167 MHz) because of its drain capacitance. The cascode is still 37 mV into triode at that crossing.
+
 Post-amplifier
 --------------
 
@@ -37,6 +44,20 @@ Gain of 6 in the first cut
 
 Stage 1 tail out of saturation at the slow corners
    The tail had 37 to 42 mV of margin at ss_cold and ss_hot. Doubling its width gives 71 mV.
+
+Gain and bandwidth short with the drawn core
+   The extracted comparator input (103 fF against 83 fF) and the DAC's switch drains and wiring on the
+   same node (50 to 60 fF), twice a side, load stage 2 with about 330 fF against the 220 fF budget.
+   With the core extracted the channel fell to 185 MHz at tt and 154 MHz at ff_hot, and the crossings
+   gave 36.5 kOhm with ss transistors and bcs passives at -40 C and 133.8 MHz with ff transistors and
+   wcs passives at 85 C. Stage 2 runs 1.2 mA through a 60 um pair into 0.7 kOhm, and stage 1 0.6 mA
+   through a 72 um pair into 1.1 kOhm, which with R_F of 5 kOhm gives 48.6 kOhm and 186.6 MHz at
+   those crossings (``ac``, extracted core) for 0.76 mW more at tt.
+
+Stage 2 tail out of saturation at ss_hot
+   A first rework put 1.3 kOhm of R_L1 at 0.3 mA a side, and the stage 2 tail kept only 31 mV of
+   margin at ss_hot. The 72 um stage 1 pair gives the gain with less drop, and 8 um mirror units lower
+   the tails' saturation voltage: 84 mV (stage 2) and 129 mV (stage 1) at ss_hot.
 
 Input high-pass corner above 1 MHz with low-resistance passives
    The input coupling gave 1018 kHz at ff_cold and 1001.5 kHz with ss transistors and bcs passives at
@@ -58,18 +79,34 @@ Common-mode reference spread of 0.64 to 0.78 V
    An I x R plus V_SG reference follows PMOS process. A supply divider with a replica PMOS and
    followers gives 0.748 to 0.756 V over the corners.
 
-Thresholds spread wider than planned
-   The plan expected Vth_L from 45 to 73 mV over the corners. The weak-inversion beta multiplier
-   gives an I x R that follows absolute temperature and also moves with process, and ``ac`` measures
-   40.0 mV at ss_cold and 78.4 mV at ff_hot. At ss_cold 40 mV is still 9 times the 4.4 mV rms noise
-   at the comparator input, and at ff_hot a 2 uA echo peaks near 99 mV; the ``echo`` train holds all
-   seven windows at every corner. A reference that holds I x R constant remains the remedy if the
-   margin runs short.
+Thresholds followed temperature
+   The DAC reference was a copy of the beta multiplier's ΔV_GS over R, so Vth_L at code 28 ran from
+   40.0 mV at ss_cold to 78.4 mV at ff_hot, and from 41.1 to 77.3 mV at the crossings. The reference
+   now holds a node at the V_GS of a wide NMOS in deep weak inversion, which falls with temperature,
+   plus the drop of one core unit (PTAT) across a 380 um rppd, and a follower sets the reference
+   current through an rppd of R_B's width. Vth_L then spans 51.5 to 61.1 mV and Vth_U 365.6 to
+   431.4 mV over every corner and crossing. What remains comes from the core's supply sensitivity
+   (its current rises 4.7% from 1.14 to 1.26 V at ss_cold), the passive corner (about 3%) and ss
+   against ff (about 5%).
 
-Start-up not exercised, and 2.9% start-up current
-   The core starts by itself during the ramp at most corners, and the first pull-up drew 2.9% of the
-   core current. A weak three-device pull-up stack replaced it, and ``bias_block`` also releases a copy
-   held off at full supply to show the start-up branch starting the core.
+Start-up branch dead at 85 C
+   Held at zero current with the supply up, the core showed that the old sense device (a core copy on
+   ng) drew more at zero gate voltage than the pull-up stack gave when hot, so ``su`` never rose and
+   the core started from its own leakage in 0.4 to 2.1 us. The sense device is a 0.5/4 um NMOS gated
+   from the cascode bias, which is zero while the core is off, and the branch starts the core in 8 to
+   18 ns at every corner and crossing.
+
+Start-up branch share near 1%
+   The first pull-up drew 2.9% of the core, and the three 10 um devices that replaced it 0.80% at
+   ff_cold and 0.996% with ff transistors, wcs passives, -40 C and 1.26 V. Three 30 um devices give at
+   most 0.331% at every corner and crossing.
+
+A cut start-up branch shows only when cold
+   The wide core device conducts about 117 nA at zero gate voltage at tt, so a core held off with its
+   start-up branch cut still starts from that leakage at 27 and 85 C, in 0.4 to 5.3 us. The planted
+   cut is therefore caught at the three -40 C sign-off corners only, where the core stays off for the
+   whole 30 us run. A core that stays off at every corner would need a core device with no current at
+   zero gate voltage, which the wide low-threshold device cannot give.
 
 Threshold DAC
 -------------
@@ -175,8 +212,9 @@ Comments beside devices broke the parse
 Start-up time below zero
    At every corner the bias reaches 90% of its working-point current before the supply reaches 90%,
    which gave a negative start time, and a figure that meets a maximum only by being negative
-   proves nothing. The ``startup`` bench prints 0 in that case, the run length when the current is
-   never reached, and the delay otherwise.
+   proves nothing. The ``startup`` bench now holds the core off with the supply up and times from
+   its release, and prints the run length when the core was not held off or never reaches its
+   working point.
 
 Benches
 -------
