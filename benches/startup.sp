@@ -8,6 +8,9 @@ iph 0 pd 0
 * the working point and the transient starts from a core held off
 .nodeset v(xdut.xbias.ng)=0.35 v(xdut.xbias.pg)=0.7
 .ic v(xdut.xbias.ng)=0 v(xdut.xbias.pg)={vdd}
+* with every bias off most nodes float; 1 TOhm to ground lets the held operating point converge
+* (it failed at ss with 1.26 V and -40 C) and adds only a picoampere a node
+.options rshunt=1e12
 
 .control
 set num_threads=1

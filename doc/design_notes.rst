@@ -219,6 +219,12 @@ Start-up time below zero
 Benches
 -------
 
+Held-off operating point did not converge
+   With the bias core held off every bias current is zero and most nodes float, and at ss with
+   1.26 V and -40 C the transient's initial operating point failed (timestep too small). The
+   ``startup`` deck sets ``rshunt`` to 1 TOhm, a picoampere a node against the core's 117 nA of
+   leakage, and the held core then starts in 11 ns there.
+
 High comparator never tripped in ``offset``
    The controlled sources that add the fixed shift for the high comparator had their gain signs
    reversed, so its differential swept away from the threshold and the measure found nothing. The
