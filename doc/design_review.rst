@@ -181,3 +181,138 @@ temperatures (``ss_bcs_cold``, ``ss_bcs_hot``, ``ff_wcs_cold``, ``ff_wcs_hot``),
        crossing.
      - ``postamp_block`` at every corner and crossing; open item ``highpass-corner`` for the plan's
        0.7 MHz lower bound
+   * - X2
+     - Transimpedance was 38.1 kOhm with ss transistors and bcs passives at -40 C (36.5 kOhm with the
+       drawn core extracted), against the 40 kOhm row: slow transistors and low-resistance passives
+       both lower the post-amp's gain, and the sign-off corners never pair them.
+     - misses a row at a crossing
+     - R_F of 5 kOhm with the gain moved into the post-amp: stage 1 at 0.6 mA into 1.1 kOhm, stage 2 at
+       1.2 mA into 0.7 kOhm. 48.6 kOhm there.
+     - ``ac`` at every corner, row ``transimpedance``; ``make crossings``
+   * - X3
+     - Bandwidth was 142.9 MHz with ff transistors and wcs passives at 85 C (133.8 MHz extracted), and
+       154.6 MHz at ff_hot once the core was extracted: the drawn comparator inputs and DAC outputs
+       load stage 2 with about 330 fF, and at that crossing the TIA cascode sits in triode.
+     - misses a row at a crossing, and nearly at ff_hot
+     - The stage 2 rework of X2 with a lower R_L2, a 6 kOhm TIA output shunt and a 9 kOhm cascode-gate
+       resistor: 185.9 MHz there and 212.7 MHz at ff_hot, extracted core.
+     - ``ac`` at every corner, row ``bandwidth``; ``make crossings``
+   * - X4
+     - With the core held off, the ``startup`` transient's operating point failed to converge at ss
+       with 1.26 V and -40 C, so the row could not be measured there.
+     - a check that cannot run
+     - 1 TOhm from every node to ground in the ``startup`` deck.
+     - ``startup`` at every corner; ``make crossings``
+   * - X5
+     - No failure at sf and fs. The comparator's out and outb paths differ by up to 847 ps at 5 mV
+       overdrive with ss transistors and bcs passives at 85 C, where its systematic offset is 1.6 mV.
+     - none: stop1 and stop3 come from one comparator, and each corner's table takes the skew
+     - none
+     - ``comparator_block`` at every crossing
+
+After these fixes every row held at all ten crossings in one ``make crossings`` run (extracted
+comparator and DAC, schematic TIA, post-amp and bias):
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - Zt (kOhm)
+     - BW (MHz)
+     - PM (deg)
+     - Vth_L (mV)
+     - Vth_U (mV)
+     - clamp (V)
+     - start (ns)
+     - branch (%)
+
+   * - ss_cold_hv
+     - 75.4
+     - 256.6
+     - 68.1
+     - 61.0
+     - 431.4
+     - 1.055
+     - 11
+     - 0.24
+   * - ff_hot_lv
+     - 50.7
+     - 211.0
+     - 79.6
+     - 56.6
+     - 374.8
+     - 1.103
+     - 13
+     - 0.13
+   * - ss_bcs_cold
+     - 48.6
+     - 276.8
+     - 71.4
+     - 60.8
+     - 428.9
+     - 1.059
+     - 14
+     - 0.15
+   * - ss_bcs_hot
+     - 48.9
+     - 245.9
+     - 76.2
+     - 61.1
+     - 430.4
+     - 1.160
+     - 18
+     - 0.07
+   * - ff_wcs_cold
+     - 81.3
+     - 238.3
+     - 70.2
+     - 51.5
+     - 365.6
+     - 0.994
+     - 8
+     - 0.33
+   * - ff_wcs_hot
+     - 72.9
+     - 185.9
+     - 78.9
+     - 57.2
+     - 370.6
+     - 1.105
+     - 11
+     - 0.19
+   * - sf_cold
+     - 59.4
+     - 255.0
+     - 71.0
+     - 58.5
+     - 413.5
+     - 1.048
+     - 12
+     - 0.23
+   * - sf_hot
+     - 58.3
+     - 229.1
+     - 75.8
+     - 58.9
+     - 414.1
+     - 1.150
+     - 15
+     - 0.10
+   * - fs_cold
+     - 60.5
+     - 246.7
+     - 71.7
+     - 52.3
+     - 369.8
+     - 0.995
+     - 10
+     - 0.18
+   * - fs_hot
+     - 57.5
+     - 211.2
+     - 77.4
+     - 54.4
+     - 369.2
+     - 1.101
+     - 14
+     - 0.10
