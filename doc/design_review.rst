@@ -48,14 +48,14 @@ this project exercises the case today.
      - Start-up is judged against the working-point current of an .op with a nodeset, and the run
        length is printed when it is never reached; row ``bias_startup_off`` bounds the start-up
        branch at 1% of the core current at the end of the run.
-     - ``startup`` bench at every corner; no planted start-up fault yet
+     - ``startup`` bench at every corner; fault ``startup_cut`` (see R1 below)
    * - DR5
      - A 1.0 mV comparator pair (30 um2) and 63 DAC switch drains on the post-amplifier output pull the
        channel to about 188 MHz at tt.
      - degrades bandwidth margin
      - Comparator pair budgeted at 2.0 mV (near 8 um2); DAC switches sit behind the coupling; stage 2's
        real load (about 220 fF) is in the budget with R_L2 near 1 kOhm.
-     - ``ac`` bandwidth at every corner, on the schematic; the extracted core is not built yet
+     - ``ac`` bandwidth at every corner with the comparator and DAC extracted (see X3 below)
    * - DR6
      - Thresholds follow the beta multiplier's I x R over temperature (Vth_L about 45 to 73 mV). At ff_hot
        a 2 uA echo 1 us after a 10 mA echo loses a further 13 mV to baseline shift with a 160 kHz
@@ -91,10 +91,10 @@ A second reading of the plan against the specification added the case below.
      - a wrong threshold passes every row
      - ``ac`` measures both DACs at the six one-bit codes and the nominal code at every corner. Each
        one-bit threshold must lie within 10% (at least half an LSB) of its weight times the LSB
-       measured at the nominal code, and that LSB within 15% of the expected LSB of the corner
-       (2 mV and 8 mV at tt). Row ``dac_codes`` asks all 14 to hold.
-     - ``ac`` at every corner, row ``dac_codes``; fault ``dac_bits_swapped`` (bits 2 and 3 swapped,
-       bit 0 tied off) judged on it
+       measured at the nominal code, and the nominal thresholds within 45 to 67 mV and 320 to
+       480 mV (see R3 below). Row ``dac_codes`` asks all 14 to hold.
+     - ``ac`` at every corner, row ``dac_codes``; fault ``dac_bits_swapped`` (the weights of bits 2
+       and 3 swapped in the schematic and the layout alike, so LVS still matches) judged on it
 
 The landed channel was read against its benches and run at the crossed corners. Each row gives the
 case that failed or proved nothing, the fix, and the test or run that covers it now. Crossed corners
