@@ -62,7 +62,8 @@ Stage 2 tail out of saturation at ss_hot
 Input high-pass corner above 1 MHz with low-resistance passives
    The input coupling gave 1018 kHz at ff_cold and 1001.5 kHz with ss transistors and bcs passives at
    85 C (``postamp_block``), against a corner that must stay below 1 MHz. The common-mode resistors
-   are 189 um long (99 kOhm), for 785 kHz at tt, 971 kHz at ff_cold and 646 kHz at ss_hot.
+   are 189 um long (99 kOhm). With the wider stage 1 pair of the later gain rework the corner is
+   738 kHz at tt, 903 kHz at ff_cold, 612 kHz at ss_hot and at most 915 kHz at the crossings.
 
 Bias
 ----

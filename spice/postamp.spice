@@ -1,9 +1,9 @@
 .subckt postamp inp inn outp outn vdd vss ibias vcm
 
 * input coupling and common mode
-* 2 pf, high-pass corner 0.79 mhz at tt, under 1 mhz at bcs passives
+* 2 pf, high-pass corner 0.74 mhz at tt, under 1 mhz at bcs passives
 xccp gp inp cap_cmim w=36.5u l=36.5u
-* 2 pf, high-pass corner 0.79 mhz at tt, under 1 mhz at bcs passives
+* 2 pf, high-pass corner 0.74 mhz at tt, under 1 mhz at bcs passives
 xccn gn inn cap_cmim w=36.5u l=36.5u
 * 99 kohm with the coupling cap
 xrcmp gp vcm vss rppd w=0.5u l=189u b=0
