@@ -26,3 +26,20 @@ def write_stops(path, stop1, stop2, stop3, end, stop3_at_rest_high=True):
         handle.write("time v(stop1) v(stop2) v(stop3)\n")
         for row in zip(grid, *columns):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def swap_stop1_and_stop3(path):
+    """Rewrites a wrdata-style stop file with its stop1 and stop3 columns exchanged."""
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    path.write_text("\n".join([lines[0]] + [" ".join([row[0], row[3], row[2], row[1]]) for row in rows]) + "\n")
+
+
+def printed_figures(text):
+    """The 'name = number' lines of a post script's output."""
+    found = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found[name.strip()] = float(value)
+    return found

@@ -2,7 +2,7 @@ import pytest
 
 from measure import echo
 from measure.waves import MeasureError
-from tests.synthetic import write_stops
+from tests.synthetic import printed_figures, swap_stop1_and_stop3, write_stops
 
 END = 7e-6
 
@@ -30,12 +30,7 @@ def figures(tmp_path, capsys, monkeypatch, stops, end=END):
     write_stops(tmp_path / "echo.txt", *stops, end)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert echo.main(str(tmp_path)) == 0
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return printed_figures(capsys.readouterr().out)
 
 
 def run(tmp_path, capsys, monkeypatch, stops, end=END):
@@ -65,12 +60,8 @@ def test_stop2_after_stop3_is_out_of_order(tmp_path, capsys, monkeypatch):
 
 
 def test_swapped_stop1_and_stop3_columns(tmp_path, capsys, monkeypatch):
-    stop1, stop2, stop3 = train()
-    write_stops(tmp_path / "echo.txt", stop1, stop2, stop3, END)
-    path = tmp_path / "echo.txt"
-    lines = path.read_text().splitlines()
-    rows = [line.split() for line in lines[1:]]
-    path.write_text("\n".join([lines[0]] + [" ".join([r[0], r[3], r[2], r[1]]) for r in rows]) + "\n")
+    write_stops(tmp_path / "echo.txt", *train(), END)
+    swap_stop1_and_stop3(tmp_path / "echo.txt")
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     echo.main(str(tmp_path))
     out = capsys.readouterr().out

@@ -3,7 +3,7 @@ import pytest
 
 from measure import walk
 from measure.waves import MeasureError
-from tests.synthetic import write_stops
+from tests.synthetic import printed_figures, swap_stop1_and_stop3, write_stops
 
 END = 60e-9
 
@@ -21,14 +21,9 @@ def write_echo(path, delay, width, rise=None, swap=False):
     stop1 = walk.ECHO_HALF_RISE + delay
     stop3 = stop1 + width
     stop2 = [stop1 + rise, stop3 - 0.1e-9] if rise is not None else []
+    write_stops(path, [stop1, stop3], stop2, [stop1, stop3], END)
     if swap:
-        write_stops(path, [stop1, stop3], stop2, [stop1, stop3], END, stop3_at_rest_high=True)
-        text = path.read_text().splitlines()
-        rows = [line.split() for line in text[1:]]
-        swapped = [" ".join([r[0], r[3], r[2], r[1]]) for r in rows]
-        path.write_text("\n".join([text[0]] + swapped) + "\n")
-    else:
-        write_stops(path, [stop1, stop3], stop2, [stop1, stop3], END)
+        swap_stop1_and_stop3(path)
 
 
 def make_run(folder, check_offsets=None, table_widths=None, swap_table=None):
@@ -44,12 +39,7 @@ def make_run(folder, check_offsets=None, table_widths=None, swap_table=None):
 def figures(capsys, folder, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert walk.main(str(folder)) == 0
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name.strip()] = float(value)
-    return found
+    return printed_figures(capsys.readouterr().out)
 
 
 def test_amplitudes_span_two_microamps_to_ten_milliamps():

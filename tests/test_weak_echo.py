@@ -2,7 +2,7 @@ import pytest
 
 from measure import walk, weak_echo
 from measure.waves import MeasureError
-from tests.synthetic import write_stops
+from tests.synthetic import printed_figures, swap_stop1_and_stop3, write_stops
 
 END = 30e-9
 STOP1 = walk.ECHO_HALF_RISE + 0.9e-9
@@ -12,17 +12,10 @@ def figures(tmp_path, capsys, monkeypatch, stop1, stop3, swap=False):
     path = tmp_path / "weak_echo.txt"
     write_stops(path, stop1, [], stop3, END)
     if swap:
-        lines = path.read_text().splitlines()
-        rows = [line.split() for line in lines[1:]]
-        path.write_text("\n".join([lines[0]] + [" ".join([r[0], r[3], r[2], r[1]]) for r in rows]) + "\n")
+        swap_stop1_and_stop3(path)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert weak_echo.main(str(tmp_path)) == 0
-    found = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            found[name] = float(value)
-    return found
+    return printed_figures(capsys.readouterr().out)
 
 
 def test_one_echo_gives_its_delay_and_width(tmp_path, capsys, monkeypatch):
