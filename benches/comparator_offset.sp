@@ -25,8 +25,8 @@ erbn rbn vcm diff 0 -0.5
 * coupling and r_b as drawn in threshold_dac
 xcp postp inp cap_cmim w=34u l=34u
 xcn postn inn cap_cmim w=34u l=34u
-xrp inp rbp 0 rppd w=0.5u l=197u b=0
-xrn inn rbn 0 rppd w=0.5u l=197u b=0
+xrp inp rbp 0 rppd w=0.5u l=49.25u b=0
+xrn inn rbn 0 rppd w=0.5u l=49.25u b=0
 
 xdut inp inn out outb vdd 0 ibias comparator
 

@@ -119,9 +119,9 @@ NMOS unit current 32% high
 
 Coupling corner low at the slow corners
    With 2 pF couplings and the comparator's input capacitance the corner was 0.73 MHz at tt and
-   0.60 MHz at ss_hot. The couplings are 1.73 pF, for 0.83 MHz at tt, 0.69 MHz at ss_hot and
-   1.02 MHz at ff_cold (``comparator_block``). No value fits 0.7 to 1 MHz at every corner, because
-   rppd and cap_cmim both move 10% the same way; this stands in the open items.
+   0.60 MHz at ss_hot, and 1.73 pF couplings gave 0.83 MHz at tt, 0.69 MHz at ss_hot and 1.02 MHz at
+   ff_cold. No value fits 0.7 to 1 MHz at every corner, because rppd and cap_cmim both move 10% the
+   same way. The corner is now near 3 MHz for the overload recovery (see Channel).
 
 Channel transients too slow for CI
    With one subcircuit instance a unit (63 a side, 441 devices a DAC) a 30 ns channel transient took
@@ -147,16 +147,18 @@ Channel
 -------
 
 Baseline shift after an overload
-   A 2 uA echo 1 us after the 10 mA echo tripped 125.7 ps earlier and was 251 ps wider than the first
-   2 uA echo (``echo`` at tt, schematic). The input coupling of the post-amp charges during the
-   clipped echo, and its tail (30 mV at the stage 1 inputs 20 ns after the echo) drives the post-amp
-   output to -300 mV, which decays with the 190 ns time constant. The comparator coupling, the second
-   high-pass of equal time constant, turns that long negative excursion into a positive tail, 6.2 mV
-   toward the threshold 1 us later. A baseline shift moves width and delay together, as a larger
-   echo would: the Walk_vs_Width table of the ``walk`` run at tt takes back 142.9 ps of the 125.7 ps,
-   which leaves +17.2 ps (+20.5 ps for the echo after 1 mA). Both corners are held below 1 MHz and
-   near 0.8 MHz, and the clipped width must keep encoding amplitude, so the shift is printed as
-   ``recovery_shift_ps`` and not reduced.
+   A 2 uA echo 1 us after the 10 mA echo tripped earlier and was wider than the first 2 uA echo:
+   125.7 ps and 251 ps at tt, and after the front-end gain rework 147.9 ps and 310.5 ps at tt and
+   225.2 ps and 487.4 ps at ss_hot (``echo``, extracted core). The input coupling of the post-amp
+   charges during the clipped echo, and its tail drives the post-amp output to -300 mV, which decays
+   with the coupling's 200 ns time constant. The comparator coupling had the same time constant, and
+   it turned that long negative excursion into a positive tail toward the threshold, 6.2 mV 1 us later
+   at tt. A baseline shift moves width and delay together, as a larger echo would, but the
+   Walk_vs_Width table of each corner took back only part of it and left +26.4 ps at tt, +42.2 ps at
+   ss_cold and +50.8 ps at ss_hot. R_B is now 25 kOhm (units of 40 nA from a 25-unit reference
+   diode, so the thresholds stay put), which puts the comparator coupling's corner near 3 MHz. The
+   post-amp's slow tail then reaches the comparator as its derivative, and the shift at ss_hot fell to
+   27.8 ps (schematic DAC). The post-amp input corner stays under 1 MHz, as it must.
 
 Layout
 ------
@@ -189,8 +191,9 @@ Comparator tracks meeting near the spines
 
 R_B high by its extra contacts
    Each R_B drawn as four interdigitated segments read 0.42% high (57.29 against 57.05 mV), because
-   the six extra heads add 420 Ohm a side. Each segment is 0.205 um shorter, which holds the threshold
-   within 0.01 mV at tt, ss_cold and ff_hot.
+   the six extra heads add 420 Ohm a side. With R_B at 25 kOhm the extra heads were 1.7%, beyond the
+   1% that LVS allows on the merged length, so the schematic writes R_B as the same four segments of
+   12.105 um, on the 5 nm grid.
 
 Comparator inputs loaded by the DAC wiring
    With R_B and the couplings at the far end of the DAC the comparator inputs carried 88 and 99 fF of

@@ -162,9 +162,11 @@ temperatures (``ss_bcs_cold``, ``ss_bcs_hot``, ``ff_wcs_cold``, ``ff_wcs_hot``),
        at tt): the two equal high-pass corners in cascade leave 6.2 mV of baseline shift toward the
        threshold.
      - eats residual walk budget
-     - Printed as ``recovery_shift_ps``; the cause and the share that the width table takes back
-       (all but +17 to +20 ps at tt) are in the design notes. Not reduced, because both corners are
-       held under 1 MHz and the clipped width must keep encoding amplitude.
+     - Printed as ``recovery_shift_ps``. After the front-end gain rework the shift grew to 225 ps at
+       ss_hot, of which the width table left +50.8 ps. R_B of 25 kOhm moves the comparator coupling
+       corner to about 3 MHz, so the post-amp's slow tail reaches the comparator as its derivative;
+       the post-amp input corner stays under 1 MHz. This departs from the plan's 0.7 to 1 MHz for the
+       comparator coupling, and stands in the open items.
      - ``echo`` at every corner, figures ``recovery_shift_ps`` and ``recovery_widening_ps``
    * - R7
      - Magic extracts each finger as a device: 727 devices in the DAC and 131 in the comparator made a

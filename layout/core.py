@@ -369,8 +369,8 @@ def threshold_dac():
     row_source_p = 40.5
     rail_vdd = (41.0, 43.7)
 
-    # reference diode, 100 units below the vss rail
-    reference = strapped_row(cell, "nmos", -3.5, True, 0.0, [(25, 8, 25, {"diode": True})] * 4)
+    # reference diode, 25 units below the vss rail
+    reference = strapped_row(cell, "nmos", -3.5, True, 0.0, [(25, 8, 25, {"diode": True})])
     right_reference = reference[-1].gate_right
 
     # sink units, common centroid by bit with a dummy at each end
@@ -410,12 +410,10 @@ def threshold_dac():
     port(cell, "vss", 1, -1.5, -1.0)
 
     # cascode reference and the pmos reference branch
-    diodes = strapped_row(cell, "nmos", row_n, False, 0.0,
-                          [(50, 1, 50, {"diode": True}), (50, 1, 50, {"diode": True}), (20, 1, 20, {})])
-    for device in diodes[:2]:
-        stub(device.columns[0], device.far, track_gn, 4, "gn")
-        stub(device.gate_x, device.gate, track_iref, 2, "iref")
-    cascode_p = diodes[2]
+    cascode_n, cascode_p = strapped_row(cell, "nmos", row_n, False, 0.0,
+                                        [(25, 1, 25, {"diode": True}), (20, 1, 20, {})])
+    stub(cascode_n.columns[0], cascode_n.far, track_gn, 4, "gn")
+    stub(cascode_n.gate_x, cascode_n.gate, track_iref, 2, "iref")
     stub(cascode_p.columns[0], cascode_p.far, track_gpc, 4, "gpc")
     stub(cascode_p.near_x, cascode_p.near, track_gp, 2, "gp")
     stub(cascode_p.gate_x, cascode_p.gate, track_iref, 2, "iref")
@@ -485,8 +483,8 @@ def threshold_dac():
 
     # r_b, four series segments a side, interdigitated, beside the switches to keep outp and outn short
     x_r = right_p + 5.0
-    # each segment 0.205 um short: the three extra pairs of end contacts add 420 ohm to a side
-    segment = 197.0 / 4 - 0.205
+    # four segments with their own heads give the 25 kohm of one 49.25 um resistor; on the 5 nm grid
+    segment = 12.105
     bottom, top_end = 14.0, 14.0 + segment
     columns = [x_r + 2.0 * j for j in range(8)]
     pads = {}

@@ -1,22 +1,35 @@
 .subckt threshold_dac inp inn outp outn rbp rbn b5 b4 b3 b2 b1 b0 iref vdd vss
 
 * coupling
-* 1.73 pF, 0.83 MHz at tt with r_b, top plate on the comparator side
+* 1.73 pF, top plate on the comparator side
 xcp outp inp cap_cmim w=34u l=34u
-* 1.73 pF, 0.83 MHz at tt with r_b, top plate on the comparator side
+* 1.73 pF, top plate on the comparator side
 xcn outn inn cap_cmim w=34u l=34u
 
 * input bias resistors
-* 100 kohm with the coupling
-xrp outp rbp vss rppd w=0.5u l=197u b=0
-* 100 kohm with the coupling
-xrn outn rbn vss rppd w=0.5u l=197u b=0
+* r_b, 25 kohm as four interdigitated segments a side, a 3 mhz corner with the coupling, so the
+* post-amp's slow tail after an overload reaches the comparator as its derivative
+xrp1 outp rbp1 vss rppd w=0.5u l=12.105u b=0
+* r_b segment
+xrp2 rbp1 rbp2 vss rppd w=0.5u l=12.105u b=0
+* r_b segment
+xrp3 rbp2 rbp3 vss rppd w=0.5u l=12.105u b=0
+* r_b segment
+xrp4 rbp3 rbp vss rppd w=0.5u l=12.105u b=0
+* r_b segment
+xrn1 outn rbn1 vss rppd w=0.5u l=12.105u b=0
+* r_b segment
+xrn2 rbn1 rbn2 vss rppd w=0.5u l=12.105u b=0
+* r_b segment
+xrn3 rbn2 rbn3 vss rppd w=0.5u l=12.105u b=0
+* r_b segment
+xrn4 rbn3 rbn vss rppd w=0.5u l=12.105u b=0
 
 * reference
-* 100 units in parallel
-xm1 gn gn vss vss sg13_lv_nmos w=100u l=8u ng=100
-* 100 unit cascodes, sets the cascode gate
-xm16 iref iref gn vss sg13_lv_nmos w=100u l=1u ng=100
+* 25 units in parallel, 40 nA a unit for the 25 kohm r_b
+xm1 gn gn vss vss sg13_lv_nmos w=25u l=8u ng=25
+* 25 unit cascodes, sets the cascode gate
+xm16 iref iref gn vss sg13_lv_nmos w=25u l=1u ng=25
 * 20 units, current for the pmos reference
 xm2 gpc gn vss vss sg13_lv_nmos w=20u l=8u ng=20
 * 20 unit cascodes
