@@ -30,7 +30,7 @@ The two comparators and their threshold DACs are the drawn core, drawn once each
 
 ![drawn core](doc/core.png)
 
-The picture (`python3 doc/plot_core.py` after `make layout`) shows the threshold DAC above the comparator; the comparator is enlarged about eight times to the DAC's width.
+The picture (`klayout -zz -r doc/plot_core.py` after `make layout`, with `KLAYOUT_PATH` as in the Makefile) shows the threshold DAC above the comparator; the comparator is enlarged about eight times to the DAC's width.
 
 ## Use
 
