@@ -157,8 +157,10 @@ Baseline shift after an overload
    Walk_vs_Width table of each corner took back only part of it and left +26.4 ps at tt, +42.2 ps at
    ss_cold and +50.8 ps at ss_hot. R_B is now 25 kOhm (units of 40 nA from a 25-unit reference
    diode, so the thresholds stay put), which puts the comparator coupling's corner near 3 MHz. The
-   post-amp's slow tail then reaches the comparator as its derivative, and the shift at ss_hot fell to
-   27.8 ps (schematic DAC). The post-amp input corner stays under 1 MHz, as it must.
+   post-amp's slow tail then reaches the comparator as its derivative. In the clean-clone CI run of
+   2026-12-20 (extracted core) the shift is 15.7 ps at tt and at most 30.4 ps (ss_hot), and after
+   each corner's own table +3.6 to +14.6 ps remain. The post-amp input corner stays under 1 MHz, as
+   it must.
 
 Layout
 ------
