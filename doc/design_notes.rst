@@ -52,7 +52,8 @@ Gain and bandwidth short with the drawn core
    gave 36.5 kOhm with ss transistors and bcs passives at -40 C and 133.8 MHz with ff transistors and
    wcs passives at 85 C. Stage 2 runs 1.2 mA through a 60 um pair into 0.7 kOhm, and stage 1 0.6 mA
    through a 72 um pair into 1.1 kOhm, which with R_F of 5 kOhm gives 48.6 kOhm and 186.6 MHz at
-   those crossings (``ac``, extracted core) for 0.76 mW more at tt.
+   those crossings (``ac``, extracted core) for 0.76 mW more at tt, and 46.6 kOhm and 189.4 MHz
+   with the later 25 kOhm R_B.
 
 Stage 2 tail out of saturation at ss_hot
    A first rework put 1.3 kOhm of R_L1 at 0.3 mA a side, and the stage 2 tail kept only 31 mV of
@@ -85,8 +86,8 @@ Thresholds followed temperature
    40.0 mV at ss_cold to 78.4 mV at ff_hot, and from 41.1 to 77.3 mV at the crossings. The reference
    now holds a node at the V_GS of a wide NMOS in deep weak inversion, which falls with temperature,
    plus the drop of one core unit (PTAT) across a 380 um rppd, and a follower sets the reference
-   current through an rppd of R_B's width. Vth_L then spans 51.5 to 61.1 mV and Vth_U 365.6 to
-   431.4 mV over every corner and crossing. What remains comes from the core's supply sensitivity
+   current through an rppd of R_B's width. Vth_L then spans 51.6 to 61.0 mV and Vth_U 364.7 to
+   430.2 mV over every corner and crossing (``ac`` and ``make crossings``, extracted core). What remains comes from the core's supply sensitivity
    (its current rises 4.7% from 1.14 to 1.26 V at ss_cold), the passive corner (about 3%) and ss
    against ff (about 5%).
 
@@ -224,6 +225,12 @@ Start-up time below zero
 
 Benches
 -------
+
+Start-up time taken for a unit slip
+   A released core starts in 8 to 18 ns, and 7.7 ns with ff transistors, wcs passives and -40 C was
+   read by the sign-off command as a figure printed without its unit's prefix, because it lies more
+   than three decades under the 10 us row, so the row went unmeasured there. The ``startup`` bench
+   declares ``start_us`` as printed in microseconds.
 
 Held-off operating point did not converge
    With the bias core held off every bias current is zero and most nodes float, and at ss with

@@ -132,8 +132,8 @@ temperatures (``ss_bcs_cold``, ``ss_bcs_hot``, ``ff_wcs_cold``, ``ff_wcs_hot``),
        2 uA echo altogether.
      - blocks the function at ff_hot over mismatch
      - The DAC reference is V_GS of a wide NMOS in weak inversion plus a PTAT drop, over an rppd of
-       R_B's width, so the threshold follows only the ratio of two rppd resistors: 51.5 to 61.1 mV and
-       365.6 to 431.4 mV over every corner and crossing.
+       R_B's width, so the threshold follows only the ratio of two rppd resistors: 51.6 to 61.0 mV and
+       364.7 to 430.2 mV over every corner and crossing.
      - rows ``threshold_low`` (45 to 67 mV) and ``threshold_high`` (320 to 480 mV) from ``ac`` at
        every corner; rows ``weak_echo`` (ten samples at tt, ss_cold, ff_hot) and
        ``weak_echo_low_supply`` (ten samples at ff_hot with 1.14 V)
@@ -189,7 +189,7 @@ temperatures (``ss_bcs_cold``, ``ss_bcs_hot``, ``ff_wcs_cold``, ``ff_wcs_hot``),
        both lower the post-amp's gain, and the sign-off corners never pair them.
      - misses a row at a crossing
      - R_F of 5 kOhm with the gain moved into the post-amp: stage 1 at 0.6 mA into 1.1 kOhm, stage 2 at
-       1.2 mA into 0.7 kOhm. 48.6 kOhm there.
+       1.2 mA into 0.7 kOhm. 46.6 kOhm there, with R_B of R6.
      - ``ac`` at every corner, row ``transimpedance``; ``make crossings``
    * - X3
      - Bandwidth was 142.9 MHz with ff transistors and wcs passives at 85 C (133.8 MHz extracted), and
@@ -197,7 +197,7 @@ temperatures (``ss_bcs_cold``, ``ss_bcs_hot``, ``ff_wcs_cold``, ``ff_wcs_hot``),
        load stage 2 with about 330 fF, and at that crossing the TIA cascode sits in triode.
      - misses a row at a crossing, and nearly at ff_hot
      - The stage 2 rework of X2 with a lower R_L2, a 6 kOhm TIA output shunt and a 9 kOhm cascode-gate
-       resistor: 185.9 MHz there and 212.7 MHz at ff_hot, extracted core.
+       resistor: 189.4 MHz there and 219 MHz at ff_hot, extracted core.
      - ``ac`` at every corner, row ``bandwidth``; ``make crossings``
    * - X4
      - With the core held off, the ``startup`` transient's operating point failed to converge at ss
@@ -206,7 +206,7 @@ temperatures (``ss_bcs_cold``, ``ss_bcs_hot``, ``ff_wcs_cold``, ``ff_wcs_hot``),
      - 1 TOhm from every node to ground in the ``startup`` deck.
      - ``startup`` at every corner; ``make crossings``
    * - X5
-     - No failure at sf and fs. The comparator's out and outb paths differ by up to 847 ps at 5 mV
+     - No failure at sf and fs. The comparator's out and outb paths differ by up to 764 ps at 5 mV
        overdrive with ss transistors and bcs passives at 85 C, where its systematic offset is 1.6 mV.
      - none: stop1 and stop3 come from one comparator, and each corner's table takes the skew
      - none
@@ -229,92 +229,92 @@ comparator and DAC, schematic TIA, post-amp and bias):
      - branch (%)
 
    * - ss_cold_hv
-     - 75.4
-     - 256.6
+     - 72.9
+     - 262.0
      - 68.1
      - 61.0
-     - 431.4
+     - 430.2
      - 1.055
      - 11
      - 0.24
    * - ff_hot_lv
-     - 50.7
-     - 211.0
+     - 48.9
+     - 217.8
      - 79.6
-     - 56.6
-     - 374.8
+     - 53.0
+     - 371.3
      - 1.103
      - 13
      - 0.13
    * - ss_bcs_cold
-     - 48.6
-     - 276.8
+     - 46.6
+     - 287.4
      - 71.4
-     - 60.8
-     - 428.9
+     - 61.0
+     - 428.5
      - 1.059
      - 14
      - 0.15
    * - ss_bcs_hot
-     - 48.9
-     - 245.9
+     - 47.1
+     - 252.7
      - 76.2
-     - 61.1
-     - 430.4
+     - 60.9
+     - 427.4
      - 1.160
      - 18
      - 0.07
    * - ff_wcs_cold
-     - 81.3
-     - 238.3
+     - 78.8
+     - 243.1
      - 70.2
-     - 51.5
-     - 365.6
+     - 51.6
+     - 365.0
      - 0.994
      - 8
      - 0.33
    * - ff_wcs_hot
-     - 72.9
-     - 185.9
+     - 70.9
+     - 189.4
      - 78.9
-     - 57.2
-     - 370.6
+     - 52.2
+     - 364.7
      - 1.105
      - 11
      - 0.19
    * - sf_cold
-     - 59.4
-     - 255.0
+     - 57.4
+     - 261.4
      - 71.0
-     - 58.5
-     - 413.5
+     - 58.6
+     - 412.8
      - 1.048
      - 12
      - 0.23
    * - sf_hot
-     - 58.3
-     - 229.1
+     - 56.5
+     - 234.1
      - 75.8
-     - 58.9
-     - 414.1
+     - 58.4
+     - 411.7
      - 1.150
      - 15
      - 0.10
    * - fs_cold
-     - 60.5
-     - 246.7
+     - 58.5
+     - 252.3
      - 71.7
-     - 52.3
-     - 369.8
+     - 52.4
+     - 369.1
      - 0.995
      - 10
      - 0.18
    * - fs_hot
-     - 57.5
-     - 211.2
+     - 55.8
+     - 216.5
      - 77.4
-     - 54.4
-     - 369.2
+     - 52.1
+     - 366.2
      - 1.101
      - 14
      - 0.10
