@@ -67,11 +67,11 @@ The two comparators and their threshold DACs are the drawn core, drawn once each
 
 ![drawn core](doc/core.png)
 
-The picture (`klayout -zz -r doc/plot_core.py` after `make layout`, with `KLAYOUT_PATH` as in the Makefile) shows the threshold DAC above the comparator; the comparator is enlarged about eight times to the DAC's width.
+The picture (`klayout -zz -r doc/plot_core.py` after `make layout`, with `KLAYOUT_PATH` as in the Makefile) shows the threshold DAC above the comparator; the comparator is enlarged about seven times to the DAC's width.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with numpy and pytest, GNU make, and `signoff`, the sign-off command installed on the design machines. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (the drawing script and the core picture), Magic and Netgen (used by `signoff` for extraction and LVS), Python 3 with numpy and pytest (matplotlib for the walk plot alone), GNU make, and `signoff`, the sign-off command installed on the design machines. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Build the drawn core and its merged extraction first, then run the walk bench, the main job, at the typical corner (or `CORNER=ss_cold` and so on):
 
