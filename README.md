@@ -98,4 +98,4 @@ The channel holds no logic: the DAC codes are static pins, so no logic bench, re
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`) and the drawn core (`core.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the walk plot and the drawn core |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run above took 1097 s (18 minutes) of wall time on 8 cores, and its simulations used 7354 s of CPU time (user and system), so a 2-core machine needs a little over an hour.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. Two clean-clone runs of the same design on 2026-12-20, with identical figures, took 1097 s and 1430 s of wall time on 8 cores, and their simulations used 7354 s and 9477 s of CPU time (user and system), so a 2-core machine needs about 80 minutes of its 2 hours.
