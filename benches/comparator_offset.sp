@@ -22,7 +22,7 @@ vdiff diff 0 0
 erbp rbp vcm diff 0 0.5
 erbn rbn vcm diff 0 -0.5
 
-* coupling and r_b as drawn in threshold_dac
+* coupling and r_b of threshold_dac, r_b as one resistor of the same value
 xcp postp inp cap_cmim w=34u l=34u
 xcn postn inn cap_cmim w=34u l=34u
 xrp inp rbp 0 rppd w=0.5u l=49.25u b=0
