@@ -1,6 +1,7 @@
 import os
 import sys
 
+from measure.walk import echo_timing
 from measure.waves import MeasureError, run_post, stop_edges, supply_volts
 
 # echo train, as in benches/echo.sp: a quiet window, then one echo a window
@@ -34,18 +35,17 @@ def correct_windows(edges):
 def recovery_shift(edges):
     """stop1 time and width of each later 2 uA echo against the first one, as (index, shift, width change).
 
-    Each shift is taken from the window start, so the echoes' own placement cancels; a 2 uA window that
-    lacks exactly one stop1 and one stop3 gives None.
+    Each window's edges are timed by the walk bench's rule, so a 2 uA window that lacks exactly one stop1
+    then one stop3 gives None; the echoes' fixed placement cancels in the differences.
     """
     weak = [index for index, amplitude in enumerate(AMPLITUDES) if amplitude == AMPLITUDES[1]]
     timing = {}
     for index in weak:
         start, end = index * WINDOW, (index + 1) * WINDOW
-        stop1 = [time - start for time in edges["stop1"] if start <= time < end]
-        stop3 = [time - start for time in edges["stop3"] if start <= time < end]
-        if len(stop1) != 1 or len(stop3) != 1 or stop3[0] <= stop1[0]:
+        window = {name: [time - start for time in times if start <= time < end] for name, times in edges.items()}
+        timing[index] = echo_timing(window)
+        if timing[index] is None:
             return None
-        timing[index] = (stop1[0], stop3[0] - stop1[0])
     first = timing[weak[0]]
     return [(index, timing[index][0] - first[0], timing[index][1] - first[1]) for index in weak[1:]]
 
