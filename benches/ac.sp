@@ -30,6 +30,8 @@ vrefh_loop refh_loop 0 0.5
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * thresholds at the one-bit codes and the nominal codes
 foreach code 01 02 04 08 16 32
@@ -57,6 +59,7 @@ print vth_low_mv vth_high_mv
 ac dec 40 100k 3g
 let zt = vm(xdut.cmp_low_p, xdut.cmp_low_n)
 meas ac zt_mid find zt at=20meg
+wrdata zt_curve.txt zt
 let transimpedance_kohm = zt_mid / 1e3
 let zt_corner = zt_mid / sqrt(2)
 meas ac bandwidth when zt=zt_corner fall=1 from=20meg
