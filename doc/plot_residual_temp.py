@@ -1,0 +1,24 @@
+"""Draws doc/residual_temp.png from the model_walk run of a sign-off run: python3 doc/plot_residual_temp.py RUN_FOLDER."""
+import os
+
+import plotting
+from measure.runs import read_residual, run_root
+
+
+def main(folder):
+    curves = read_residual(os.path.join(run_root(folder), "spec", "model_walk", "tt", "model_walk_residual.txt"))
+    figure, axis = plotting.new_figure()
+    for temperature, (amplitudes, residuals) in curves.items():
+        axis.semilogx(amplitudes, residuals, label=f"{temperature:g} C")
+    for bound in (100, -100):
+        axis.axhline(bound, color="tab:red", linestyle=":")
+    axis.set_xlabel("echo amplitude (uA)")
+    axis.set_ylabel("residual walk (ps)")
+    axis.set_title("Residual walk with the 27 C table, tt, 116 amplitudes")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    plotting.save(figure, "residual_temp.png", "plot_residual_temp.py", folder, "model_walk bench, model")
+
+
+if __name__ == "__main__":
+    plotting.run(main, "plot_residual_temp.py")
