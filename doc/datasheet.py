@@ -1,0 +1,463 @@
+"""Writes doc/datasheet.md from whole sign-off runs: python3 doc/datasheet.py [TOKSTOP_RUN CORE_RUN] [--output FILE]."""
+import argparse
+import collections
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from measure import walk  # noqa: E402
+from measure.runs import (channel_source, printed_figure, read_config, read_pending, read_report,  # noqa: E402
+                          read_table, read_text, read_values, run_name, summarise, TYPICAL)
+from measure.waves import MeasureError  # noqa: E402
+
+CHANNEL = "signoff/tokstop.toml"
+CORE = "signoff/core.toml"
+MODEL_BENCHES = ("model", "model_walk")
+
+PINS = [
+    ("iin", "input", "detector current into the channel, from a photodiode of about 2 pF"),
+    ("code_l5 .. code_l0", "input", "low threshold code at static CMOS levels, code_l5 the MSB, nominal 28"),
+    ("code_u5 .. code_u0", "input", "high threshold code at static CMOS levels, code_u5 the MSB, nominal 50"),
+    ("stop1", "output", "rises when the echo crosses Vth_L upwards"),
+    ("stop2", "output", "rises when the echo crosses Vth_U upwards, for larger echoes only"),
+    ("stop3", "output", "complement of stop1, rises when the echo falls back through Vth_L"),
+    ("vdd", "supply", "1.2 V supply"),
+    ("vss", "supply", "ground"),
+]
+
+# figure, parameter, unit; printed by the benches but judged by no row
+PRINTED = [
+    ("walk.walk_range_ps", "Walk before compensation, 2 uA to 10 mA", "ps"),
+    ("echo.recovery_shift_ps", "stop1 shift of a 2 uA echo after an overload", "ps"),
+    ("model.model_zt_kohm", "Model transimpedance", "kOhm"),
+    ("model_walk.transfer_plus9_ps", "Residual walk with a transferred table, +9 case", "ps"),
+    ("model_walk.transfer_minus9_ps", "Residual walk with a transferred table, -9 case", "ps"),
+]
+
+PARAMETERS = {
+    "transimpedance": "Transimpedance, midband, at the low comparator input",
+    "bandwidth": "Bandwidth, -3 dB, with 2 pF at the input",
+    "tia_phase_margin": "TIA loop phase margin",
+    "noise": "Input-referred noise, integrated to 1 GHz",
+    "input_clamp": "Input node peak during a 10 mA echo",
+    "threshold_low": "Vth_L at code 28",
+    "threshold_high": "Vth_U at code 50",
+    "dac_codes": "DAC codes within tolerance, of 14",
+    "offset_low": "Low comparator offset sigma, in its threshold network",
+    "offset_high": "High comparator offset sigma, in its threshold network",
+    "comparator_offset": "Comparator offset sigma, one comparator alone",
+    "dac_dnl": "DAC largest DNL over codes 0 to 63, one DAC alone",
+    "weak_echo": "2 uA echo with exactly one stop1 and one stop3 (1 when it has)",
+    "weak_echo_low_supply": "2 uA echo with exactly one stop1 and one stop3 (1 when it has), 1.14 V",
+    "width_table": "Table amplitudes with one stop1 and one stop3, of 13",
+    "width_rising": "Rising width steps between table amplitudes, of 12",
+    "residual_walk": "Residual walk after the table, 12 check amplitudes",
+    "function_typical": "Correct echo windows, of 7, typical corner",
+    "function": "Correct echo windows, of 7",
+    "power": "Idle power",
+    "bias_startup": "Bias start-up from a held core",
+    "bias_startup_off": "Start-up branch current at the end, share of the core bias",
+    "model_stop1": "Model stop1 delay against the transistors, 13 table amplitudes",
+    "residual_walk_temperature": "Residual walk at -40 and 85 C with the 27 C table, 116 amplitudes",
+}
+
+GROUPS = [
+    ("Front end", ["transimpedance", "bandwidth", "tia_phase_margin", "noise", "input_clamp"]),
+    ("Thresholds and comparators", ["threshold_low", "threshold_high", "dac_codes", "offset_low", "offset_high",
+                                    "comparator_offset", "dac_dnl", "weak_echo", "weak_echo_low_supply"]),
+    ("Timing and walk", ["width_table", "width_rising", "residual_walk", "walk.walk_range_ps", "function_typical",
+                         "function", "echo.recovery_shift_ps"]),
+    ("Supply and bias", ["power", "bias_startup", "bias_startup_off"]),
+    ("Model", ["model_stop1", "model.model_zt_kohm", "residual_walk_temperature", "model_walk.transfer_plus9_ps",
+               "model_walk.transfer_minus9_ps"]),
+]
+
+NOT_MEASURED = "not measured"
+
+
+class Run:
+    """One whole sign-off run of a configuration and the files it left."""
+
+    def __init__(self, config, folder):
+        self.config_path = config
+        self.folder = folder
+        self.config = read_config(config, ROOT)
+        self.corners = [corner["name"] for corner in self.config["corners"]]
+        self.report = read_report(os.path.join(folder, "report.json"))
+        self.values = read_values(os.path.join(folder, "spec", "values.csv"), self.corners)
+        self.table = read_table(os.path.join(folder, "spec", "table.md"))
+        self.summary = summarise(self.values, self.corners)
+        self.command, self.date = run_name(folder)
+        if self.command != f"signoff run {config}":
+            raise MeasureError(f"{folder}: written by {self.command}, not by signoff run {config}")
+        known = {row["name"] for row in self.config["rows"]}
+        for row, _ in self.summary:
+            if row not in known:
+                raise MeasureError(f"{folder}/spec/values.csv: row {row} is not in {config}")
+
+    def status(self, row):
+        """The table.md status of a row, matched by its about text, in order among rows of equal text."""
+        twins = [entry["name"] for entry in self.config["rows"] if entry.get("about") == row.get("about")]
+        lines = [line for line in self.table if line["Row"] == row.get("about")]
+        index = twins.index(row["name"])
+        if index >= len(lines):
+            return None
+        status = lines[index]["Status"]
+        return "met" if status.startswith("met") else status
+
+
+def number(value):
+    if value is None:
+        return ""
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def limit(row):
+    if "min" in row and "max" in row:
+        text = f"{number(row['min'])} to {number(row['max'])}"
+    elif "min" in row:
+        text = f">= {number(row['min'])}"
+    elif "max" in row:
+        text = f"<= {number(row['max'])}"
+    else:
+        text = "printed"
+    notes = [word for word, present in (("own row", row.get("own")), ("stretch", row.get("stretch"))) if present]
+    return f"{text} ({', '.join(notes)})" if notes else text
+
+
+def conditions(summary, corners, condition=""):
+    """Where a figure was measured; corners are those of the channel, which 'all corners' stands for."""
+    if summary["corners"] == corners:
+        where = "all corners"
+    else:
+        where = ", ".join(summary["corners"])
+    parts = [where] + ([condition] if condition else [])
+    if summary["samples"]:
+        parts.append(f"{summary['samples']} samples each")
+    return ", ".join(parts)
+
+
+def source(run, bench, netlists):
+    if bench in MODEL_BENCHES:
+        return "model"
+    if run.config_path == CORE:
+        return "extracted core" if netlists == ["layout"] else "schematic"
+    return channel_source(run.folder)
+
+
+def row_lines(run, row, corners):
+    """Electrical table lines of one [[spec]] row: one for each condition it was measured under."""
+    bench = row["figure"].split(".", 1)[0]
+    parameter = PARAMETERS.get(row["name"], row.get("about", row["name"]))
+    origin = f"`{bench}`, core" if run.config_path == CORE else f"`{bench}`"
+    found = [(condition, summary) for (name, condition), summary in run.summary.items() if name == row["name"]]
+    status = run.status(row)
+    if not found:
+        return [[parameter, "", "", NOT_MEASURED, "", row.get("unit", ""), limit(row), source(run, bench, None),
+                 origin, status or NOT_MEASURED]]
+    if status is None:
+        raise MeasureError(f"{run.folder}/spec/table.md: no line for the measured row {row['name']}")
+    lines = []
+    for condition, summary in found:
+        lines.append([parameter, conditions(summary, corners, condition), number(summary["least"]),
+                      number(summary["typical"]), number(summary["greatest"]), summary["unit"] or row.get("unit", ""),
+                      limit(row), source(run, bench, summary["netlist"]), origin, status])
+    return lines
+
+
+def printed_lines(run, figure, parameter, unit):
+    """Electrical table line of a figure that a bench prints and no row judges, read from its run folders."""
+    bench, name = figure.split(".", 1)
+    values = {}
+    for corner in run.corners:
+        folder = os.path.join(run.folder, "spec", bench, corner)
+        if os.path.isdir(folder):
+            value = printed_figure(folder, name)
+            if value is not None:
+                values[corner] = value
+    if not values:
+        return [[parameter, "", "", NOT_MEASURED, "", unit, "printed", source(run, bench, None), f"`{figure}`",
+                 NOT_MEASURED]]
+    summary = {"corners": [corner for corner in run.corners if corner in values], "samples": 0}
+    return [[parameter, conditions(summary, run.corners), number(min(values.values())),
+             number(values.get(TYPICAL)), number(max(values.values())), unit, "printed",
+             source(run, bench, None), f"`{figure}`", "printed"]]
+
+
+def electrical(channel, core):
+    """Markdown tables of every row of both runs and of the printed figures, grouped, and the rows not measured."""
+    entries = collections.OrderedDict()
+    for run in (channel, core):
+        for row in run.config["rows"]:
+            entries[row["name"]] = (run, row)
+    judged = {row["figure"] for _, row in entries.values()}
+    printed = {figure: (parameter, unit) for figure, parameter, unit in PRINTED if figure not in judged}
+
+    header = ["Parameter", "Conditions", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Bench", "Status"]
+    grouped = [(title, names) for title, names in GROUPS]
+    placed = {name for _, names in GROUPS for name in names}
+    grouped.append(("Other rows", [name for name in entries if name not in placed]))
+
+    text = []
+    missing = []
+    for title, names in grouped:
+        lines = []
+        for name in names:
+            if name in entries:
+                run, row = entries[name]
+                lines += row_lines(run, row, channel.corners)
+            elif name in printed:
+                lines += printed_lines(channel, name, *printed[name])
+        if not lines:
+            continue
+        missing += [line[0] for line in lines if line[3] == NOT_MEASURED]
+        text += [f"### {title}", "", table(header, lines), ""]
+    if missing:
+        text += ["These were not measured in the runs, so no value is given:", ""]
+        text += [f"- {parameter}" for parameter in missing] + [""]
+    return "\n".join(text)
+
+
+def table(header, lines):
+    rows = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    rows += ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+    return "\n".join(rows)
+
+
+def diagram():
+    match = re.search(r"^```\n(.*?)^```", read_text(os.path.join(ROOT, "README.md")), re.S | re.M)
+    if not match:
+        raise MeasureError("README.md: no block diagram")
+    return "```\n" + match.group(1) + "```"
+
+
+def pins():
+    text = read_text(os.path.join(ROOT, "spice", "tokstop.spice"))
+    match = re.search(r"^\.subckt\s+tokstop\s+(.*?)$(?=\n(?!\+))", text, re.M | re.S)
+    if not match:
+        raise MeasureError("spice/tokstop.spice: no .subckt tokstop")
+    ports = match.group(1).replace("\n+", " ").split()
+    listed = []
+    for pin, _, _ in PINS:
+        if ".." in pin:
+            stem = pin.split()[0][:-1]
+            listed += [f"{stem}{bit}" for bit in range(5, -1, -1)]
+        else:
+            listed.append(pin)
+    if ports != listed:
+        raise MeasureError(f"spice/tokstop.spice: ports {ports} differ from the pin table {listed}")
+    return table(["Pin", "Direction", "Description"], [list(pin) for pin in PINS])
+
+
+def corner_table(run):
+    lines = []
+    for corner in run.config["corners"]:
+        passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner) or "typical"
+        lines.append([corner["name"], corner["process"], number(corner["vdd"]), number(corner["temp"]), passives])
+    return table(["Corner", "Process", "vdd (V)", "Temperature (C)", "Passives and HBT"], lines)
+
+
+def walk_table(run):
+    folder = os.path.join(run.folder, "spec", "walk", TYPICAL)
+    if not os.path.isdir(folder):
+        return f"The walk bench did not run at {TYPICAL} in this run, so its table is not measured here."
+    vdd = [corner["vdd"] for corner in run.config["corners"] if corner["name"] == TYPICAL][0]
+    timings, _ = walk.run_timings(folder, vdd)
+    lines = []
+    for k, (amplitude, timing) in enumerate(zip(walk.table_amplitudes(), timings)):
+        if timing is None:
+            lines.append([k, number(amplitude * 1e6), "no single stop1 and stop3", "", ""])
+            continue
+        delay, width, rise = timing
+        lines.append([k, number(amplitude * 1e6), number(delay * 1e12), number(width * 1e9),
+                      "none" if rise != rise else number(rise * 1e9)])
+    return (f"The table measured at {TYPICAL} in this run ({channel_source(run.folder)}, walk bench) reads:\n\n"
+            + table(["k", "Amplitude (uA)", "stop1 delay (ps)", "Width (ns)", "Rise (ns)"], lines))
+
+
+def checks_table(run):
+    lines = []
+    for name, check in run.report["checks"].items():
+        counts = collections.Counter(item.get("status", "?") for item in check.get("items", []))
+        items = ", ".join(f"{count} {status}" for status, count in sorted(counts.items())) or "none"
+        lines.append([name, check.get("status", "?"), items])
+    return table(["Check", "Status", "Items"], lines)
+
+
+def faults_table(channel, core):
+    lines = []
+    for run in (channel, core):
+        for item in run.report["checks"].get("faults", {}).get("items", []):
+            caught = {"pass": "caught", "fail": "not caught"}.get(item.get("status"), item.get("status", "?"))
+            lines.append([f"`{item.get('name', '?')}`", f"`{run.config_path}`", caught, item.get("text", "")])
+    if not lines:
+        return "No planted fault was run."
+    return table(["Fault", "Configuration", "Verdict", "Result"], lines)
+
+
+def areas(core):
+    lines = []
+    for cell in ("comparator", "threshold_dac"):
+        area = core.report.get("figures", {}).get(f"{cell}.area_um2")
+        lines.append([f"`{cell}`", number(area) if area is not None else NOT_MEASURED])
+    return table(["Cell", "Area (um2)"], lines)
+
+
+def figures(channel):
+    model_walk = os.path.isfile(os.path.join(channel.folder, "spec", "model_walk", TYPICAL, "model_walk_residual.txt"))
+    text = [
+        "The plots are made by `make datasheet` from the same runs; each caption names its generator, "
+        "its run and its netlist.",
+        "",
+        "![transimpedance](zt.png)",
+        "",
+        "![input-referred noise](noise.png)",
+        "",
+        "![walk at tt](walk_tt.png)",
+        "",
+        "![comparator offset](offset.png)",
+        "",
+    ]
+    if model_walk:
+        text += ["![residual walk over temperature](residual_temp.png)", ""]
+    else:
+        text += ["Residual walk over temperature (model_walk bench) is not measured in this run.", ""]
+    return "\n".join(text)
+
+
+def render(channel, core):
+    pending = read_pending(os.path.join(ROOT, "signoff", "pending"))
+    verdicts = f"SIGNOFF {channel.report['verdict']} ({CHANNEL}) and SIGNOFF {core.report['verdict']} ({CORE})"
+    parts = [
+        f"Generated by `make datasheet` (`python3 doc/datasheet.py`) from `{channel.command}` of {channel.date} "
+        f"and `{core.command}` of {core.date}. Edit the generator, not this file.",
+        "",
+        "# tokstop lidar receiver channel",
+        "",
+        "tokstop is one receiver channel of a pulsed time-of-flight lidar in IHP SG13G2. The detector current "
+        "enters at `iin`, and three CMOS timing edges leave for an external TDC: `stop1` when the echo rises "
+        "through the low threshold Vth_L, `stop3` when it falls back through Vth_L, and `stop2` when it rises "
+        "through the high threshold Vth_U. The channel clips gracefully, so the pulse width from stop1 to stop3 "
+        "keeps growing with amplitude over the whole 1:5,000 range from 2 uA to 10 mA, and timing walk is removed "
+        "in the time domain by a Walk_vs_Width table.",
+        "",
+        "## Features",
+        "",
+        "- Echo range of 1:5,000, from 2 uA to 10 mA, with graceful clipping",
+        "- Walk compensation from the measured pulse width, with a 13-point Walk_vs_Width table",
+        "- Shunt-feedback TIA with a matched dummy TIA as pseudo-differential reference, and an input clamp",
+        "- Two-stage resistively loaded post-amplifier, AC-coupled through cap_cmim",
+        "- Two continuous-time comparators, each behind its own 6-bit current-steering threshold DAC",
+        "- Beta-multiplier bias with start-up",
+        "- sg13_lv devices only, one 1.2 V supply",
+        "",
+        "## Block diagram",
+        "",
+        diagram(),
+        "",
+        "## Pins",
+        "",
+        pins(),
+        "",
+        "The DAC codes are static pins. The channel holds no logic and no clock.",
+        "",
+        "## Operating conditions",
+        "",
+        table(["Parameter", "Min", "Typ", "Max", "Unit"], [
+            ["Supply, vdd to vss", "1.14", "1.2", "1.26", "V"],
+            ["Temperature", "-40", "27", "85", "C"],
+            ["Photodiode capacitance at `iin`", "", "2", "", "pF"],
+            ["Echo amplitude", "2", "", "10000", "uA"],
+        ]),
+        "",
+        "Every device is sg13_lv. The benches drive `iin` through 20 Ohm from an ideal photocurrent with 2 pF to "
+        "ground, and load each stop output with 50 fF and one sg13g2_inv_1 as the TDC input. The corners are:",
+        "",
+        corner_table(channel),
+        "",
+        "## Electrical characteristics",
+        "",
+        "Min and Max are the least and the greatest value over the corners and samples in Conditions, and Typ is "
+        "the value at tt, or the median of its samples. All corners are the five listed above. Channel figures come from benches that simulate the "
+        "comparators and the threshold DACs from their extracted layouts (capacitance only, fingers merged) and the "
+        "TIA, post-amplifier and bias from their schematics, so they are marked extracted core. The sign-off tables "
+        "call such a row schematic while any block in it is a schematic. Figures from `signoff/core.toml` come from "
+        "the drawn cells alone, extracted.",
+        "",
+        electrical(channel, core),
+        "## Timing interface and walk compensation",
+        "",
+        "For every echo the TDC records the rising edges of stop1, stop2 and stop3. stop1 and stop3 come from the "
+        "low comparator at Vth_L, and stop2 from the high comparator at Vth_U. The width, stop3 minus stop1, rises "
+        "strictly with echo amplitude and selects the stop1 correction from the Walk_vs_Width table. The table "
+        "holds 13 pairs of width and stop1 delay, measured at the calibration amplitudes 2 uA x 5000^(k/12) for "
+        "k = 0 to 12, and the correction is interpolated between them with a monotone piecewise cubic. The "
+        "corrected arrival time is stop1 minus the interpolated delay. Widths outside the table lie outside the "
+        "calibrated range. The rise, stop2 minus stop1, exists only for echoes that cross Vth_U and gives a second "
+        "amplitude measure for larger echoes.",
+        "",
+        "Each channel needs its own table, built at its own corner. Delays below are from the echo's half-rise "
+        "point to stop1.",
+        "",
+        walk_table(channel),
+        "",
+        "## Typical characteristics",
+        "",
+        figures(channel),
+        "## Drawn core",
+        "",
+        "The two comparators and their threshold DACs are the drawn core. Their input pairs are common-centroid, "
+        "and each DAC array is common-centroid by bit.",
+        "",
+        areas(core),
+        "",
+        "## Sign-off",
+        "",
+        f"The runs ended {verdicts}. Checks of `{CHANNEL}`:",
+        "",
+        checks_table(channel),
+        "",
+        f"Checks of `{CORE}`:",
+        "",
+        checks_table(core),
+        "",
+        "Planted faults:",
+        "",
+        faults_table(channel, core),
+        "",
+        "## Open items",
+        "",
+        "These items of `signoff/pending` were open when the datasheet was generated:",
+        "",
+        table(["Item", "Reason"], [[f"`{key}`", reason] for key, reason in pending]),
+        "",
+    ]
+    return "\n".join(parts)
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description="Writes the datasheet from whole sign-off runs.")
+    parser.add_argument("channel", nargs="?", default=os.path.join(ROOT, "build", "signoff", "tokstop"))
+    parser.add_argument("core", nargs="?", default=os.path.join(ROOT, "build", "signoff", "core"))
+    parser.add_argument("--output", default=os.path.join(ROOT, "doc", "datasheet.md"))
+    options = parser.parse_args(arguments)
+    text = render(Run(CHANNEL, options.channel), Run(CORE, options.core))
+    partial = options.output + ".part"
+    with open(partial, "w") as handle:
+        handle.write(text)
+    os.replace(partial, options.output)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except MeasureError as error:
+        sys.exit(f"datasheet: {error}")
