@@ -4,7 +4,7 @@ BENCHES := ac noise clamp walk offset power startup echo weak_echo
 DRAWN := comparator threshold_dac
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: $(BENCHES) test check layout extracted crossings
+.PHONY: $(BENCHES) test check layout extracted crossings datasheet matplotlib
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -47,3 +47,16 @@ check:
 	times > build/cpu_time.txt; echo "cpu time, user and system, of every run: $$(tail -n 1 build/cpu_time.txt)"; \
 	echo "check: $$passed passed, $$failed failed"; \
 	test $$failed -eq 0
+
+# datasheet and plots from whole sign-off runs, each run made only when its report is missing
+build/signoff/%/report.json:
+	$(MAKE) --no-print-directory extracted
+	signoff run signoff/$*.toml
+
+matplotlib:
+	@python3 -c "import matplotlib" 2>/dev/null || { echo "make datasheet needs matplotlib (python3 -m pip install matplotlib)"; exit 1; }
+
+datasheet: matplotlib build/signoff/tokstop/report.json build/signoff/core/report.json
+	for plot in zt noise offset residual_temp; do python3 doc/plot_$$plot.py build/signoff/tokstop || exit 1; done
+	python3 doc/plot_walk.py build/signoff/tokstop/spec/walk/tt
+	python3 doc/datasheet.py build/signoff/tokstop build/signoff/core

@@ -71,7 +71,7 @@ The picture (`klayout -zz -r doc/plot_core.py` after `make layout`, with `KLAYOU
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (the drawing script and the core picture), Magic and Netgen (used by `signoff` for extraction and LVS), Python 3 with numpy and pytest (matplotlib for the walk plot alone), GNU make, and `signoff`, the sign-off command installed on the design machines. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
+The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, KLayout with its Python module (the drawing script and the core picture), Magic and Netgen (used by `signoff` for extraction and LVS), Python 3 with numpy and pytest (matplotlib for the plots and the datasheet), GNU make, and `signoff`, the sign-off command installed on the design machines. Only a run of `signoff` whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 Build the drawn core and its merged extraction first, then run the walk bench, the main job, at the typical corner (or `CORNER=ss_cold` and so on):
 
@@ -84,6 +84,8 @@ Build the drawn core, run the measurement tests and then `signoff run` whole on 
 
 `make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `echo` and `weak_echo`. `make -j7 crossings` runs each block's bench and the `ac`, `clamp` and `startup` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
 
+`make datasheet` writes `doc/datasheet.md` and its plots (`doc/zt.png`, `noise.png`, `offset.png`, `residual_temp.png` and `walk_tt.png`) from the outputs of `signoff run` on both configurations in `build/signoff/`. Where a run's `report.json` is missing it first builds the drawn core and makes that run, which takes 20 minutes or more on 8 cores for `signoff/tokstop.toml`. The residual walk plot needs the `model_walk` bench's `model_walk_residual.txt`, so the target fails until that bench exists.
+
 The channel holds no logic: the DAC codes are static pins, so no logic bench, reset test or OpenROAD flow applies.
 
 ## Layout of the project
@@ -93,9 +95,9 @@ The channel holds no logic: the DAC codes are static pins, so no logic bench, re
 | `spice/` | one subcircuit a block: `tia`, `postamp`, `threshold_dac`, `comparator`, `bias`, and the top level `tokstop` |
 | `layout/` | the drawing script of the drawn core and the finger merge of its extraction |
 | `benches/` | ngspice decks of the channel benches and of each block, the common channel fixture, and the crossed corners |
-| `measure/` | edge times, the walk table and residual, the echo windows and overload recovery, the weak echo and the DAC code check, run as the benches' post scripts |
-| `tests/` | tests of `measure/` and of the finger merge, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `measure/` | edge times, the walk table and residual, the echo windows and overload recovery, the weak echo and the DAC code check, run as the benches' post scripts, and the readers of sign-off run outputs |
+| `tests/` | tests of `measure/`, of the datasheet generator and of the finger merge, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`) and the drawn core (`core.toml`), the specification's limits and the list of open items |
-| `doc/` | design review, design notes, the walk plot and the drawn core |
+| `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
 CI runs `.ci/run`, which installs what it uses and then runs `make check`. Two clean-clone runs of the same design on 2026-12-20, with identical figures, took 1097 s and 1430 s of wall time on 8 cores, and their simulations used 7354 s and 9477 s of CPU time (user and system), so a 2-core machine needs about 80 minutes of its 2 hours.
