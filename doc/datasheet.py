@@ -1,6 +1,7 @@
 """Writes doc/datasheet.md from whole sign-off runs: python3 doc/datasheet.py [TOKSTOP_RUN CORE_RUN] [--output FILE]."""
 import argparse
 import collections
+import math
 import os
 import re
 import sys
@@ -100,8 +101,9 @@ class Run:
 
     def status(self, row):
         """The table.md status of a row, matched by its about text, in order among rows of equal text."""
-        twins = [entry["name"] for entry in self.config["rows"] if entry.get("about") == row.get("about")]
-        lines = [line for line in self.table if line["Row"] == row.get("about")]
+        about = row.get("about", row["name"])
+        twins = [entry["name"] for entry in self.config["rows"] if entry.get("about", entry["name"]) == about]
+        lines = [line for line in self.table if line["Row"] == about]
         index = twins.index(row["name"])
         if index >= len(lines):
             return None
@@ -277,7 +279,7 @@ def walk_table(run):
             continue
         delay, width, rise = timing
         lines.append([k, number(amplitude * 1e6), number(delay * 1e12), number(width * 1e9),
-                      "none" if rise != rise else number(rise * 1e9)])
+                      "no stop2" if math.isnan(rise) else number(rise * 1e9)])
     return (f"The table measured at {TYPICAL} in this run ({channel_source(run.folder)}, walk bench) reads:\n\n"
             + table(["k", "Amplitude (uA)", "stop1 delay (ps)", "Width (ns)", "Rise (ns)"], lines))
 

@@ -3,10 +3,14 @@ import os
 
 import plotting
 from measure.runs import read_residual, run_root
+from measure.waves import MeasureError
 
 
 def main(folder):
-    curves = read_residual(os.path.join(run_root(folder), "spec", "model_walk", "tt", "model_walk_residual.txt"))
+    path = os.path.join(run_root(folder), "spec", "model_walk", "tt", "model_walk_residual.txt")
+    if not os.path.exists(path):
+        raise MeasureError(f"no model_walk run at tt, {path} is missing")
+    curves = read_residual(path)
     figure, axis = plotting.new_figure()
     for temperature, (amplitudes, residuals) in curves.items():
         axis.semilogx(amplitudes, residuals, label=f"{temperature:g} C")
