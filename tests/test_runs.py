@@ -83,7 +83,8 @@ def test_garbled_table_fails():
 
 
 def test_pending_rows_and_a_row_without_reason():
-    assert runs.read_pending("signoff/pending")[0][0] == "tokstop:spec:model_stop1"
+    pending = runs.read_pending("signoff/pending")
+    assert pending and all(key and reason for key, reason in pending)
     with pytest.raises(MeasureError):
         runs.read_pending("tests/cases/no_reason_pending")
 

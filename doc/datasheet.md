@@ -65,7 +65,7 @@ Every device is sg13_lv. The benches drive `iin` through 20 Ohm from an ideal ph
 
 ## Electrical characteristics
 
-Min and Max are the least and the greatest value over the corners and samples in Conditions, and Typ is the value at tt, or the median of its samples. All corners are the five listed above. Channel figures come from benches that simulate the comparators and the threshold DACs from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amplifier and bias from their schematics, so they are marked extracted core. The sign-off tables call such a row schematic while any block in it is a schematic. Figures from `signoff/core.toml` come from the drawn cells alone, extracted.
+Min and Max are the least and the greatest value over the corners and samples in Conditions, and Typ is the value at tt, or the median of its samples. All corners are the five listed above. Channel figures come from benches that simulate the comparators and the threshold DACs from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amplifier and bias from their schematics, so they are marked extracted core. The sign-off tables call such a row schematic while any block in it is a schematic. Each figure comes from the bench in its row, in the run of `signoff/tokstop.toml` named on the first line, or in the run of `signoff/core.toml` for rows marked core, which simulate the drawn cells alone, extracted.
 
 ### Front end
 
