@@ -1,10 +1,10 @@
 CORNER ?= tt
 CONFIG := signoff/tokstop.toml
-BENCHES := ac noise clamp walk offset power startup echo weak_echo
+BENCHES := ac noise clamp walk offset power startup echo weak_echo model
 DRAWN := comparator threshold_dac
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: $(BENCHES) test check layout extracted crossings datasheet matplotlib
+.PHONY: $(BENCHES) test check layout extracted crossings datasheet matplotlib model-walk
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -19,6 +19,10 @@ extracted: layout
 	for cell in $(DRAWN); do \
 	  python3 layout/merge_fingers.py build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
+
+# the model at 116 amplitudes at -40, 27 and 85 C, each from its own block simulations at tt
+model-walk: extracted
+	signoff sim $(CONFIG) model_walk --corner tt
 
 test:
 	python3 -m pytest -q

@@ -33,9 +33,8 @@ PINS = [
 PRINTED = [
     ("walk.walk_range_ps", "Walk before compensation, 2 uA to 10 mA", "ps"),
     ("echo.recovery_shift_ps", "stop1 shift of a 2 uA echo after an overload", "ps"),
-    ("model.model_zt_kohm", "Model transimpedance", "kOhm"),
-    ("model_walk.transfer_plus9_ps", "Residual walk with a transferred table, +9 case", "ps"),
-    ("model_walk.transfer_minus9_ps", "Residual walk with a transferred table, -9 case", "ps"),
+    ("model_walk.transfer_plus9_ps", "Residual walk, table of a channel without offset applied to one with +9 mV low comparator offset, 27 C", "ps"),
+    ("model_walk.transfer_minus9_ps", "Residual walk, table of a channel without offset applied to one with -9 mV low comparator offset, 27 C", "ps"),
 ]
 
 PARAMETERS = {
@@ -62,6 +61,7 @@ PARAMETERS = {
     "bias_startup": "Bias start-up from a held core",
     "bias_startup_off": "Start-up branch current at the end, share of the core bias",
     "model_stop1": "Model stop1 delay against the transistors, 13 table amplitudes",
+    "model_transimpedance": "Model transimpedance, midband, at the low comparator input",
     "residual_walk_temperature": "Residual walk at -40 and 85 C with the 27 C table, 116 amplitudes",
 }
 
@@ -72,7 +72,7 @@ GROUPS = [
     ("Timing and walk", ["width_table", "width_rising", "residual_walk", "walk.walk_range_ps", "function_typical",
                          "function", "echo.recovery_shift_ps"]),
     ("Supply and bias", ["power", "bias_startup", "bias_startup_off"]),
-    ("Model", ["model_stop1", "model.model_zt_kohm", "residual_walk_temperature", "model_walk.transfer_plus9_ps",
+    ("Model", ["model_stop1", "model_transimpedance", "residual_walk_temperature", "model_walk.transfer_plus9_ps",
                "model_walk.transfer_minus9_ps"]),
 ]
 

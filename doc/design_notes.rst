@@ -253,3 +253,37 @@ Measures across ngspice plots
 Walk files overwrote each other
    ``walk_table_$k.txt`` reads as a variable named ``k.txt``, so every echo wrote the same file.
    The name is written ``walk_table_{$k}.txt``.
+
+Model
+-----
+
+Figures in this section are from block simulations and channel echoes at tt, made while the model was
+built, against the 13 table echoes of a ``walk`` run at tt (drawn core extracted).
+
+Post-amp edge 7% fast, from the dummy TIA
+   The post-amp input pair couples the signal edge into the dummy TIA's output, which moves by up to
+   16% of the signal near 1 GHz and lags the differential by about 5 deg at 300 MHz. A post-amp
+   characterised from stiff sources ran ahead of the channel and put the 2 uA stop1 about 50 ps
+   early. The coupling is now measured in the TIA deck with the dummy and the post-amp present, and
+   the model applies the dummy's motion as a fitted biquad ahead of the coupling high-pass.
+
+One time constant a comparator stage misses slew
+   Each comparator stage as a static law into one pole, its time constant regressed from step
+   waveforms, gave stop3 delays 470 ps late after a large overdrive and a 3 mV step 1.6 ns early,
+   because the high-gain third stage is slow in small signal and fast in slew. Each output (out and
+   outb) now has its own stage time constants and output delay, fitted to ramps from rest through
+   the trip to peaks of 30 to 650 mV at 0.05 to 2.4 mV/ps, the range an echo brings; ramps to 3
+   and 10 mV, which no table echo gives, left a 2.3 ps fit 40 ps off and were dropped.
+
+Stage fits normalised at one frequency
+   The pole and zero of each post-amp stage were fitted to its ac response divided by its value at
+   30 MHz, which carries a few degrees of phase; on a known answer the fit missed a 80 ps pole by
+   26%. The gain is now fitted with the poles, and the poles are then refined in time against the
+   small steps of the post-amp deck, which brought the stage outputs onto the channel's 2 uA edge.
+
+Overload stretch 3.5 ns long
+   With the input capacitance fitted at rest (2.7 pF), the model's TIA recovered from 1 to 10 mA
+   echoes 3.5 ns after the transistors, so its widths ran to 17.5 ns against 13.9 ns. Most of that
+   capacitance is Miller capacitance, which leaves once the amplifier saturates. The model scales
+   it with the amplifier's own gain from the dc sweep and fits the fixed part (1.2 pF) to the
+   recovery of three TIA echo transients; widths then agree within 2% at every table amplitude.

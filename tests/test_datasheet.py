@@ -79,7 +79,7 @@ def test_rows_not_run_say_not_measured(runs, tmp_path):
         assert cells[2:5] == ["", "not measured", ""]
         assert cells[7] == origin
         assert f"- {datasheet.PARAMETERS[row]}" in text
-    assert line_of(text, "Model transimpedance")[3] == "not measured"
+    assert line_of(text, datasheet.PARAMETERS["model_transimpedance"])[3] == "not measured"
     assert "| 0 |" not in text
 
 
@@ -103,7 +103,7 @@ def test_printed_figures_from_the_run_folders(runs, tmp_path):
     text = generate(channel, core, tmp_path / "datasheet.md")
     cells = line_of(text, "stop1 shift of a 2 uA echo after an overload")
     assert cells[1:6] == ["tt, ff_hot", "-15.7", "-15.7", "-8.9", "ps"]
-    cells = line_of(text, "Residual walk with a transferred table, +9 case")
+    cells = line_of(text, "Residual walk, table of a channel without offset applied to one with +9 mV low comparator offset, 27 C")
     assert cells[3] == "12.5" and cells[7] == "model"
 
 
