@@ -26,9 +26,9 @@ def new_figure():
 def save(figure, name, script, folder, source):
     """Writes doc/NAME at 90 dpi with a grey caption naming the script, the run and the netlist."""
     command, date = run_name(folder)
-    caption = f"python3 doc/{script} from {command} of {date}, {source}"
+    caption = f"python3 doc/{script} from {command} of {date},\n{source}"
     figure.text(0.01, 0.01, caption, fontsize=7, color="gray")
-    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
     figure.savefig(os.path.join(ROOT, "doc", name), dpi=90)
 
 

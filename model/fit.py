@@ -434,8 +434,8 @@ def comparator(folder, side, code):
                 for third in centre[1] + span:
                     taus = (np.exp(first), np.exp(first), np.exp(third))
                     found = residual(taus)
-                    # the output inverters can only follow stage 3
-                    if found is not None and found[1] >= 0 and (best is None or np.sum(found[0] ** 2) < best[0]):
+                    # the output inverters can only follow stage 3, a model step or more later
+                    if found is not None and found[1] >= dt and (best is None or np.sum(found[0] ** 2) < best[0]):
                         best = (np.sum(found[0] ** 2), taus, found[1])
         if best is None:
             raise FitError(f"{name} comparator: no time constants switch every ramp run on output {path}")
@@ -443,7 +443,7 @@ def comparator(folder, side, code):
         # then the three time constants apart
         def cost(logs):
             found = residual(np.exp(logs))
-            if found is None or found[1] < 0:
+            if found is None or found[1] < dt:
                 return 1.0
             return float(np.sum(found[0] ** 2))
 

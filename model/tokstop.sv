@@ -127,7 +127,7 @@ module tokstop #(
     real i_feedback, i_detector, i_clamp, c_in, x_in, shaped, gate, u, pa1_in, pa2_in, previous;
     int path_index;
 
-    // tia: detector node, input node, amplifier output
+    // tia: detector node, input node, amplifier output (tia deck: dc sweep, ac, echo recovery)
     i_detector = (v_detector - v_in) / R_DETECTOR;
     i_feedback = (v_in - v_out) / tia_r_f;
     i_clamp = lookup(TIA_CLAMP, v_in);
@@ -137,7 +137,7 @@ module tokstop #(
     v_in = v_in + DT * 1e-12 * (i_detector - i_feedback - i_clamp) / c_in;
     v_out = lag(v_out, lookup(TIA_AMP, v_in), tia_decay);
 
-    // coupling: the dummy tia's own motion as a biquad on the signal, then the high-pass
+    // coupling: the dummy tia's own motion as a biquad on the signal, then the high-pass (tia deck, ac)
     x_in = tia_v_out0 - v_out;
     shaped = shape_z1 + pa_b1 * shape_z2 + pa_b2 * (x_in - shape_z1 - pa_a1 * shape_z2) / pa_a2;
     shape_z2 = shape_z2 + DT * (x_in - shape_z1 - pa_a1 * shape_z2) / pa_a2;
@@ -145,7 +145,7 @@ module tokstop #(
     hp_pa = lag(hp_pa, shaped, pa_decay_hp);
     gate = pa_coupling * (shaped - hp_pa);
 
-    // post-amp: each stage its static law into its poles and zero
+    // post-amp: each stage its static law into its poles and zero (post-amp deck: steps, ac)
     pa1_in = lookup(PA_STAGE1, gate);
     pa1_y = lag(pa1_y, pa1_w + pa1_tau_z / pa1_tau1 * (pa1_in - pa1_w), pa1_decay2);
     pa1_w = lag(pa1_w, pa1_in, pa1_decay1);
@@ -153,7 +153,8 @@ module tokstop #(
     pa2_y = lag(pa2_y, pa2_w + pa2_tau_z / pa2_tau1 * (pa2_in - pa2_w), pa2_decay2);
     pa2_w = lag(pa2_w, pa2_in, pa2_decay1);
 
-    // threshold networks, then each comparator output's path through the stage laws
+    // threshold networks (post-amp deck, ac), then each comparator output's path through the stage laws
+    // (comparator deck: dc sweeps, ramps)
     for (int side = 0; side < 2; side++) begin
       hp_dac[side] = lag(hp_dac[side], pa2_y, dac_decay_hp[side]);
       vc[side] = dac_gain[side] * (pa2_y - hp_dac[side]) - threshold(side);

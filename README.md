@@ -38,6 +38,8 @@ Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on
 | start-up from a held core (us) | <= 10 | 0.012 | 0.013 | 0.018 | 0.008 | 0.011 | `startup` |
 | start-up branch share at the end (%) | <= 1 | 0.14 | 0.19 | 0.08 | 0.27 | 0.15 | `startup` |
 | idle power (mW) | <= 16 at tt | 8.63 | | | | | `power` |
+| model stop1 delay against the transistors, largest of 13 table amplitudes (ps, model) | <= 40 at tt | 15.07 | | | | | `model` |
+| model transimpedance at the low comparator input (kOhm, model) | >= 40 at tt (own) | 60.34 | | | | | `model` |
 
 Mismatch, fixed seeds, same run:
 
