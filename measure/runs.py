@@ -187,9 +187,12 @@ def read_pending(path):
 
 
 def printed_figure(folder, name):
-    """The value printed as 'name = number' in a run folder's run.log and post.log, or None if it is absent."""
+    """The value printed as 'name = number' in a run folder's run.log and post.log (command.log for a command
+    bench), or None if it is absent."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$")
     logs = [os.path.join(folder, log) for log in ("run.log", "post.log")]
+    if not os.path.exists(logs[0]) and os.path.exists(os.path.join(folder, "command.log")):
+        logs = [os.path.join(folder, "command.log")]
     if not os.path.exists(logs[0]):
         raise MeasureError(f"{logs[0]}: no such file")
     found = set()

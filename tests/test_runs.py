@@ -97,6 +97,12 @@ def test_printed_figure(tmp_path):
     assert runs.printed_figure(tmp_path, "power_mw") is None
 
 
+def test_printed_figure_of_a_command_bench(tmp_path):
+    (tmp_path / "command.log").write_text("fit: tia_r_f 4949.87\ntransfer_plus9_ps = 170.77\nstop1_error_ps = 14.94\n")
+    assert runs.printed_figure(tmp_path, "transfer_plus9_ps") == pytest.approx(170.77)
+    assert runs.printed_figure(tmp_path, "tia_r_f") is None
+
+
 def test_printed_figure_twice_with_two_values_fails(tmp_path):
     (tmp_path / "run.log").write_text("power_mw = 8.6\npower_mw = 8.7\n")
     with pytest.raises(MeasureError):

@@ -115,19 +115,11 @@ Min and Max are the least and the greatest value over the corners and samples in
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Bench | Status |
 |---|---|---|---|---|---|---|---|---|---|
-| Model stop1 delay against the transistors, 13 table amplitudes |  |  | not measured |  | ps | <= 40 | model | `model` | not measured |
-| Model transimpedance |  |  | not measured |  | kOhm | printed | model | `model.model_zt_kohm` | not measured |
-| Residual walk at -40 and 85 C with the 27 C table, 116 amplitudes |  |  | not measured |  | ps | <= 100 (stretch) | model | `model_walk` | not measured (stretch) |
-| Residual walk with a transferred table, +9 case |  |  | not measured |  | ps | printed | model | `model_walk.transfer_plus9_ps` | not measured |
-| Residual walk with a transferred table, -9 case |  |  | not measured |  | ps | printed | model | `model_walk.transfer_minus9_ps` | not measured |
-
-These were not measured in the runs, so no value is given:
-
-- Model stop1 delay against the transistors, 13 table amplitudes
-- Model transimpedance
-- Residual walk at -40 and 85 C with the 27 C table, 116 amplitudes
-- Residual walk with a transferred table, +9 case
-- Residual walk with a transferred table, -9 case
+| Model stop1 delay against the transistors, 13 table amplitudes | tt | 14.94 | 14.94 | 14.94 | ps | <= 40 | model | `model` | met |
+| Model transimpedance, midband, at the low comparator input | tt | 60.34 | 60.34 | 60.34 | kOhm | >= 40 (own row) | model | `model` | met |
+| Residual walk at -40 and 85 C with the 27 C table, 116 amplitudes | tt | 203.5 | 203.5 | 203.5 | ps | <= 100 (stretch) | model | `model_walk` | missed on the schematic (stretch) |
+| Residual walk, table of a channel without offset applied to one with +9 mV low comparator offset, 27 C | tt | 170.8 | 170.8 | 170.8 | ps | printed | model | `model_walk.transfer_plus9_ps` | printed |
+| Residual walk, table of a channel without offset applied to one with -9 mV low comparator offset, 27 C | tt | 45.89 | 45.89 | 45.89 | ps | printed | model | `model_walk.transfer_minus9_ps` | printed |
 
 ## Timing interface and walk compensation
 
@@ -165,7 +157,7 @@ The plots are made by `make datasheet` from the same runs; each caption names it
 
 ![comparator offset](offset.png)
 
-Residual walk over temperature (model_walk bench) is not measured in this run.
+![residual walk over temperature](residual_temp.png)
 
 ## Drawn core
 
@@ -178,7 +170,7 @@ The two comparators and their threshold DACs are the drawn core. Their input pai
 
 ## Sign-off
 
-The runs ended SIGNOFF OPEN (signoff/tokstop.toml) and SIGNOFF PASS (signoff/core.toml). Checks of `signoff/tokstop.toml`:
+The runs ended SIGNOFF PASS (signoff/tokstop.toml) and SIGNOFF PASS (signoff/core.toml). Checks of `signoff/tokstop.toml`:
 
 | Check | Status | Items |
 |---|---|---|
@@ -187,10 +179,10 @@ The runs ended SIGNOFF OPEN (signoff/tokstop.toml) and SIGNOFF PASS (signoff/cor
 | liberty | n/a | none |
 | arcs | n/a | none |
 | reference | n/a | none |
-| spec | open | 1 fail, 20 pass |
+| spec | pass | 22 pass |
 | rebuilt | n/a | none |
 | goals | n/a | none |
-| faults | pass | 3 pass |
+| faults | pass | 5 pass |
 
 Checks of `signoff/core.toml`:
 
@@ -211,8 +203,10 @@ Planted faults:
 | Fault | Configuration | Verdict | Result |
 |---|---|---|---|
 | `startup_cut` | `signoff/tokstop.toml` | caught | caught by spec:bias_startup: 30 us (at most 10) at ss_cold; 5 values from 0.38945 to 30, 2 outside |
-| `clamp_gate_to_vdd` | `signoff/tokstop.toml` | caught | caught by spec:input_clamp: 1.839877 V (at most 1.32) at ss_cold; 5 values from 1.7779 to 1.8399, 5 outside |
 | `dac_bits_swapped` | `signoff/tokstop.toml` | caught | caught by spec:dac_codes: 10 (at least 14) at tt; 5 values from 10 to 10, 5 outside |
+| `clamp_gate_to_vdd` | `signoff/tokstop.toml` | caught | caught by spec:input_clamp: 1.839877 V (at most 1.32) at ss_cold; 5 values from 1.7779 to 1.8399, 5 outside |
+| `rf_half` | `signoff/tokstop.toml` | caught | caught by spec:transimpedance: 26.18524 kOhm (at least 40) at ff_hot; 5 values from 26.185 to 32.379, 5 outside |
+| `rf_half_model` | `signoff/tokstop.toml` | caught | caught by spec:model_transimpedance: 30.43 kOhm (at least 40) at tt |
 | `dac_switch_wrong_bit` | `signoff/core.toml` | caught | caught by lvs:threshold_dac: the ports b3 and b2 are shorted |
 
 ## Open items
@@ -221,10 +215,6 @@ These items of `signoff/pending` were open when the datasheet was generated:
 
 | Item | Reason |
 |---|---|
-| `tokstop:spec:model_stop1` | not built: the real-number model, its block characterisation and the model bench come with the model |
-| `residual_walk_temperature` | not built: stretch row, printed and gating nothing, from the model's run at 116 amplitudes at -40, 27 and 85 C |
-| `model-fault` | not built: TIA feedback resistor at half its length, moving transimpedance and the model's stop1 delays; comes with the model |
-| `model-walk` | not built: make target for the model at 116 amplitudes at -40, 27 and 85 C |
-| `datasheet` | not built: make target that builds the datasheet from the sign-off tables |
 | `highpass-corner` | plan target of 0.7 to 1 MHz for both coupling corners not kept: the post-amp input corner misses its lower bound at the slow corners (612 kHz at ss_hot, 625 kHz at ss_cold, 903 kHz at ff_cold, postamp_block) and stays under the 1 MHz of the specification at every corner and crossing (at most 915 kHz); the kit's rppd and cap_cmim move the same way, a 1.49:1 spread against the window's 1.43:1. The comparator coupling corner is set near 3 MHz on purpose (2.57 MHz at ss_hot to 3.74 MHz at ff_cold, 2.53 to 3.81 MHz at the crossings, comparator_block, drawn core extracted) so that the post-amp tail after an overload leaves little baseline shift |
 | `bias_startup-about` | the locked row bias_startup describes a supply ramped from 0 V and a time from the supply reaching 90%; the startup bench holds the core at zero current with the supply up and times from its release (the plan's startup bench), so the row's text no longer says what its bench measures |
+| `residual-walk-temperature` | stretch row residual_walk_temperature unmet (model, model_walk bench at tt, CI run of 2026-12-20): 203.5 ps at 85 C (at 446 uA) and 180.8 ps at -40 C (at 10 mA) against 100 ps with the 27 C table, over 116 amplitudes from 2 uA to 10 mA; the same table leaves 7.2 ps at 27 C. At 85 C the stop1 delay of echoes from 2 to 30 uA lies 120 to 130 ps later than the 27 C table gives for their width, and the onset of the overload stretch moves; at -40 C the largest echoes come up to 181 ps early. No design change has been tried for it, nor tables kept at more than one temperature. The row is printed and gates nothing |
