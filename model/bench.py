@@ -243,7 +243,15 @@ def bench_model(base, header, netlist):
     if len(errors) != len(amplitudes):
         print("stop1 error not computed: an echo lacks its stops", file=sys.stderr)
         return
-    print(f"stop1_error_ps = {np.max(np.abs(errors)) * 1e12:.2f}")
+    print(f"stop1_error_ps = {largest(errors) * 1e12:.2f}")
+
+
+def largest(*groups):
+    """Largest magnitude over every value of the groups."""
+    values = np.concatenate([np.ravel(group) for group in groups])
+    if len(values) == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("no finite values to take the largest of")
+    return float(np.max(np.abs(values)))
 
 
 def walk_amplitudes():
@@ -275,15 +283,16 @@ def bench_model_walk(base, header, netlist):
     table = model_echoes(folders[27], table_amplitudes(), "table")
     if None in table:
         raise BenchError("a 27 C table echo lacks its stops")
-    rows, worst = [], {}
+    rows, worst, residuals = [], {}, {}
     for temperature in (-40, 27, 85):
         residual = table_residuals(table, model_echoes(folders[temperature], amplitudes, "walk"))
-        worst[temperature] = np.max(np.abs(residual))
+        residuals[temperature] = residual
+        worst[temperature] = largest(residual)
         rows += [(temperature, amplitude, value) for amplitude, value in zip(amplitudes, residual)]
     transfer = {}
     for offset in (9e-3, -9e-3):
         residual = table_residuals(table, model_echoes(folders[27], amplitudes, f"offset_{offset * 1e3:+.0f}mv", offset))
-        transfer[offset] = np.max(np.abs(residual))
+        transfer[offset] = largest(residual)
         rows += [(f"27_offset_{offset * 1e3:+.0f}mv", amplitude, value) for amplitude, value in zip(amplitudes, residual)]
 
     with open(os.path.join(environment("SIGNOFF_DIR"), "model_walk_residual.txt"), "w") as handle:
@@ -298,7 +307,7 @@ def bench_model_walk(base, header, netlist):
                 handle.write(f"{case} {amplitude * 1e6:.4f} {value * 1e12:.2f}\n")
     for temperature, value in worst.items():
         print(f"model_walk: largest residual at {temperature} C with the 27 C table {value * 1e12:.1f} ps")
-    print(f"residual_temp_ps = {max(worst[-40], worst[85]) * 1e12:.2f}")
+    print(f"residual_temp_ps = {largest(residuals[-40], residuals[85]) * 1e12:.2f}")
     print(f"transfer_plus9_ps = {transfer[9e-3] * 1e12:.2f}")
     print(f"transfer_minus9_ps = {transfer[-9e-3] * 1e12:.2f}")
 

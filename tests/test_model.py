@@ -129,3 +129,17 @@ def test_residuals_need_a_rising_table_and_every_stop():
         bench.table_residuals([(1e-9, 5e-9, 0), (0.5e-9, 3e-9, 0)], [(1e-9, 4e-9, 0)])
     with pytest.raises(bench.BenchError):
         bench.table_residuals([(1e-9, 3e-9, 0), (0.5e-9, 5e-9, 0)], [None])
+
+
+def test_largest_takes_the_magnitude_in_either_order():
+    assert bench.largest([3e-12, -5e-12]) == pytest.approx(5e-12)
+    assert bench.largest([-5e-12, 3e-12]) == pytest.approx(5e-12)
+    assert bench.largest([1e-12, 2e-12], [-7e-12]) == pytest.approx(7e-12)
+    assert bench.largest([-7e-12], [1e-12, 2e-12]) == pytest.approx(7e-12)
+
+
+def test_largest_of_nothing_or_nan_fails():
+    with pytest.raises(bench.BenchError):
+        bench.largest([])
+    with pytest.raises(bench.BenchError):
+        bench.largest([1e-12, np.nan])
