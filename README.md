@@ -52,7 +52,7 @@ Mismatch, fixed seeds, same run:
 | the same at ff_hot with 1.14 V, 10 samples | every sample (own row) | 10 of 10; narrowest width 2.50 ns | `weak_echo` |
 | DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own row) | 0.0016 (tt), 0.0019 (ss_cold), 0.0015 (ff_hot) | `dac_block` (`signoff/core.toml`) |
 
-`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault). `signoff run signoff/tokstop.toml` gave SIGNOFF PASS: all 22 rows met, and all five planted faults caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, and the TIA's R_F at half its length, `rf_half` on `transimpedance` with 26.2 to 32.4 kOhm and `rf_half_model` on the model's own transimpedance row with 30.4 kOhm). The stretch row `residual_walk_temperature` was measured at 203.5 ps against 100 ps; it gates nothing and stands in `signoff/pending` with its analysis. Residual walk binds at tt alone; the other corners use their own table. The stop1 shift after an overload is the largest of the two 2 uA echoes that follow the 10 mA and 1 mA echoes; after each corner's table it leaves +3.6 to +14.6 ps. Ten crossed corners were run once outside CI with `make crossings`; `doc/design_review.rst` gives their results. `doc/datasheet.md` is generated from the same run.
+`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault). `signoff run signoff/tokstop.toml` gave SIGNOFF PASS: all 22 rows met, and all five planted faults caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, and the TIA's R_F at half its length, `rf_half` on `transimpedance` with 26.2 to 32.4 kOhm and `rf_half_model` on the model's own transimpedance row with 30.4 kOhm). The stretch row `residual_walk_temperature` was measured at 203.5 ps against 100 ps; it gates nothing and stands in `signoff/pending` with its analysis. Residual walk binds at tt alone; the other corners use their own table. The stop1 shift after an overload is the largest of the two 2 uA echoes that follow the 10 mA and 1 mA echoes; after each corner's table it leaves +3.6 to +14.6 ps. Ten crossed corners were run once outside CI with `make crossings`; `doc/design_review.rst` gives their results. `doc/datasheet.md` is generated from the same run. Not run in CI: the block benches (`tia_block`, `postamp_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners, and the model at any corner but tt.
 
 The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_FOLDER` from the edge files of the walk run at tt (extracted core). Its caption names the run, and `make datasheet` draws it again with the other plots.
 
