@@ -260,20 +260,22 @@ Model
 Figures in this section are from block simulations and channel echoes at tt, made while the model was
 built, against the 13 table echoes of a ``walk`` run at tt (drawn core extracted).
 
-Post-amp edge 7% fast, from the dummy TIA
+Post-amp edge fast, from the dummy TIA
    The post-amp input pair couples the signal edge into the dummy TIA's output, which moves by up to
    16% of the signal near 1 GHz and lags the differential by about 5 deg at 300 MHz. A post-amp
-   characterised from stiff sources ran ahead of the channel and put the 2 uA stop1 about 50 ps
-   early. The coupling is now measured in the TIA deck with the dummy and the post-amp present, and
-   the model applies the dummy's motion as a fitted biquad ahead of the coupling high-pass.
+   characterised from stiff sources ran ahead of the channel, and the comparator input crossed about
+   50 ps early at 2 uA together with the stage fits of the time. The coupling is now measured in the
+   TIA deck with the dummy and the post-amp present, and the model applies the dummy's motion as a
+   fitted biquad ahead of the coupling high-pass.
 
 One time constant a comparator stage misses slew
    Each comparator stage as a static law into one pole, its time constant regressed from step
-   waveforms, gave stop3 delays 470 ps late after a large overdrive and a 3 mV step 1.6 ns early,
-   because the high-gain third stage is slow in small signal and fast in slew. Each output (out and
-   outb) now has its own stage time constants and output delay, fitted to ramps from rest through
-   the trip to peaks of 30 to 650 mV at 0.05 to 2.4 mV/ps, the range an echo brings; ramps to 3
-   and 10 mV, which no table echo gives, left a 2.3 ps fit 40 ps off and were dropped.
+   waveforms, gave outb 470 ps late after a 400 mV overdrive and out 1.6 ns early at 0.8 mV, because
+   the high-gain third stage is slow in small signal and fast in slew. Each output (out and outb) now
+   has its own stage time constants and output delay, fitted to ramps from rest through the trip to
+   peaks of 30 to 650 mV at 0.05 to 2.4 mV/ps, the range an echo brings. With ramps to 3 and 10 mV
+   as well, which no table echo gives, the low comparator's out path fitted to 40 ps rms; without
+   them it fits to a few ps, and they were dropped.
 
 Stage fits normalised at one frequency
    The pole and zero of each post-amp stage were fitted to its ac response divided by its value at
@@ -286,4 +288,4 @@ Overload stretch 3.5 ns long
    echoes 3.5 ns after the transistors, so its widths ran to 17.5 ns against 13.9 ns. Most of that
    capacitance is Miller capacitance, which leaves once the amplifier saturates. The model scales
    it with the amplifier's own gain from the dc sweep and fits the fixed part (1.2 pF) to the
-   recovery of three TIA echo transients; widths then agree within 2% at every table amplitude.
+   recovery of three TIA echo transients; widths then agree within 3% at every table amplitude.
