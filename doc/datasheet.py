@@ -296,7 +296,7 @@ def checks_table(run):
 def faults_table(channel, core):
     lines = []
     for run in (channel, core):
-        for item in run.report["checks"].get("faults", {}).get("items", []):
+        for item in sorted(run.report["checks"].get("faults", {}).get("items", []), key=lambda item: item.get("name", "")):
             caught = {"pass": "caught", "fail": "not caught"}.get(item.get("status"), item.get("status", "?"))
             lines.append([f"`{item.get('name', '?')}`", f"`{run.config_path}`", caught, item.get("text", "")])
     if not lines:

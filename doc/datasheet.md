@@ -202,11 +202,11 @@ Planted faults:
 
 | Fault | Configuration | Verdict | Result |
 |---|---|---|---|
-| `startup_cut` | `signoff/tokstop.toml` | caught | caught by spec:bias_startup: 30 us (at most 10) at ss_cold; 5 values from 0.38945 to 30, 2 outside |
-| `dac_bits_swapped` | `signoff/tokstop.toml` | caught | caught by spec:dac_codes: 10 (at least 14) at tt; 5 values from 10 to 10, 5 outside |
 | `clamp_gate_to_vdd` | `signoff/tokstop.toml` | caught | caught by spec:input_clamp: 1.839877 V (at most 1.32) at ss_cold; 5 values from 1.7779 to 1.8399, 5 outside |
+| `dac_bits_swapped` | `signoff/tokstop.toml` | caught | caught by spec:dac_codes: 10 (at least 14) at tt; 5 values from 10 to 10, 5 outside |
 | `rf_half` | `signoff/tokstop.toml` | caught | caught by spec:transimpedance: 26.18524 kOhm (at least 40) at ff_hot; 5 values from 26.185 to 32.379, 5 outside |
 | `rf_half_model` | `signoff/tokstop.toml` | caught | caught by spec:model_transimpedance: 30.43 kOhm (at least 40) at tt |
+| `startup_cut` | `signoff/tokstop.toml` | caught | caught by spec:bias_startup: 30 us (at most 10) at ss_cold; 5 values from 0.38945 to 30, 2 outside |
 | `dac_switch_wrong_bit` | `signoff/core.toml` | caught | caught by lvs:threshold_dac: the ports b3 and b2 are shorted |
 
 ## Open items
