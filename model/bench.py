@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from measure.walk import ECHO_HALF_RISE, check_amplitudes, echo_timing, pchip, table_amplitudes
+from measure.walk import echo_timing, pchip, table_amplitudes
 from measure.waves import stop_edges
 from model.fit import FitError, fit
 

@@ -141,19 +141,6 @@ def highpass(frequency, response, highest):
     return gain, tau, np.sqrt(value / np.count_nonzero(band))
 
 
-def lag_constant(t, x, y, static):
-    """Time constant of y' = (static(x) - y) / tau by least squares over the samples where y moves."""
-    slope = np.gradient(y, t)
-    error = static(x) - y
-    moving = np.abs(slope) > 0.05 * np.max(np.abs(slope))
-    if np.count_nonzero(moving) < 10:
-        raise FitError("too few moving samples for a time constant")
-    tau = np.sum(slope[moving] * error[moving]) / np.sum(slope[moving] ** 2)
-    if not tau > 0:
-        raise FitError(f"time constant {tau:.3g} s is not positive")
-    return tau
-
-
 def biquad(frequency, response, lowest, highest, iterations=8):
     """Coefficients b1, b2, a1, a2 (s in 1/ps) of (1 + b1 s + b2 s^2) / (1 + a1 s + a2 s^2) fitted to the
     response, normalised to 1 at `lowest`, by weighted linear least squares (Sanathanan and Koerner)."""
