@@ -17,7 +17,7 @@ tokstop is one receiver channel of a pulsed time-of-flight lidar in IHP SG13G2, 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-20, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp and bias from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic.
+Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-20 (a second run of the final commit gave the same figures), at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp and bias from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic.
 
 | figure | specification | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -143,4 +143,4 @@ The channel holds no logic: the DAC codes are static pins, so no logic bench, re
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`) and the drawn core (`core.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-20 that gave the figures above took 2043 s of wall time on 8 cores, and its simulations used 10834 s of CPU time (user and system): the `model_walk` bench alone takes about 22 minutes and 75 minutes of CPU time, so the run is past the 30 minutes aimed at, and a 2-core machine needs at least 90 minutes of its 2 hours. Earlier clean-clone runs before the model took 1097 s and 1430 s.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. Two clean-clone runs on 2026-12-20 with the model, with identical figures, took 2043 s and 1771 s of wall time on 8 cores, and their simulations used 10834 s and 9364 s of CPU time (user and system). The `model_walk` bench alone takes about 22 minutes and 75 minutes of CPU time, so a run can pass the 30 minutes aimed at, and a 2-core machine needs at least 80 to 90 minutes of its 2 hours. Earlier clean-clone runs before the model took 1097 s and 1430 s.
