@@ -9,8 +9,8 @@ import sys
 
 import numpy as np
 
-from measure.walk import echo_timing, pchip, table_amplitudes
-from measure.waves import stop_edges
+from measure.walk import echo_timing, residuals, table_amplitudes
+from measure.waves import MeasureError, stop_edges
 from model.fit import FitError, fit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -259,18 +259,15 @@ def walk_amplitudes():
 
 
 def table_residuals(table, timings):
-    """delay - table(width) of each echo; widths outside the table take its end entry, as a tdc would."""
-    widths = np.array([width for _, width, _ in table])
-    delays = np.array([delay for delay, _, _ in table])
-    if np.any(np.diff(widths) <= 0):
-        raise BenchError("table widths do not rise strictly")
-    found = []
-    for timing in timings:
-        if timing is None:
-            raise BenchError("an echo lacks its stops")
-        delay, width, _ = timing
-        found.append(delay - pchip(widths, delays, np.clip(width, widths[0], widths[-1])))
-    return np.array(found)
+    """delay - table(width) of each echo (measure.walk.residuals); widths outside the table take its end entry."""
+    widths = [width for _, width, _ in table]
+    if None in timings:
+        raise BenchError("an echo lacks its stops")
+    clipped = [(delay, min(max(width, min(widths)), max(widths))) for delay, width, _ in timings]
+    try:
+        return residuals([(delay, width) for delay, width, _ in table], clipped)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def bench_model_walk(base, header, netlist):
@@ -283,33 +280,22 @@ def bench_model_walk(base, header, netlist):
     table = model_echoes(folders[27], table_amplitudes(), "table")
     if None in table:
         raise BenchError("a 27 C table echo lacks its stops")
-    rows, worst, residuals = [], {}, {}
-    for temperature in (-40, 27, 85):
-        residual = table_residuals(table, model_echoes(folders[temperature], amplitudes, "walk"))
-        residuals[temperature] = residual
-        worst[temperature] = largest(residual)
-        rows += [(temperature, amplitude, value) for amplitude, value in zip(amplitudes, residual)]
-    transfer = {}
-    for offset in (9e-3, -9e-3):
-        residual = table_residuals(table, model_echoes(folders[27], amplitudes, f"offset_{offset * 1e3:+.0f}mv", offset))
-        transfer[offset] = largest(residual)
-        rows += [(f"27_offset_{offset * 1e3:+.0f}mv", amplitude, value) for amplitude, value in zip(amplitudes, residual)]
+    walk = {temperature: table_residuals(table, model_echoes(folders[temperature], amplitudes, "walk"))
+            for temperature in (-40, 27, 85)}
+    transfer = {f"27_offset_{offset * 1e3:+.0f}mv": table_residuals(
+        table, model_echoes(folders[27], amplitudes, f"offset_{offset * 1e3:+.0f}mv", offset)) for offset in (9e-3, -9e-3)}
 
-    with open(os.path.join(environment("SIGNOFF_DIR"), "model_walk_residual.txt"), "w") as handle:
-        handle.write("temp_c amplitude_ua residual_ps\n")
-        for temperature, amplitude, value in rows:
-            if isinstance(temperature, int):
-                handle.write(f"{temperature} {amplitude * 1e6:.4f} {value * 1e12:.2f}\n")
-    with open(os.path.join(environment("SIGNOFF_DIR"), "model_walk_offset.txt"), "w") as handle:
-        handle.write("case amplitude_ua residual_ps\n")
-        for case, amplitude, value in rows:
-            if isinstance(case, str):
-                handle.write(f"{case} {amplitude * 1e6:.4f} {value * 1e12:.2f}\n")
-    for temperature, value in worst.items():
-        print(f"model_walk: largest residual at {temperature} C with the 27 C table {value * 1e12:.1f} ps")
-    print(f"residual_temp_ps = {largest(residuals[-40], residuals[85]) * 1e12:.2f}")
-    print(f"transfer_plus9_ps = {transfer[9e-3] * 1e12:.2f}")
-    print(f"transfer_minus9_ps = {transfer[-9e-3] * 1e12:.2f}")
+    for name, label, curves in (("model_walk_residual.txt", "temp_c", walk), ("model_walk_offset.txt", "case", transfer)):
+        with open(os.path.join(environment("SIGNOFF_DIR"), name), "w") as handle:
+            handle.write(f"{label} amplitude_ua residual_ps\n")
+            for key, residual in curves.items():
+                for amplitude, value in zip(amplitudes, residual):
+                    handle.write(f"{key} {amplitude * 1e6:.4f} {value * 1e12:.2f}\n")
+    for temperature, residual in walk.items():
+        print(f"model_walk: largest residual at {temperature} C with the 27 C table {largest(residual) * 1e12:.1f} ps")
+    print(f"residual_temp_ps = {largest(walk[-40], walk[85]) * 1e12:.2f}")
+    print(f"transfer_plus9_ps = {largest(transfer['27_offset_+9mv']) * 1e12:.2f}")
+    print(f"transfer_minus9_ps = {largest(transfer['27_offset_-9mv']) * 1e12:.2f}")
 
 
 def main(which):
