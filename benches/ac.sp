@@ -18,7 +18,7 @@ cw_ref_loop ref_loop 0 15f
 xpa_loop ref_loop out_loop pa_loop_p pa_loop_n vdd 0 ib_loop_pa cm_loop postamp
 cpa_loop_p pa_loop_p 0 220f
 cpa_loop_n pa_loop_n 0 220f
-xbias_loop vdd 0 ib_loop ib_loop_d ib_loop_pa cmpl_loop cmph_loop refl_loop refh_loop cm_loop vcmcmp_loop bias
+xbias_loop vdd 0 ib_loop ib_loop_d ib_loop_pa cmpl_loop cmph_loop refl_loop refh_loop cm_loop vcmcmp_loop alc_loop bias
 xccm_loop cm_loop 0 cap_cmim w=40u l=40u
 xcvcmcmp_loop vcmcmp_loop 0 cap_cmim w=58u l=58u
 
@@ -27,6 +27,7 @@ vcmpl_loop cmpl_loop 0 0.5
 vcmph_loop cmph_loop 0 0.5
 vrefl_loop refl_loop 0 0.5
 vrefh_loop refh_loop 0 0.5
+valc_loop alc_loop 0 0.5
 
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 bias block with pin levels, vcm load steps and a supply ramp
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xdut vdd 0 tias tiad pa cmpl cmph refl refh vcmpa vcmcmp bias
+xdut vdd 0 tias tiad pa cmpl cmph refl refh vcmpa vcmcmp alc bias
 
 * pin levels of the loads
 vtias tias 0 {vdd-0.5}
@@ -8,6 +8,7 @@ vtiad tiad 0 {vdd-0.5}
 vpa pa 0 0.5
 vcmpl cmpl 0 0.5
 vcmph cmph 0 0.5
+valc alc 0 0.5
 * dac reference diodes at their tt levels
 vrefl refl 0 0.31
 vrefh refh 0 0.41
@@ -21,7 +22,7 @@ cpa vcmpa 0 4p
 
 * second copy held off at full supply until the transient starts
 vdd2 vdd2 0 {vdd}
-xkick vdd2 0 kbias kbias kload kload kload kload kload kvcm kvcm bias
+xkick vdd2 0 kbias kbias kload kload kload kload kload kvcm kvcm kbias bias
 vkbias kbias 0 {vdd-0.5}
 vkload kload 0 0.5
 ckvcm kvcm 0 4p

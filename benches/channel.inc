@@ -2,9 +2,14 @@
 .include $ROOT/spice/tokstop.spice
 .param code_l=28 code_u=50
 
-* photodiode
-cpd pd 0 2p
+* photodiode, returned to the detector's decoupling at ret
+.param cpd=2p
+cpd pd ret {cpd}
 rpd pd iin 20
+vret ret 0 pwl(0 0 1 0)
+
+* ambient light cancellation on
+ealc alc 0 vdd 0 1
 
 * static codes, following the supply
 ecl5 code_l5 0 vdd 0 {(floor(code_l/32)-2*floor(code_l/64))}
@@ -20,8 +25,8 @@ ecu2 code_u2 0 vdd 0 {(floor(code_u/4)-2*floor(code_u/8))}
 ecu1 code_u1 0 vdd 0 {(floor(code_u/2)-2*floor(code_u/4))}
 ecu0 code_u0 0 vdd 0 {(code_u-2*floor(code_u/2))}
 
-xdut iin code_l5 code_l4 code_l3 code_l2 code_l1 code_l0 code_u5 code_u4 code_u3 code_u2 code_u1 code_u0
-+ stop1 stop2 stop3 vdd 0 tokstop
+xdut iin ret code_l5 code_l4 code_l3 code_l2 code_l1 code_l0 code_u5 code_u4 code_u3 code_u2 code_u1 code_u0
++ alc stop1 stop2 stop3 vdd 0 tokstop
 
 * tdc inputs
 cl1 stop1 0 50f

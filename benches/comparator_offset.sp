@@ -3,11 +3,12 @@ comparator_offset: one comparator behind its threshold network, dc sweep of the 
 vdd vdd 0 {vdd}
 
 * bias as in the channel, its other outputs parked at their load levels
-xbias vdd 0 tias tiad pa ibias cmph refl refh vcmpa vcm bias
+xbias vdd 0 tias tiad pa ibias cmph refl refh vcmpa vcm ialc bias
 vtias tias 0 {vdd-0.5}
 vtiad tiad 0 {vdd-0.5}
 vpa pa 0 0.5
 vcmph cmph 0 0.5
+vialc ialc 0 0.5
 vrefl refl 0 0.5
 vrefh refh 0 0.5
 .nodeset v(xbias.ng)=0.35 v(xbias.pg)=0.7

@@ -14,13 +14,14 @@ rsp srcp inp 300
 rsn srcn inn 300
 
 * bias as in the channel; outputs the bench does not use held at their loads' levels
-xbias vdd 0 tias tiad ibias cmpl cmph refl refh vcm vcmcmp bias
+xbias vdd 0 tias tiad ibias cmpl cmph refl refh vcm vcmcmp ialc bias
 vtias tias 0 {vdd-0.5}
 vtiad tiad 0 {vdd-0.5}
 vcmpl cmpl 0 0.5
 vcmph cmph 0 0.5
 vrefl refl 0 0.5
 vrefh refh 0 0.5
+vialc ialc 0 0.5
 xcvcm vcm 0 cap_cmim w=40u l=40u
 xcvcmcmp vcmcmp 0 cap_cmim w=58u l=58u
 

@@ -3,13 +3,14 @@ tia block testbench
 vsupply vdd 0 {vdd}
 
 * bias as in the channel; outputs the bench does not use held at their loads' levels
-xbias vdd 0 ibias ibias_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp bias
+xbias vdd 0 ibias ibias_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
 vibias_d ibias_d 0 {vdd-0.5}
 vib_pa ib_pa 0 0.5
 vib_cmp_l ib_cmp_l 0 0.5
 vib_cmp_h ib_cmp_h 0 0.5
 viref_l iref_l 0 0.5
 viref_h iref_h 0 0.5
+vib_alc ib_alc 0 0.5
 xcvcm_pa vcm_pa 0 cap_cmim w=40u l=40u
 xcvcm_cmp vcm_cmp 0 cap_cmim w=58u l=58u
 

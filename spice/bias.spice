@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp
+.subckt bias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc
 
 * beta multiplier core
 * wide, near weak inversion
@@ -39,6 +39,10 @@ xmcass ib_tia_s vcas sinks vss sg13_lv_nmos w=10u l=1u
 xmtiad sinkd ng vss vss sg13_lv_nmos w=10u l=1u m=2
 * holds the sink drain at the diode vgs
 xmcasd ib_tia_d vcas sinkd vss sg13_lv_nmos w=10u l=1u
+
+* ambient loop sink
+* core copy, 20 ua
+xmalc ib_alc ng vss vss sg13_lv_nmos w=10u l=1u m=2
 
 * sourced currents
 * 20 ua

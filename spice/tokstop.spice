@@ -1,11 +1,11 @@
-.subckt tokstop iin code_l5 code_l4 code_l3 code_l2 code_l1 code_l0 code_u5 code_u4 code_u3 code_u2 code_u1 code_u0
-+ stop1 stop2 stop3 vdd vss
+.subckt tokstop iin ret code_l5 code_l4 code_l3 code_l2 code_l1 code_l0 code_u5 code_u4 code_u3 code_u2 code_u1 code_u0
++ alc stop1 stop2 stop3 vdd vss
 
 * front end
 xtia iin tia_out iin vdd vss ib_tia_s tia
 xdummy dummy_in dummy_out dummy_in vdd vss ib_tia_d tia
-* 2 pF, matches the photodiode
-xcdummy dummy_in vss cap_cmim w=36.5u l=36.5u
+* 2 pF to the detector return, so a return bump reaches both tias alike
+xcdummy dummy_in ret cap_cmim w=36.5u l=36.5u
 
 * post-amplifier, signal tia on the inverting side so outp rises with current
 xpostamp dummy_out tia_out pa_outp pa_outn vdd vss ib_pa vcm_pa postamp
@@ -19,7 +19,7 @@ xcmp_low cmp_low_p cmp_low_n stop1 stop3 vdd vss ib_cmp_l comparator
 xcmp_high cmp_high_p cmp_high_n stop2 stop2_b vdd vss ib_cmp_h comparator
 
 * bias and reference decoupling
-xbias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp bias
+xbias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
 * 2.4 pF, holds the post-amp common mode
 xcvcm_pa vcm_pa vss cap_cmim w=40u l=40u
 * 5 pF, takes the dac currents' edges

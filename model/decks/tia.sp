@@ -4,11 +4,12 @@ tia characterisation: signal and dummy tia from the bias block, the post-amp as 
 
 vdd vdd 0 {vdd}
 
-xbias vdd 0 ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp bias
+xbias vdd 0 ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
 vib_cmp_l ib_cmp_l 0 0.5
 vib_cmp_h ib_cmp_h 0 0.5
 viref_l iref_l 0 0.5
 viref_h iref_h 0 0.5
+vib_alc ib_alc 0 0.5
 xcvcm_pa vcm_pa 0 cap_cmim w=40u l=40u
 xcvcm_cmp vcm_cmp 0 cap_cmim w=58u l=58u
 
