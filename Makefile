@@ -22,7 +22,7 @@ extracted: layout
 
 # the model at 116 amplitudes at -40, 27 and 85 C, each from its own block simulations at tt
 model-walk: extracted
-	signoff sim $(CONFIG) model_walk --corner tt
+	signoff sim benches/model_walk.toml model_walk --corner tt
 
 test:
 	python3 -m pytest -q

@@ -1,4 +1,4 @@
-tokstop walk: 13 table and 12 check echoes from 2 uA to 10 mA
+tokstop walk: 13 table echoes from 2 uA to 10 mA, and 12 check echoes at the typical corner
 .include $ROOT/benches/channel.inc
 .param amp=2u
 
@@ -7,10 +7,23 @@ vdd vdd 0 {vdd}
 * echo timing shared with measure/walk.py
 iph 0 pd pwl(0 0 5n 0 6.5n {amp} 8n {amp} 9.5n 0)
 
+* run temperature, for the control section
+btemp run_temp 0 v=temper
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* residual walk binds at the typical corner alone, so the check echoes run only there
+op
+let typical = (abs(v(run_temp) - 27) lt 0.5) and (abs(v(vdd) - 1.2) lt 1e-3)
+if typical
+  set checks = 1
+else
+  set checks = 0
+end
+destroy all
 save v(stop1) v(stop2) v(stop3)
 
 foreach k 00 01 02 03 04 05 06 07 08 09 10 11 12
@@ -22,6 +35,7 @@ foreach k 00 01 02 03 04 05 06 07 08 09 10 11 12
   destroy all
 end
 
+if $checks = 1
 foreach k 00 01 02 03 04 05 06 07 08 09 10 11
   let amplitude = 2e-6 * 5000 ^ (($k + 0.5) / 12)
   alterparam amp = $&amplitude
@@ -29,6 +43,7 @@ foreach k 00 01 02 03 04 05 06 07 08 09 10 11
   tran 10p 40n 0 10p
   wrdata walk_check_{$k}.txt v(stop1) v(stop2) v(stop3)
   destroy all
+end
 end
 .endc
 .end

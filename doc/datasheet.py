@@ -20,8 +20,10 @@ MODEL_BENCHES = ("model", "model_walk")
 
 PINS = [
     ("iin", "input", "detector current into the channel, from a photodiode of about 2 pF"),
+    ("ret", "input", "detector return: the node the photodiode's other side is decoupled to; the dummy TIA's 2 pF returns here"),
     ("code_l5 .. code_l0", "input", "low threshold code at static CMOS levels, code_l5 the MSB, nominal 28"),
     ("code_u5 .. code_u0", "input", "high threshold code at static CMOS levels, code_u5 the MSB, nominal 50"),
+    ("alc", "input", "ambient light cancellation on when high (the normal mode), off when low"),
     ("stop1", "output", "rises when the echo crosses Vth_L upwards"),
     ("stop2", "output", "rises when the echo crosses Vth_U upwards, for larger echoes only"),
     ("stop3", "output", "complement of stop1, rises when the echo falls back through Vth_L"),

@@ -87,18 +87,29 @@ def residuals(table, checks):
     return np.array(found)
 
 
-def run_timings(folder, vdd):
-    """Timings of the 13 table echoes and the 12 check echoes of one walk run."""
+def at_typical():
+    """True at the typical corner's supply and temperature, where the deck runs its check echoes."""
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_TEMP is not set to a number") from None
+    return abs(temperature - 27) < 0.5 and abs(supply_volts() - 1.2) < 1e-3
+
+
+def run_timings(folder, vdd, checks=True):
+    """Timings of the 13 table echoes and, where `checks`, the 12 check echoes of one walk run (else None)."""
     table = [echo_timing(echo_edges(os.path.join(folder, f"walk_table_{k:02d}.txt"), vdd)) for k in range(13)]
-    checks = [echo_timing(echo_edges(os.path.join(folder, f"walk_check_{k:02d}.txt"), vdd)) for k in range(12)]
-    return table, checks
+    if not checks:
+        return table, None
+    return table, [echo_timing(echo_edges(os.path.join(folder, f"walk_check_{k:02d}.txt"), vdd)) for k in range(12)]
 
 
 def main(folder):
-    table, checks = run_timings(folder, supply_volts())
+    typical = at_typical()
+    table, checks = run_timings(folder, supply_volts(), checks=typical)
 
     print("walk   amplitude_ua   delay_ps   width_ps   rise_ps")
-    for kind, amplitudes, timings in (("table", table_amplitudes(), table), ("check", check_amplitudes(), checks)):
+    for kind, amplitudes, timings in (("table", table_amplitudes(), table), ("check", check_amplitudes(), checks or [])):
         for amplitude, timing in zip(amplitudes, timings):
             if timing is None:
                 print(f"{kind}  {amplitude * 1e6:12.3f}   missing stops")
@@ -110,11 +121,17 @@ def main(folder):
     rising = sum(1 for a, b in zip(table, table[1:]) if a is not None and b is not None and b[1] > a[1])
     print(f"width_rising = {rising}")
 
-    if None in table or None in checks:
-        print("residual walk not computed: an echo lacks its stops", file=sys.stderr)
+    if None in table:
+        print("walk range and residual walk not computed: a table echo lacks its stops", file=sys.stderr)
         return 0
     delays = [timing[0] for timing in table]
     print(f"walk_range_ps = {(max(delays) - min(delays)) * 1e12:.1f}")
+    if not typical:
+        print("residual walk not computed: the check echoes run at the typical corner alone")
+        return 0
+    if None in checks:
+        print("residual walk not computed: a check echo lacks its stops", file=sys.stderr)
+        return 0
     try:
         worst = np.max(np.abs(residuals([t[:2] for t in table], [c[:2] for c in checks])))
     except MeasureError as error:

@@ -36,8 +36,9 @@ def make_run(folder, check_offsets=None, table_widths=None, swap_table=None):
         write_echo(folder / f"walk_check_{k:02d}.txt", line_delay(width) + check_offsets.get(k, 0.0), width)
 
 
-def figures(capsys, folder, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+def figures(capsys, folder, monkeypatch, vdd="1.2", temperature="27"):
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    monkeypatch.setenv("SIGNOFF_TEMP", temperature)
     assert walk.main(str(folder)) == 0
     return printed_figures(capsys.readouterr().out)
 
@@ -97,6 +98,7 @@ def test_missing_echo_file_fails(tmp_path, monkeypatch):
     make_run(tmp_path)
     (tmp_path / "walk_check_04.txt").unlink()
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(MeasureError):
         walk.main(str(tmp_path))
 
@@ -106,6 +108,7 @@ def test_garbled_echo_file_fails(tmp_path, monkeypatch):
     path = tmp_path / "walk_table_02.txt"
     path.write_text(path.read_text().replace("e-", "x-", 1))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(MeasureError):
         walk.main(str(tmp_path))
 
@@ -113,5 +116,35 @@ def test_garbled_echo_file_fails(tmp_path, monkeypatch):
 def test_missing_supply_fails(tmp_path, monkeypatch):
     make_run(tmp_path)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(MeasureError):
+        walk.main(str(tmp_path))
+
+
+def test_missing_temperature_fails(tmp_path, monkeypatch):
+    make_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError):
+        walk.main(str(tmp_path))
+
+
+@pytest.mark.parametrize("vdd, temperature", [("1.14", "-40"), ("1.26", "85"), ("1.2", "85"), ("1.14", "27")])
+def test_other_corners_judge_the_table_without_check_echoes(tmp_path, capsys, monkeypatch, vdd, temperature):
+    make_run(tmp_path)
+    for k in range(12):
+        (tmp_path / f"walk_check_{k:02d}.txt").unlink()
+    found = figures(capsys, tmp_path, monkeypatch, vdd, temperature)
+    assert found["table_stops"] == 13
+    assert found["width_rising"] == 12
+    assert "residual_walk_ps" not in found
+
+
+def test_missing_check_echo_at_the_typical_corner_fails(tmp_path, monkeypatch):
+    make_run(tmp_path)
+    for k in range(12):
+        (tmp_path / f"walk_check_{k:02d}.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(MeasureError):
         walk.main(str(tmp_path))
