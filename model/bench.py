@@ -1,4 +1,4 @@
-"""Command benches of the model: python3 -m model.bench model | model_zt | model_walk, run by signoff at one corner."""
+"""Command benches of the model: python3 -m model.bench model | model_walk, run by signoff at one corner."""
 import concurrent.futures
 import glob
 import os
@@ -246,13 +246,6 @@ def bench_model(base, header, netlist):
     print(f"stop1_error_ps = {largest(errors) * 1e12:.2f}")
 
 
-def bench_model_zt(base, header, netlist):
-    """The model's midband transimpedance alone, from the block simulations without the transistor echoes."""
-    run_all(block_jobs(base, header, netlist))
-    folder, _ = parameters(base)
-    print(f"model_zt_kohm = {model_transimpedance(folder) / 1e3:.2f}")
-
-
 def largest(*groups):
     """Largest magnitude over every value of the groups."""
     values = np.concatenate([np.ravel(group) for group in groups])
@@ -309,7 +302,7 @@ def main(which):
     base = os.path.join(environment("SIGNOFF_DIR"), "runs")
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     try:
-        {"model": bench_model, "model_zt": bench_model_zt, "model_walk": bench_model_walk}[which](base, header, netlist)
+        {"model": bench_model, "model_walk": bench_model_walk}[which](base, header, netlist)
     except (BenchError, FitError) as error:
         print(f"{which}: {error}", file=sys.stderr)
         return 1
