@@ -254,6 +254,21 @@ Walk files overwrote each other
    ``walk_table_$k.txt`` reads as a variable named ``k.txt``, so every echo wrote the same file.
    The name is written ``walk_table_{$k}.txt``.
 
+A coarser walk step moved the fast edges
+   The ``walk`` bench takes about 14 minutes of CPU at tt with its 10 ps step bound. One run at tt
+   (extracted core, all 25 echoes) with 15, 20 and 30 ps bounds against 10 ps moved stop2 of the
+   141 uA echo by 0.61 ps at 15 ps, stop1 of the 10 mA echo by 1.92 ps at 20 ps and stop1 of the
+   largest check echo by 5.75 ps at 30 ps, each more than the 0.5 ps allowed, while the residual
+   walk stayed at 7.13 to 7.18 ps because table and check echoes moved alike. The bound stays at
+   10 ps, and the check echoes run at the typical corner alone, where the residual walk row binds.
+
+A transimpedance-only model bench cost more than it spared
+   The block runs and the fit, not the 13 transistor echoes, are most of the ``model`` bench: at tt
+   the TIA deck took 29 s, the post-amp deck about 3.6 minutes and the four comparator decks 2.5 to
+   4.8 minutes each, about 21 minutes of CPU with the fit. A short bench of the model's
+   transimpedance would repeat all of that in every run to spare the echoes in the fault run, so the
+   model fault still reruns the ``model`` bench.
+
 Model
 -----
 
