@@ -8,6 +8,18 @@ vdd vdd 0 {vdd}
 iph 0 pd pwl(0 0 5n 0 6.5n {strong} 8n {strong} 9.5n 0
 + {5n+lag} 0 {6.5n+lag} {weak} {8n+lag} {weak} {9.5n+lag} 0)
 
+* breakpoints every 100 ps through the weak echo, whose edges moved by up to 30 ps under the 0.2 ns bound alone
+vgrid grid 0 pwl(
++ 0.0n 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1.0n 0 1.1n 0
++ 1.2n 0 1.3n 0 1.4n 0 1.5n 0 1.6n 0 1.7n 0 1.8n 0 1.9n 0 2.0n 0 2.1n 0 2.2n 0 2.3n 0
++ 2.4n 0 2.5n 0 2.6n 0 2.7n 0 2.8n 0 2.9n 0 3.0n 0 3.1n 0 3.2n 0 3.3n 0 3.4n 0 3.5n 0
++ 3.6n 0 3.7n 0 3.8n 0 3.9n 0 4.0n 0 4.1n 0 4.2n 0 4.3n 0 4.4n 0 4.5n 0 4.6n 0 4.7n 0
++ 4.8n 0 4.9n 0 5.0n 0 5.1n 0 5.2n 0 5.3n 0 5.4n 0 5.5n 0 5.6n 0 5.7n 0 5.8n 0 5.9n 0
++ 6.0n 0 6.1n 0 6.2n 0 6.3n 0 6.4n 0 6.5n 0 6.6n 0 6.7n 0 6.8n 0 6.9n 0 7.0n 0 7.1n 0
++ 7.2n 0 7.3n 0 7.4n 0 7.5n 0 7.6n 0 7.7n 0 7.8n 0 7.9n 0 8.0n 0
++ td={5n+lag})
+rgrid grid 0 1k
+
 .control
 set num_threads=1
 set wr_singlescale
