@@ -170,22 +170,25 @@ Figures in this section are from the channel with the drawn core extracted.
 
 Weak echo lost after a strong echo
    A 2 uA echo 50 or 70 ns after the start of a 10 mA or a 1 mA echo gave no stop at all at tt
-   (``echo_pair``). At 100 ns it came 735 ps late and 1.27 ns narrower than a lone 2 uA echo, below
-   the table's first width, and the slope between the first two table amplitudes takes that back to
-   -3.7 ps. At 200 ns it came early and wide, and +75.4 ps remain after the slope (+68.9 ps after
-   a 1 mA echo), then +37.1 ps at 400 ns. The clipped echo charges the comparator input networks
-   and the post-amp input coupling, and their residue outlasts the echo by hundreds of nanoseconds.
-   It is not fixed yet. The planned remedy is a baseline restorer at each comparator input network.
+   (``echo_pair``). At 100 ns it came 735 ps late and 1.27 ns narrower than a lone 2 uA echo, below the
+   table's first width, and the slope between the first two table amplitudes takes that back to
+   -3.7 ps. At 200 ns it came early and wide, and +75.4 ps remain after the slope (+68.9 ps after a
+   1 mA echo), then +37.1 ps at 400 ns. Every other corner misses the same pairs, and ss_hot misses the
+   100 ns pairs as well. The largest residual from 100 ns on is 60.2 ps at ss_cold, 58.6 ps at ss_hot,
+   69.1 ps at ff_cold and 90.2 ps at ff_hot (100 ns after 10 mA). The clipped echo charges the
+   comparator input networks and the post-amp input coupling, and their residue outlasts the echo by
+   hundreds of nanoseconds. It is not fixed yet. The planned remedy is a baseline restorer at each
+   comparator input network.
 
 Echo pair edges moved with the step bound
    With a 0.2 ns step bound and the echoes' own breakpoints, the lone echoes' stop1 moved by up to
-   14.9 ps and their width by up to 30.3 ps against a run bounded at 10 ps (tt). The pair 100 ns
-   after a 10 mA echo then read -29.9 ps against -3.3 ps, because the slope between the lone echoes
+   14.9 ps and their width by up to 30.3 ps against a run bounded at 10 ps (tt). The pair 100 ns after
+   a 10 mA echo then read -29.9 ps against -3.3 ps, because the slope between the lone echoes
    multiplies its 1.28 ns width shift. A breakpoint every 100 ps through the weak echo's first 8 ns
-   brings the lone echoes within 1.7 ps and every residual within 0.4 ps of the 10 ps run, for about
-   200 s of CPU at tt. The pair at 100 ns still moves by 6.4 ps in stop1 and 8.9 ps in width along
-   the slope, which a 200 ps grid over the strong echo's first 10 ns removes at about 10 s of CPU a
-   run.
+   brings the lone echoes within 1.7 ps of the 10 ps run and the residuals of the pairs 100 and 400 ns
+   after a 10 mA echo within 0.4 ps, for about 200 s of CPU at tt. The pair at 100 ns still moves by
+   6.4 ps in stop1 and 8.9 ps in width along the slope, which a 200 ps grid over the strong echo's
+   first 10 ns removes at about 10 s of CPU a run.
 
 Layout
 ------
