@@ -42,7 +42,7 @@ foreach strong 10 1
   end
 end
 
-* lone echoes at the first two table amplitudes, placed as a weak echo 50 ns after its pair
+* lone echoes at the first two table amplitudes, timed where the 50 ns pairs place their weak echo
 foreach k 00 01
   let amplitude = 2e-6 * 5000 ^ ($k / 12)
   alterparam strong = 0
