@@ -1,4 +1,4 @@
-"""Command benches of the model: python3 -m model.bench model | model_walk, run by signoff at one corner."""
+"""Command benches of the model: python3 -m model.bench model | model_tia | model_walk, run by signoff at one corner."""
 import concurrent.futures
 import glob
 import os
@@ -11,7 +11,7 @@ import numpy as np
 
 from measure.walk import echo_timing, residuals, table_amplitudes
 from measure.waves import MeasureError, stop_edges
-from model.fit import FitError, fit
+from model.fit import FitError, fit, tia_statics, tia_sweep
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "model", "decks")
@@ -109,13 +109,18 @@ RAMP_RUNS = (("30m 45m 60m 90m", "1.2n", "slow"), ("120m 250m 450m 650m", "1.2n"
              ("40m 60m 90m", "2.4n", "slower"))
 
 
+BLOCK_RESULTS = {"tia": ["tia_dc_low.txt", "tia_dc_mid.txt", "tia_dc_high.txt", "tia_ac.txt"],
+                 "postamp": ["postamp_ac.txt", "postamp_steps.txt", "postamp_rest.txt"]}
+
+
+def block_job(base, header, netlist, name, temperature=None):
+    folder = os.path.join(base, name)
+    run_folder(folder, header, temperature)
+    return folder, deck(f"{name}.sp", folder, netlist), BLOCK_RESULTS[name]
+
+
 def block_jobs(base, header, netlist, temperature=None):
-    jobs = []
-    for name, expected in (("tia", ["tia_dc_low.txt", "tia_dc_mid.txt", "tia_dc_high.txt", "tia_ac.txt"]),
-                           ("postamp", ["postamp_ac.txt", "postamp_steps.txt", "postamp_rest.txt"])):
-        folder = os.path.join(base, name)
-        run_folder(folder, header, temperature)
-        jobs.append((folder, deck(f"{name}.sp", folder, netlist), expected))
+    jobs = [block_job(base, header, netlist, name, temperature) for name in BLOCK_RESULTS]
     for index, (peaks, ramp, name) in enumerate(RAMP_RUNS):
         folder = os.path.join(base, f"comparator_{index}")
         run_folder(folder, header, temperature)
@@ -246,6 +251,15 @@ def bench_model(base, header, netlist):
     print(f"stop1_error_ps = {largest(errors) * 1e12:.2f}")
 
 
+def bench_model_tia(base, header, netlist):
+    """The model tia's dc transimpedance, R_F times A / (1 + A) from its own fitted law, from the tia deck alone."""
+    folder = run_all([block_job(base, header, netlist, "tia")])[0]
+    r_f, gain = tia_statics(*tia_sweep(folder))
+    print(f"fit: tia_r_f_kohm {r_f / 1e3:.6g}")
+    print(f"fit: tia_gain {gain:.6g}")
+    print(f"model_tia_zt_kohm = {r_f * gain / (1 + gain) / 1e3:.3f}")
+
+
 def largest(*groups):
     """Largest magnitude over every value of the groups."""
     values = np.concatenate([np.ravel(group) for group in groups])
@@ -302,7 +316,7 @@ def main(which):
     base = os.path.join(environment("SIGNOFF_DIR"), "runs")
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     try:
-        {"model": bench_model, "model_walk": bench_model_walk}[which](base, header, netlist)
+        {"model": bench_model, "model_tia": bench_model_tia, "model_walk": bench_model_walk}[which](base, header, netlist)
     except (BenchError, FitError) as error:
         print(f"{which}: {error}", file=sys.stderr)
         return 1

@@ -183,19 +183,33 @@ def tia_echo(scalars, amp, clamp, miller, current, dt=1e-12):
 
 # blocks
 
-def tia(folder):
+def tia_sweep(folder):
+    """Photocurrent, input node and output of the tia's three dc sweeps, joined in rising current."""
     low = read_columns(os.path.join(folder, "tia_dc_low.txt"), 3)
     middle = read_columns(os.path.join(folder, "tia_dc_mid.txt"), 3)
     high = read_columns(os.path.join(folder, "tia_dc_high.txt"), 3)
-    sweep = np.vstack([low, middle[1:], high[1:]])
-    current, v_in, v_out = sweep.T
+    current, v_in, v_out = np.vstack([low, middle[1:], high[1:]]).T
     if np.any(np.diff(current) <= 0):
         raise FitError("tia sweeps do not join in rising current")
+    return current, v_in, v_out
 
-    rest = np.argmin(np.abs(current))
+
+def tia_statics(current, v_in, v_out):
+    """The model tia's R_F and amplifier gain at rest, from the sweep within 5 uA of zero."""
     small = np.abs(current) <= 5e-6
+    if np.count_nonzero(small) < 3:
+        raise FitError("fewer than three sweep points within 5 uA of zero")
     r_f = np.polyfit(current[small], v_in[small] - v_out[small], 1)[0]
     gain = -np.polyfit(v_in[small], v_out[small], 1)[0]
+    if not r_f > 0 or not gain > 0:
+        raise FitError(f"tia sweep gives R_F {r_f:.4g} Ohm and gain {gain:.4g}")
+    return r_f, gain
+
+
+def tia(folder):
+    current, v_in, v_out = tia_sweep(folder)
+    rest = np.argmin(np.abs(current))
+    r_f, gain = tia_statics(current, v_in, v_out)
     clamp = current - (v_in - v_out) / r_f
 
     frequency, (response, _, _, gate) = complex_columns(read_columns(os.path.join(folder, "tia_ac.txt"), 9), 4)

@@ -97,6 +97,41 @@ def test_stage_settles_to_its_law_with_the_slow_pole():
     assert y[-1] == pytest.approx(0.04, rel=1e-3)
 
 
+def ideal_tia_sweep(r_f, gain, currents):
+    # an ideal shunt-feedback tia: v_out = v_out0 - gain (v_in - v_in0) and v_in - v_out = i r_f
+    v_in0, v_out0 = 0.47, 0.47
+    v_in = v_in0 + currents * r_f / (1 + gain)
+    return currents, v_in, v_out0 - gain * (v_in - v_in0)
+
+
+def test_tia_statics_recover_r_f_and_gain():
+    r_f, gain = fit.tia_statics(*ideal_tia_sweep(5e3, 20.0, np.linspace(-10e-6, 10e-6, 41)))
+    assert r_f == pytest.approx(5e3, rel=1e-6)
+    assert gain == pytest.approx(20.0, rel=1e-6)
+    halved, _ = fit.tia_statics(*ideal_tia_sweep(2.5e3, 20.0, np.linspace(-10e-6, 10e-6, 41)))
+    assert halved == pytest.approx(2.5e3, rel=1e-6)
+
+
+def test_tia_statics_refuse_a_reversed_or_short_sweep():
+    currents, v_in, v_out = ideal_tia_sweep(5e3, 20.0, np.linspace(-10e-6, 10e-6, 41))
+    with pytest.raises(fit.FitError):
+        fit.tia_statics(currents, v_out, v_in)
+    with pytest.raises(fit.FitError):
+        fit.tia_statics(*ideal_tia_sweep(5e3, 20.0, np.array([-20e-6, 1e-6, 20e-6])))
+
+
+def test_tia_sweeps_must_join_in_rising_current(tmp_path):
+    currents, v_in, v_out = ideal_tia_sweep(5e3, 20.0, np.linspace(-30e-6, 30e-6, 31))
+    for name, part in (("low", slice(0, 11)), ("mid", slice(10, 21)), ("high", slice(20, 31))):
+        rows = np.column_stack([currents[part], v_in[part], v_out[part]])
+        np.savetxt(tmp_path / f"tia_dc_{name}.txt", rows, header="i(vsweep) v(in) v(out)", comments="")
+    joined, _, _ = fit.tia_sweep(str(tmp_path))
+    assert np.all(np.diff(joined) > 0) and len(joined) == 31
+    (tmp_path / "tia_dc_mid.txt").write_text((tmp_path / "tia_dc_low.txt").read_text())
+    with pytest.raises(fit.FitError, match="rising"):
+        fit.tia_sweep(str(tmp_path))
+
+
 def test_missing_result_fails(tmp_path):
     with pytest.raises(fit.FitError, match="missing"):
         fit.read_columns(str(tmp_path / "tia_ac.txt"), 5)
