@@ -292,9 +292,10 @@ A coarser walk step moved the fast edges
 A transimpedance-only model bench cost more than it spared
    The block runs and the fit, not the 13 transistor echoes, are most of the ``model`` bench: at tt
    the TIA deck took 29 s, the post-amp deck about 3.6 minutes and the four comparator decks 2.5 to
-   4.8 minutes each, about 21 minutes of CPU with the fit. A short bench of the model's
-   transimpedance would repeat all of that in every run to spare the echoes in the fault run, so the
-   model fault still reruns the ``model`` bench.
+   4.8 minutes each, about 21 minutes of CPU with the fit. A short bench of the model's channel
+   transimpedance would repeat all of that in every run to spare the echoes in the fault run. The
+   model fault is judged instead on the model TIA's dc transimpedance, R_F times A over 1 + A from
+   its fitted law, which the ``model_tia`` bench takes from the TIA deck alone in 12 s at tt.
 
 Model
 -----
