@@ -1,6 +1,6 @@
 CORNER ?= tt
 CONFIG := signoff/tokstop.toml
-BENCHES := ac noise clamp walk offset power startup echo weak_echo model
+BENCHES := ac noise clamp walk offset power startup echo weak_echo echo_pair bump model model_tia
 DRAWN := comparator threshold_dac
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -60,7 +60,14 @@ build/signoff/%/report.json:
 matplotlib:
 	@python3 -c "import matplotlib" 2>/dev/null || { echo "make datasheet needs matplotlib (python3 -m pip install matplotlib)"; exit 1; }
 
-datasheet: matplotlib build/signoff/tokstop/report.json build/signoff/core/report.json
-	for plot in zt noise offset residual_temp; do python3 doc/plot_$$plot.py build/signoff/tokstop || exit 1; done
+MODEL_WALK := build/signoff/model_walk.sim.model_walk
+
+$(MODEL_WALK)/spec/model_walk/tt/model_walk_residual.txt:
+	$(MAKE) --no-print-directory model-walk
+
+datasheet: matplotlib build/signoff/tokstop/report.json build/signoff/core/report.json build/signoff/crossings/report.json \
+		$(MODEL_WALK)/spec/model_walk/tt/model_walk_residual.txt
+	for plot in zt noise offset; do python3 doc/plot_$$plot.py build/signoff/tokstop || exit 1; done
+	python3 doc/plot_residual_temp.py $(MODEL_WALK)
 	python3 doc/plot_walk.py build/signoff/tokstop/spec/walk/tt
-	python3 doc/datasheet.py build/signoff/tokstop build/signoff/core
+	python3 doc/datasheet.py build/signoff/tokstop build/signoff/core build/signoff/crossings --model-walk $(MODEL_WALK)

@@ -1,4 +1,5 @@
-"""Writes doc/datasheet.md from whole sign-off runs: python3 doc/datasheet.py [TOKSTOP_RUN CORE_RUN] [--output FILE]."""
+"""Writes doc/datasheet.md from whole sign-off runs: python3 doc/datasheet.py [TOKSTOP_RUN CORE_RUN CROSSINGS_RUN]
+[--model-walk FOLDER] [--output FILE]."""
 import argparse
 import collections
 import math
@@ -16,7 +17,8 @@ from measure.waves import MeasureError  # noqa: E402
 
 CHANNEL = "signoff/tokstop.toml"
 CORE = "signoff/core.toml"
-MODEL_BENCHES = ("model", "model_walk")
+CROSSINGS = "signoff/crossings.toml"
+MODEL_BENCHES = ("model", "model_tia", "model_walk")
 
 PINS = [
     ("iin", "input", "detector current into the channel, from a photodiode of about 2 pF"),
@@ -35,6 +37,10 @@ PINS = [
 PRINTED = [
     ("walk.walk_range_ps", "Walk before compensation, 2 uA to 10 mA", "ps"),
     ("echo.recovery_shift_ps", "stop1 shift of a 2 uA echo after an overload", "ps"),
+    ("echo_pair.pair_walk_50_ps", "Residual walk of a 2 uA echo from 50 ns after a 10 mA or 1 mA echo", "ps"),
+    ("bump.bump_clean_mv", "Largest matched ground bump with no stop edge, of 10, 20, 40 and 80 mV", "mV"),
+    ("background.background_noise_na", "Input-referred noise with 100 uA of background, integrated to 1 GHz", "nA"),
+    ("model_walk.residual_temp_ps", "Residual walk at -40 and 85 C with the 27 C table, 116 amplitudes, make model-walk", "ps"),
     ("model_walk.transfer_plus9_ps", "Residual walk, table of a channel without offset applied to one with +9 mV low comparator offset, 27 C", "ps"),
     ("model_walk.transfer_minus9_ps", "Residual walk, table of a channel without offset applied to one with -9 mV low comparator offset, 27 C", "ps"),
 ]
@@ -65,17 +71,31 @@ PARAMETERS = {
     "model_stop1": "Model stop1 delay against the transistors, 13 table amplitudes",
     "model_transimpedance": "Model transimpedance, midband, at the low comparator input",
     "residual_walk_temperature": "Residual walk at -40 and 85 C with the 27 C table, 116 amplitudes",
+    "model_tia_transimpedance": "Model TIA dc transimpedance",
+    "postamp_highpass": "Post-amp input high-pass corner",
+    "alc_phase_margin": "Ambient light loop phase margin, 100 uA of background",
+    "pair_detect": "2 uA echoes 50 to 400 ns after a 10 mA or 1 mA echo with one stop1 and one stop3, of 10",
+    "pair_walk": "Residual walk of a 2 uA echo from 100 ns after a 10 mA or 1 mA echo",
+    "ground_bump": "Stop edges from 10 mV ground bumps between vss and ret, matched photodiode",
+    "ground_bump_mismatch": "Stop edges from 4 mV ground bumps, photodiode 10% off the dummy",
+    "background_function": "Correct echo windows with 100 uA of background, of 4",
+    "background_shift": "stop1 shift of a 2 uA echo with 100 uA of background against the dark",
+    "weak_echo_crossing": "2 uA echo with exactly one stop1 and one stop3 (1 when it has), ss with bcs passives, 1.14 V",
 }
 
 GROUPS = [
-    ("Front end", ["transimpedance", "bandwidth", "tia_phase_margin", "noise", "input_clamp"]),
+    ("Front end", ["transimpedance", "bandwidth", "tia_phase_margin", "noise", "input_clamp", "postamp_highpass"]),
     ("Thresholds and comparators", ["threshold_low", "threshold_high", "dac_codes", "offset_low", "offset_high",
-                                    "comparator_offset", "dac_dnl", "weak_echo", "weak_echo_low_supply"]),
+                                    "comparator_offset", "dac_dnl", "weak_echo", "weak_echo_low_supply",
+                                    "weak_echo_crossing"]),
     ("Timing and walk", ["width_table", "width_rising", "residual_walk", "walk.walk_range_ps", "function_typical",
                          "function", "echo.recovery_shift_ps"]),
+    ("Echo environment", ["pair_detect", "pair_walk", "echo_pair.pair_walk_50_ps", "ground_bump",
+                          "ground_bump_mismatch", "bump.bump_clean_mv", "background_function", "background_shift",
+                          "alc_phase_margin", "background.background_noise_na"]),
     ("Supply and bias", ["power", "bias_startup", "bias_startup_off"]),
-    ("Model", ["model_stop1", "model_transimpedance", "residual_walk_temperature", "model_walk.transfer_plus9_ps",
-               "model_walk.transfer_minus9_ps"]),
+    ("Model", ["model_stop1", "model_transimpedance", "model_tia_transimpedance", "residual_walk_temperature",
+               "model_walk.residual_temp_ps", "model_walk.transfer_plus9_ps", "model_walk.transfer_minus9_ps"]),
 ]
 
 NOT_MEASURED = "not measured"
@@ -160,7 +180,7 @@ def row_lines(run, row, corners):
     """Electrical table lines of one [[spec]] row: one for each condition it was measured under."""
     bench = row["figure"].split(".", 1)[0]
     parameter = PARAMETERS.get(row["name"], row.get("about", row["name"]))
-    origin = f"`{bench}`, core" if run.config_path == CORE else f"`{bench}`"
+    origin = {CORE: f"`{bench}`, core", CROSSINGS: f"`{bench}`, crossings"}.get(run.config_path, f"`{bench}`")
     found = [(condition, summary) for (name, condition), summary in run.summary.items() if name == row["name"]]
     status = run.status(row)
     if not found:
@@ -176,12 +196,14 @@ def row_lines(run, row, corners):
     return lines
 
 
-def printed_lines(run, figure, parameter, unit):
-    """Electrical table line of a figure that a bench prints and no row judges, read from its run folders."""
+def printed_lines(run, figure, parameter, unit, model_walk=None):
+    """Electrical table line of a figure that a bench prints and no row judges, read from its run folders;
+    figures of model_walk come from the folder of its own run, outside ci."""
     bench, name = figure.split(".", 1)
+    base = model_walk if bench == "model_walk" else run.folder
     values = {}
     for corner in run.corners:
-        folder = os.path.join(run.folder, "spec", bench, corner)
+        folder = os.path.join(base, "spec", bench, corner) if base else ""
         if os.path.isdir(folder):
             value = printed_figure(folder, name)
             if value is not None:
@@ -195,10 +217,10 @@ def printed_lines(run, figure, parameter, unit):
              source(run, bench, None), f"`{figure}`", "printed"]]
 
 
-def electrical(channel, core):
-    """Markdown tables of every row of both runs and of the printed figures, grouped, and the rows not measured."""
+def electrical(channel, core, crossings, model_walk):
+    """Markdown tables of every row of the runs and of the printed figures, grouped, and the rows not measured."""
     entries = collections.OrderedDict()
-    for run in (channel, core):
+    for run in (channel, core, crossings):
         for row in run.config["rows"]:
             entries[row["name"]] = (run, row)
     judged = {row["figure"] for _, row in entries.values()}
@@ -218,7 +240,7 @@ def electrical(channel, core):
                 run, row = entries[name]
                 lines += row_lines(run, row, channel.corners)
             elif name in printed:
-                lines += printed_lines(channel, name, *printed[name])
+                lines += printed_lines(channel, name, *printed[name], model_walk=model_walk)
         if not lines:
             continue
         missing += [line[0] for line in lines if line[3] == NOT_MEASURED]
@@ -314,8 +336,8 @@ def areas(core):
     return table(["Cell", "Area (um2)"], lines)
 
 
-def figures(channel):
-    model_walk = os.path.isfile(os.path.join(channel.folder, "spec", "model_walk", TYPICAL, "model_walk_residual.txt"))
+def figures(model_walk_folder):
+    model_walk = os.path.isfile(os.path.join(model_walk_folder, "spec", "model_walk", TYPICAL, "model_walk_residual.txt"))
     text = [
         "The plots are made by `make datasheet` from the same runs; each caption names its generator, "
         "its run and its netlist.",
@@ -332,16 +354,20 @@ def figures(channel):
     if model_walk:
         text += ["![residual walk over temperature](residual_temp.png)", ""]
     else:
-        text += ["Residual walk over temperature (model_walk bench) is not measured in this run.", ""]
+        text += ["Residual walk over temperature (`make model-walk`) has not been run.", ""]
     return "\n".join(text)
 
 
-def render(channel, core):
+def render(channel, core, crossings, model_walk):
     pending = read_pending(os.path.join(ROOT, "signoff", "pending"))
-    verdicts = f"SIGNOFF {channel.report['verdict']} ({CHANNEL}) and SIGNOFF {core.report['verdict']} ({CORE})"
+    verdicts = (f"SIGNOFF {channel.report['verdict']} ({CHANNEL}), SIGNOFF {core.report['verdict']} ({CORE}) and "
+                f"SIGNOFF {crossings.report['verdict']} ({CROSSINGS})")
+    long_run = (f"`make model-walk` of {run_name(model_walk)[1]}" if os.path.isdir(os.path.join(model_walk, "spec"))
+                else "no `make model-walk` run")
     parts = [
-        f"Generated by `make datasheet` (`python3 doc/datasheet.py`) from `{channel.command}` of {channel.date} "
-        f"and `{core.command}` of {core.date}. Edit the generator, not this file.",
+        f"Generated by `make datasheet` (`python3 doc/datasheet.py`) from `{channel.command}` of {channel.date}, "
+        f"`{core.command}` of {core.date}, `{crossings.command}` of {crossings.date} and {long_run}. "
+        "Edit the generator, not this file.",
         "",
         "# tokstop lidar receiver channel",
         "",
@@ -360,6 +386,8 @@ def render(channel, core):
         "- Two-stage resistively loaded post-amplifier, AC-coupled through cap_cmim",
         "- Two continuous-time comparators, each behind its own 6-bit current-steering threshold DAC",
         "- Beta-multiplier bias with start-up",
+        "- Baseline hold of the couplings during an overload, for weak echoes right after strong ones",
+        "- Ambient light cancellation loop at the TIA input, and a detector-return pin for the dummy TIA",
         "- sg13_lv devices only, one 1.2 V supply",
         "",
         "## Block diagram",
@@ -370,7 +398,18 @@ def render(channel, core):
         "",
         pins(),
         "",
-        "The DAC codes are static pins. The channel holds no logic and no clock.",
+        "The DAC codes are static pins. The channel holds no clocked logic.",
+        "",
+        "## Modes",
+        "",
+        table(["alc", "Mode", "Use"], [
+            ["high", "ambient light cancellation on", "normal operation; every bench runs in this mode"],
+            ["low", "ambient light cancellation off, its sink fully off", "a background current then moves the TIA "
+             "off its operating point"],
+        ]),
+        "",
+        "`ret` must be tied on the board to the node the photodiode's other side is decoupled to, so that a bump "
+        "on the detector's return reaches the signal and the dummy TIA alike.",
         "",
         "## Operating conditions",
         "",
@@ -382,7 +421,7 @@ def render(channel, core):
         ]),
         "",
         "Every device is sg13_lv. The benches drive `iin` through 20 Ohm from an ideal photocurrent with 2 pF to "
-        "ground, and load each stop output with 50 fF and one sg13g2_inv_1 as the TDC input. The corners are:",
+        "`ret`, which they tie to ground (the `bump` bench drives it), run with `alc` high, and load each stop output with 50 fF and one sg13g2_inv_1 as the TDC input. The corners are:",
         "",
         corner_table(channel),
         "",
@@ -396,7 +435,7 @@ def render(channel, core):
         "row, in the run of `signoff/tokstop.toml` named on the first line, or in the run of `signoff/core.toml` "
         "for rows marked core, which simulate the drawn cells alone, extracted.",
         "",
-        electrical(channel, core),
+        electrical(channel, core, crossings, model_walk),
         "## Timing interface and walk compensation",
         "",
         "For every echo the TDC records the rising edges of stop1, stop2 and stop3. stop1 and stop3 come from the "
@@ -415,7 +454,7 @@ def render(channel, core):
         "",
         "## Typical characteristics",
         "",
-        figures(channel),
+        figures(model_walk),
         "## Drawn core",
         "",
         "The two comparators and their threshold DACs are the drawn core. Their input pairs are common-centroid, "
@@ -432,6 +471,10 @@ def render(channel, core):
         f"Checks of `{CORE}`:",
         "",
         checks_table(core),
+        "",
+        f"Checks of `{CROSSINGS}`:",
+        "",
+        checks_table(crossings),
         "",
         "Planted faults:",
         "",
@@ -451,9 +494,12 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Writes the datasheet from whole sign-off runs.")
     parser.add_argument("channel", nargs="?", default=os.path.join(ROOT, "build", "signoff", "tokstop"))
     parser.add_argument("core", nargs="?", default=os.path.join(ROOT, "build", "signoff", "core"))
+    parser.add_argument("crossings", nargs="?", default=os.path.join(ROOT, "build", "signoff", "crossings"))
+    parser.add_argument("--model-walk", default=os.path.join(ROOT, "build", "signoff", "model_walk.sim.model_walk"))
     parser.add_argument("--output", default=os.path.join(ROOT, "doc", "datasheet.md"))
     options = parser.parse_args(arguments)
-    text = render(Run(CHANNEL, options.channel), Run(CORE, options.core))
+    text = render(Run(CHANNEL, options.channel), Run(CORE, options.core), Run(CROSSINGS, options.crossings),
+                  options.model_walk)
     partial = options.output + ".part"
     with open(partial, "w") as handle:
         handle.write(text)

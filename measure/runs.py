@@ -10,6 +10,8 @@ import numpy as np
 
 from measure.waves import MeasureError, read_waves
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 RESIDUAL_HEADER = ["temp_c", "amplitude_ua", "residual_ps"]
@@ -273,6 +275,14 @@ def run_root(folder):
     return folder
 
 
+def config_path(name):
+    """The configuration file of a run's name: signoff/NAME.toml, or benches/NAME.toml for one run outside ci."""
+    for folder in ("signoff", "benches"):
+        if os.path.isfile(os.path.join(ROOT, folder, f"{name}.toml")):
+            return f"{folder}/{name}.toml"
+    return f"signoff/{name}.toml"
+
+
 def run_name(folder):
     """The command and the date of the sign-off run that wrote a folder, such as
     ('signoff run signoff/tokstop.toml', '2026-12-20')."""
@@ -280,7 +290,7 @@ def run_name(folder):
     name = os.path.basename(root)
     if ".sim." in name:
         config, bench = name.split(".sim.", 1)
-        command = f"signoff sim signoff/{config}.toml {bench}"
+        command = f"signoff sim {config_path(config)} {bench}"
     else:
         command = f"signoff run signoff/{name}.toml"
     for written in ("report.json", os.path.join("spec", "values.csv")):

@@ -42,12 +42,16 @@ def runs(tmp_path):
         write_run(core, ["dac_dnl,tt,0.0016,LSB,layout", "dac_dnl,ff_hot,0.0015,LSB,layout"],
                   [("largest differential nonlinearity of one threshold DAC alone over codes 0 to 63, drawn and "
                     "extracted", "met")], ["tt", "ff_hot"])
+        write_run(tmp_path / "crossings", [], [], ["ss_bcs_cold", "ss_bcs_hot"])
         return channel, core
     return build
 
 
-def generate(channel, core, output):
-    assert datasheet.main([str(channel), str(core), "--output", str(output)]) == 0
+def generate(channel, core, output, model_walk=None):
+    crossings = os.path.join(os.path.dirname(channel), "crossings")
+    model_walk = model_walk or os.path.join(os.path.dirname(channel), "model_walk.sim.model_walk")
+    assert datasheet.main([str(channel), str(core), crossings, "--model-walk", str(model_walk),
+                           "--output", str(output)]) == 0
     return output.read_text()
 
 
@@ -94,17 +98,24 @@ def test_core_rows_and_faults(runs, tmp_path):
 
 def test_printed_figures_from_the_run_folders(runs, tmp_path):
     channel, core = runs()
-    for bench, corner, log, line in (("echo", "ff_hot", "post.log", "recovery_shift_ps = -8.9"),
-                                     ("echo", "tt", "post.log", "recovery_shift_ps = -15.7"),
-                                     ("model_walk", "tt", "run.log", "transfer_plus9_ps = 12.5")):
-        os.makedirs(channel / "spec" / bench / corner, exist_ok=True)
-        (channel / "spec" / bench / corner / "run.log").touch()
-        (channel / "spec" / bench / corner / log).write_text(line + "\n")
-    text = generate(channel, core, tmp_path / "datasheet.md")
+    model_walk = tmp_path / "model_walk.sim.model_walk"
+    for folder, bench, corner, log, line in ((channel, "echo", "ff_hot", "post.log", "recovery_shift_ps = -8.9"),
+                                             (channel, "echo", "tt", "post.log", "recovery_shift_ps = -15.7"),
+                                             (model_walk, "model_walk", "tt", "run.log", "transfer_plus9_ps = 12.5"),
+                                             (channel, "model_walk", "tt", "run.log", "transfer_minus9_ps = 3.5")):
+        os.makedirs(folder / "spec" / bench / corner, exist_ok=True)
+        (folder / "spec" / bench / corner / "run.log").touch()
+        (folder / "spec" / bench / corner / log).write_text(line + "\n")
+    (model_walk / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    text = generate(channel, core, tmp_path / "datasheet.md", model_walk)
     cells = line_of(text, "stop1 shift of a 2 uA echo after an overload")
     assert cells[1:6] == ["tt, ff_hot", "-15.7", "-15.7", "-8.9", "ps"]
     cells = line_of(text, "Residual walk, table of a channel without offset applied to one with +9 mV low comparator offset, 27 C")
     assert cells[3] == "12.5" and cells[7] == "model"
+    # model_walk runs outside ci: a figure in the channel run's folder is not its run
+    cells = line_of(text, "Residual walk, table of a channel without offset applied to one with -9 mV low comparator offset, 27 C")
+    assert cells[3] == "not measured"
+    assert "and `make model-walk` of " in text.splitlines()[0]
 
 
 def test_walk_table_from_the_walk_run_at_tt(runs, tmp_path):
@@ -142,7 +153,7 @@ def test_bad_input_fails_and_writes_nothing(runs, tmp_path, damage):
     output = tmp_path / "datasheet.md"
     output.write_text("earlier datasheet\n")
     with pytest.raises(MeasureError):
-        datasheet.main([str(channel), str(core), "--output", str(output)])
+        datasheet.main([str(channel), str(core), str(tmp_path / "crossings"), "--output", str(output)])
     assert output.read_text() == "earlier datasheet\n"
     assert not os.path.exists(str(output) + ".part")
 
@@ -152,14 +163,14 @@ def test_measured_row_missing_from_table_fails(runs, tmp_path):
     (channel / "spec" / "table.md").write_text(
         "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n")
     with pytest.raises(MeasureError):
-        datasheet.main([str(channel), str(core), "--output", str(tmp_path / "datasheet.md")])
+        datasheet.main([str(channel), str(core), str(tmp_path / "crossings"), "--output", str(tmp_path / "datasheet.md")])
 
 
 def test_command_line_gives_a_one_line_reason(runs, tmp_path, capsys):
     import subprocess
     import sys
     channel, _ = runs()
-    result = subprocess.run([sys.executable, "doc/datasheet.py", str(channel), str(tmp_path / "absent"),
+    result = subprocess.run([sys.executable, "doc/datasheet.py", str(channel), str(tmp_path / "absent"), str(tmp_path / "crossings"),
                              "--output", str(tmp_path / "datasheet.md")], capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stderr.count("\n") == 1 and result.stderr.startswith("datasheet: ")

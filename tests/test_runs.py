@@ -181,6 +181,9 @@ def test_run_names(tmp_path):
         write_values(tmp_path / name / "spec" / "values.csv", [])
     assert runs.run_name(tmp_path / "tokstop" / "spec" / "ac" / "tt")[0] == "signoff run signoff/tokstop.toml"
     assert runs.run_name(tmp_path / "tokstop.sim.ac")[0] == "signoff sim signoff/tokstop.toml ac"
+    os.makedirs(tmp_path / "model_walk.sim.model_walk" / "spec")
+    write_values(tmp_path / "model_walk.sim.model_walk" / "spec" / "values.csv", [])
+    assert runs.run_name(tmp_path / "model_walk.sim.model_walk")[0] == "signoff sim benches/model_walk.toml model_walk"
     os.remove(tmp_path / "tokstop" / "spec" / "values.csv")
     with pytest.raises(MeasureError):
         runs.run_name(tmp_path / "tokstop")
