@@ -318,3 +318,78 @@ comparator and DAC, schematic TIA, post-amp and bias):
      - 1.101
      - 14
      - 0.10
+
+The channel with its core drawn and its model was read against its benches and run at tt with the core
+extracted in the cases below; the second-phase plan was then worked through by hand and with small
+numerical models. The rows give the case that failed or proved nothing, the fix, and the test or run that
+covers it now. P2, P3 and P5 concern the offset trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R8
+     - A 2 uA echo 50 ns after the start of a 10 mA echo was missed; at 100 ns it came 739 ps late and
+       1.75 ns wide, under the table's first width; at 200 ns +77 ps and at 400 ns +33 ps remained
+       after the table. The low comparator input sat at -494 mV 25 ns after the 10 mA echo. The
+       ``echo`` bench spaces its echoes 1 us apart and never saw it.
+     - blocks ranging behind a strong return
+     - A baseline hold: while the high comparator reports an overload, the couplings of both
+       threshold networks and of the post-amp input stop taking charge (see the design notes).
+     - ``echo_pair`` at every corner, rows ``pair_detect`` and ``pair_walk``
+   * - R9
+     - The dummy's 2 pF and both TIAs returned to vss while the photodiode returned to the board: a
+       1 mV echo-shaped bump between them injected 1.3 uA and fired stop1 and stop3.
+     - blocks use beside other channels
+     - Pin ``ret``: the dummy's capacitor returns there, as the detector does, so a bump reaches both
+       TIAs alike and the post-amp rejects it.
+     - ``bump`` at every corner, rows ``ground_bump`` and ``ground_bump_mismatch``; fault
+       ``dummy_to_vss``
+   * - R10
+     - ``weak_echo_low_supply`` ran at ff_hot with 1.14 V as the worst input-referred threshold, but
+       Vth_L over the transimpedance is largest with ss transistors and bcs passives at 1.14 V (1.31 uA
+       cold, 1.29 uA hot, against 1.06 uA).
+     - a gap in verification
+     - The weak echo over ten mismatch samples at both crossings, from a locked file of crossed
+       corners; the reason of ``weak_echo_low_supply`` now says what that corner gives.
+     - ``signoff/crossings.toml``, row ``weak_echo_crossing``
+   * - P1
+     - The dummy is a cap_cmim, 1.80 pF at bcs and 2.20 pF at wcs, while a detector stays put; 0.2 pF
+       of difference under a 10 mV bump injects as much as no dummy did under 1 mV, so a 10 mV row
+       with a fixed 2 pF photodiode would fail at four corners.
+     - blocks the bump row as first written
+     - The bump rows take the photodiode at the dummy's own capacitance at the corner for 10 mV, and
+       10% above and below it for 4 mV. An array must bring each channel's ``ret`` and vss out apart or
+       match its dummy to its detector.
+     - ``bump`` at every corner, both cases
+   * - P2
+     - The search with its real vote count on transistors would take a 17 to 33 us calibration, 750 to
+       1,400 s of CPU a corner in each bench that calibrates.
+     - costs CI
+     - A ``votes`` input; transistor benches calibrate with one vote, the product's count is judged
+       around the model.
+     - not built yet (offset trim)
+   * - P3
+     - At code 0 the search sees the comparator's offset alone; at the nominal code the threshold also
+       carries the DAC reference's and mirrors' mismatch, 0.49 mV sigma at code 28 and about 2 mV at 50.
+     - degrades a margin
+     - Reference devices and mirrors four times larger; the trimmed rows are taken at the nominal code.
+     - not built yet (offset trim)
+   * - P4
+     - The threshold coupling holds 130 to 270 mV after a 10 mA echo, and 56 to 118 mV at 50 ns against
+       the 24 mV a 2 uA echo can spare at the worst crossing. A smaller swing gains at most a factor 1.9,
+       and no time constant between 12 and 190 ns helps.
+     - blocks the recovery row as first planned
+     - The baseline hold of R8, which keeps the charge off the couplings rather than restoring it.
+     - ``echo_pair`` at every corner
+   * - P5
+     - During a calibration both codes are 0; a 10 mA return on every 2 us shot moves the trip found by
+       0.55 to 2.2 mV, because each vote records only the sign.
+     - degrades a margin
+     - The calibration runs with the laser idle.
+     - not built yet (offset trim)
