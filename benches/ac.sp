@@ -1,4 +1,4 @@
-tokstop ac: transimpedance, bandwidth, tia loop gain and dac thresholds
+tokstop ac: transimpedance, bandwidth, tia and ambient loop gains and dac thresholds
 .include $ROOT/benches/channel.inc
 
 vdd vdd 0 {vdd}
@@ -28,6 +28,29 @@ vcmph_loop cmph_loop 0 0.5
 vrefl_loop refl_loop 0 0.5
 vrefh_loop refh_loop 0 0.5
 valc_loop alc_loop 0 0.5
+
+* ambient loop under 100 uA of background, broken at its sensing gate
+ibg_alc 0 pd_alc dc 100u
+cpd_alc pd_alc 0 2p
+rpd_alc pd_alc in_alc 20
+xtia_alc in_alc out_alc in_alc vdd 0 ib_alc_tia tia
+xdummy_alc dummy_alc ref_alc dummy_alc vdd 0 ib_alc_dummy tia
+xcdummy_alc dummy_alc 0 cap_cmim w=36.5u l=36.5u
+cw_out_alc out_alc 0 25f
+cw_ref_alc ref_alc 0 25f
+cw_in_alc in_alc 0 10f
+xpa_alc ref_alc out_alc pa_alc_p pa_alc_n vdd 0 ib_alc_pa cm_alc postamp
+cpa_alc_p pa_alc_p 0 220f
+cpa_alc_n pa_alc_n 0 220f
+vprobe_alc sense_alc out_alc dc 0 ac 0
+xalc_loop sense_alc ref_alc in_alc alc ib_alc_loop vdd 0 alc
+xbias_alc vdd 0 ib_alc_tia ib_alc_dummy ib_alc_pa cmpl_alc cmph_alc refl_alc refh_alc cm_alc vcmcmp_alc ib_alc_loop bias
+xccm_alc cm_alc 0 cap_cmim w=40u l=40u
+xcvcmcmp_alc vcmcmp_alc 0 cap_cmim w=58u l=58u
+vcmpl_alc cmpl_alc 0 0.5
+vcmph_alc cmph_alc 0 0.5
+vrefl_alc refl_alc 0 0.5
+vrefh_alc refh_alc 0 0.5
 
 .control
 set num_threads=1
@@ -84,5 +107,18 @@ meas ac crossover when loop_db=0 fall=1
 meas ac crossover_deg find loop_deg at=crossover
 let phase_margin_deg = 180 + crossover_deg
 print loop_gain_db phase_margin_deg
+
+* ambient loop gain, voltage injection into a gate
+alter @iprobe[acmag] = 0
+alter @vprobe_alc[acmag] = 1
+ac dec 20 100 1meg
+let alc_loop = -v(out_alc) / v(sense_alc)
+let alc_loop_db = db(alc_loop)
+let alc_loop_deg = 180 / pi * cph(alc_loop)
+meas ac alc_crossover when alc_loop_db=0 fall=1
+meas ac alc_crossover_deg find alc_loop_deg at=alc_crossover
+let alc_crossover_khz = alc_crossover / 1e3
+let alc_phase_margin_deg = 180 + alc_crossover_deg
+print alc_crossover_khz alc_phase_margin_deg
 .endc
 .end

@@ -24,9 +24,9 @@ def window_edges(edges, start, end):
     return [name for _, name in sorted(inside)]
 
 
-def correct_windows(edges):
+def correct_windows(edges, amplitudes=AMPLITUDES):
     verdicts = []
-    for index, amplitude in enumerate(AMPLITUDES):
+    for index, amplitude in enumerate(amplitudes):
         seen = window_edges(edges, index * WINDOW, (index + 1) * WINDOW)
         verdicts.append((amplitude, seen, seen == expected_edges(amplitude)))
     return verdicts

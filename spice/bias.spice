@@ -41,8 +41,8 @@ xmtiad sinkd ng vss vss sg13_lv_nmos w=10u l=1u m=2
 xmcasd ib_tia_d vcas sinkd vss sg13_lv_nmos w=10u l=1u
 
 * ambient loop sink
-* core copy, 20 ua
-xmalc ib_alc ng vss vss sg13_lv_nmos w=10u l=1u m=2
+* a tenth of a core finger, about 1 ua
+xmalc ib_alc ng vss vss sg13_lv_nmos w=1u l=1u
 
 * sourced currents
 * 20 ua

@@ -7,6 +7,9 @@ xdummy dummy_in dummy_out dummy_in vdd vss ib_tia_d tia
 * 2 pF to the detector return, so a return bump reaches both tias alike
 xcdummy dummy_in ret cap_cmim w=36.5u l=36.5u
 
+* ambient light cancellation
+xalc tia_out dummy_out iin alc ib_alc vdd vss alc
+
 * post-amplifier, signal tia on the inverting side so outp rises with current
 xpostamp dummy_out tia_out pa_outp pa_outn vdd vss ib_pa vcm_pa postamp
 
@@ -28,6 +31,9 @@ xcvcm_cmp vcm_cmp vss cap_cmim w=58u l=58u
 * estimated wire loads, about 0.15 fF/um
 cw_tia_out tia_out vss 15f
 cw_dummy_out dummy_out vss 15f
+cw_alc_sense tia_out vss 10f
+cw_alc_ref dummy_out vss 10f
+cw_alc_sink iin vss 10f
 cw_pa_outp pa_outp vss 30f
 cw_pa_outn pa_outn vss 30f
 cw_vcm_cmp vcm_cmp vss 40f
