@@ -39,14 +39,15 @@ xcdummy_alc dummy_alc 0 cap_cmim w=36.5u l=36.5u
 cw_out_alc out_alc 0 25f
 cw_ref_alc ref_alc 0 25f
 cw_in_alc in_alc 0 10f
-xpa_alc ref_alc out_alc pa_alc_p pa_alc_n vdd 0 ib_alc_pa cm_alc postamp
-cpa_alc_p pa_alc_p 0 220f
-cpa_alc_n pa_alc_n 0 220f
+* post-amp couplings, open at the loop's crossover
+ccp_alc out_alc 0 2p
+ccn_alc ref_alc 0 2p
 vprobe_alc sense_alc out_alc dc 0 ac 0
 xalc_loop sense_alc ref_alc in_alc alc ib_alc_loop vdd 0 alc
 xbias_alc vdd 0 ib_alc_tia ib_alc_dummy ib_alc_pa cmpl_alc cmph_alc refl_alc refh_alc cm_alc vcmcmp_alc ib_alc_loop bias
-xccm_alc cm_alc 0 cap_cmim w=40u l=40u
 xcvcmcmp_alc vcmcmp_alc 0 cap_cmim w=58u l=58u
+xccm_alc cm_alc 0 cap_cmim w=40u l=40u
+vpa_alc ib_alc_pa 0 0.5
 vcmpl_alc cmpl_alc 0 0.5
 vcmph_alc cmph_alc 0 0.5
 vrefl_alc refl_alc 0 0.5

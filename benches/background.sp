@@ -4,8 +4,8 @@ tokstop background: echoes under 100 uA of sunlight with the ambient loop on, th
 vdd vdd 0 {vdd}
 
 * background, present from the operating point
-.param dark=0
-ibg 0 pd dc {100u * (1 - dark)} ac 1
+.param background=100u dark=0
+ibg 0 pd dc {background * (1 - dark)} ac 1
 
 * echo train shared with measure/background.py
 iph 0 pd pwl(0 0
