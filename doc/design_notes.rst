@@ -303,28 +303,31 @@ Sink on in the dark
    In the first cut the mirrors under the pair were 2/4 um devices at 4 nA, whose diodes sat at
    90 mV of V_GS. Their copies saw 0.8 V more drain and gave 1.1 to 1.7 times the diode current, which
    reversed the built-in offset. In the dark the TIA output rested 4.75 mV above the dummy's and the
-   sink carried 1 uA (tt, operating point). The mirrors are now narrow and long, so a few nanoamps
-   still need 0.2 V of V_GS.
+   sink carried 1 uA (tt, operating point). The mirrors were made narrow and long (0.5/20 um), so a
+   few nanoamps still need 0.2 V of V_GS.
 
 Loop gain lost at fast, hot silicon
    A 0.5/1 um device holding the sink's gate low while ``alc`` is low leaked about 5 nA at 85 C, as
    much as the pair delivered. With 100 uA the TIA output settled 28.5 mV below the dummy's (ff_hot,
    operating point), and the 2 uA echo moved by 81.6 ps against its dark value (``background``,
-   ff_hot). The device is now 0.15/10 um, and the residue is 15 mV. With the later changes below the
-   shift there is 45.0 ps, against 3.5 ps at tt, where the row holds it.
+   ff_hot). The device is now 0.15/10 um, which brought the residue to 15 mV. The wider built-in
+   offset below raises it again to 25 mV, and the shift at ff_hot is 71.2 ps, against 4.5 ps at tt,
+   where the row holds it.
 
 Sink creep after a 10 mA echo
    With the pair's well on its tail, the tail followed the clipped TIA output 0.27 V down, and the
    well's charge reached the integrator through the sensing side's mirror over about a microsecond.
    The sink rose 630 nA within 2 us of a 10 mA echo (ff_cold, transient), against a budget of
    about 30 nA. The wells are now at vdd, the pair runs at 100 nA and the integrator receives a
-   fifteenth of each side's current, so the step is 33.5 nA at ff_cold. Slew alone then sets it.
+   fifteenth of each side's current, which left 33.5 nA at ff_cold, and 37.1 nA once the built-in
+   offset below was widened. With a twentieth the step is 29.8 nA at ff_cold (transient), where the
+   integrator's slew alone sets it (18.4 nA at tt).
 
 Sink not fully off in the dark at fast, hot silicon
    In the dark the integrator's output device falls into triode and holds the sink's gate a few tens
    of millivolts up. With three pair units against four the gate rested at 65 to 90 mV, and the 8/2 um
    sink conducted 47 nA at tt and 0.42 uA at ff_hot (operating point). Five units on the reference
-   side lower the gate to 40 to 50 mV and the sink to 15 nA at tt and 0.27 uA at ff_hot, at the cost
+   side lower the gate to 40 to 55 mV and the sink to 14 nA at tt and 0.25 uA at ff_hot, at the cost
    of a dead zone near 2 uA and about 3 uA left uncancelled at 100 uA (tt). With ``alc`` low the gate
    sits at 1.4 mV and the sink still leaks 78 nA at ff_hot. Its shot noise, about 0.3 pA/rtHz, is far
-   under the channel's own, and the dark noise reads NOISE_FF_HOT nA at ff_hot (``noise``).
+   under the channel's own, and the dark noise reads 103.1 nA at ff_hot (``noise``).

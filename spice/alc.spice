@@ -7,11 +7,11 @@ xmpinv alc_b alc vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 xmninv alc_b alc vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * tail
-* diode for the 1 ua from the bias block
+* diode for the 0.7 ua from the bias block
 xmdiode ibias ibias vdd vdd sg13_lv_pmos w=2u l=1u
 * cuts the tail while alc is low
 xmswitch tailsw alc_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-* a tenth of the diode, about 100 na
+* a tenth of the diode, 90 na at tt
 xmtail tail ibias tailsw vdd sg13_lv_pmos w=0.5u l=2.5u
 
 * sensing pair
@@ -22,21 +22,21 @@ xmsense d1 sense tail vdd sg13_lv_pmos w=2u l=2u m=3
 xmref d2 ref tail vdd sg13_lv_pmos w=2u l=2u m=5
 
 * mirrors to the integrator
-* fifteen times the copies, so the tail's charge after an overload reaches the integrator divided by 15
-xmd1 d1 d1 vss vss sg13_lv_nmos w=1.5u l=4u
-* fifteen times the copies, as its pair
-xmd2 d2 d2 vss vss sg13_lv_nmos w=1.5u l=4u
-* a fifteenth of the sensing side's current, narrow and long so a few na still need 0.2 v of vgs
+* twenty times the copies, so the tail's charge after an overload reaches the integrator divided by 20
+xmd1 d1 d1 vss vss sg13_lv_nmos w=2u l=4u
+* twenty times the copies, as its pair
+xmd2 d2 d2 vss vss sg13_lv_nmos w=2u l=4u
+* a twentieth of the sensing side's current, narrow and long so a few na still need 0.2 v of vgs
 xmc1 up d1 vss vss sg13_lv_nmos w=0.5u l=20u
 * diode of the pmos copy, narrow and long as the nmos
 xmup up up vdd vdd sg13_lv_pmos w=0.5u l=20u
 * sources the sensing side's current into the gate
 xmsource gate up vdd vdd sg13_lv_pmos w=0.5u l=20u
-* sinks a fifteenth of the reference side's current from the gate, which sets the integrator slew
+* sinks a twentieth of the reference side's current from the gate, which sets the integrator slew
 xmsink gate d2 vss vss sg13_lv_nmos w=0.5u l=20u
 
 * integrator
-* 10 pf, crossover of some khz and about 30 na of sink step for a 10 ma echo at ff cold
+* 10 pf, crossover of some khz and under 30 na of sink step for a 10 ma echo
 xcint gate vss cap_cmim w=82u l=82u
 * narrow and long, its leakage at ff hot stays well under the few na of the pair
 xmclear gate alc_b vss vss sg13_lv_nmos w=0.15u l=10u

@@ -41,7 +41,7 @@ xmtiad sinkd ng vss vss sg13_lv_nmos w=10u l=1u m=2
 xmcasd ib_tia_d vcas sinkd vss sg13_lv_nmos w=10u l=1u
 
 * ambient loop sink
-* a tenth of a core finger, about 1 ua
+* a tenth of a core finger, 0.7 ua at tt
 xmalc ib_alc ng vss vss sg13_lv_nmos w=1u l=1u
 
 * sourced currents
