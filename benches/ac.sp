@@ -15,7 +15,7 @@ xdummy_loop dummy_loop ref_loop dummy_loop vdd 0 ib_loop_d tia
 xcdummy_loop dummy_loop 0 cap_cmim w=36.5u l=36.5u
 cw_loop out_loop 0 15f
 cw_ref_loop ref_loop 0 15f
-xpa_loop ref_loop out_loop pa_loop_p pa_loop_n vdd 0 ib_loop_pa cm_loop postamp
+xpa_loop ref_loop out_loop pa_loop_p pa_loop_n vdd 0 ib_loop_pa cm_loop vdd 0 postamp
 cpa_loop_p pa_loop_p 0 220f
 cpa_loop_n pa_loop_n 0 220f
 xbias_loop vdd 0 ib_loop ib_loop_d ib_loop_pa cmpl_loop cmph_loop refl_loop refh_loop cm_loop vcmcmp_loop alc_loop bias

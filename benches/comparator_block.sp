@@ -39,7 +39,7 @@ esn sn cmi vd 0 -0.5
 rsp sp inp 1k
 rsn sn inn 1k
 
-xdac inp inn outp outn rbp rbn b5 b4 b3 b2 b1 b0 iref vddd 0 threshold_dac
+xdac inp inn outp outn rbp rbn b5 b4 b3 b2 b1 b0 iref vddd 0 vddd 0 threshold_dac
 vsp outp cinp 0
 vsn outn cinn 0
 xdut cinp cinn out outb vddc 0 ibias comparator

@@ -20,7 +20,7 @@ vin in 0 0.85
 rsp in inp 1k
 rsn in inn 1k
 
-xdac inp inn outp outn rb rb b5 b4 b3 b2 b1 b0 iref vddd 0 threshold_dac
+xdac inp inn outp outn rb rb b5 b4 b3 b2 b1 b0 iref vddd 0 vddd 0 threshold_dac
 
 * comparator input capacitance
 cinp outp 0 90f

@@ -35,8 +35,8 @@ iref_l 0 ref_l 1u
 iref_h 0 ref_h 4u
 ibias_l 0 bias_l 20u
 ibias_h 0 bias_h 20u
-xdac_low inp inn cmp_low_p cmp_low_n rbp_l rbn_l l5 l4 l3 l2 l1 l0 ref_l vdd 0 threshold_dac
-xdac_high inp inn cmp_high_p cmp_high_n rbp_h rbn_h u5 u4 u3 u2 u1 u0 ref_h vdd 0 threshold_dac
+xdac_low inp inn cmp_low_p cmp_low_n rbp_l rbn_l l5 l4 l3 l2 l1 l0 ref_l vdd 0 vdd 0 threshold_dac
+xdac_high inp inn cmp_high_p cmp_high_n rbp_h rbn_h u5 u4 u3 u2 u1 u0 ref_h vdd 0 vdd 0 threshold_dac
 xcmp_low cmp_low_p cmp_low_n out_l outb_l vdd 0 bias_l comparator
 xcmp_high cmp_high_p cmp_high_n out_h outb_h vdd 0 bias_h comparator
 

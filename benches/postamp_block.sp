@@ -25,7 +25,7 @@ vialc ialc 0 0.5
 xcvcm vcm 0 cap_cmim w=40u l=40u
 xcvcmcmp vcmcmp 0 cap_cmim w=58u l=58u
 
-xdut inp inn outp outn vdd 0 ibias vcm postamp
+xdut inp inn outp outn vdd 0 ibias vcm vdd 0 postamp
 clp outp 0 330f
 cln outn 0 330f
 bdiff diff 0 v=v(outp)-v(outn)

@@ -361,8 +361,10 @@ def threshold_dac():
     track_gn, track_gpc, track_vss = 3.5, 4.5, 11.5
     track_sink = [5.5 + k for k in range(6)]
     row_n = 13.0
-    track_outp, track_rbp, track_iref, track_gp = 17.0, 18.0, 19.0, 20.0
-    track_bit, track_bit_n, track_rbn, track_outn = 21.0, 22.0, 23.0, 24.0
+    track_base_p, track_rbp, track_iref, track_gp = 17.0, 18.0, 19.0, 20.0
+    track_bit, track_bit_n, track_rbn, track_base_n = 21.0, 22.0, 23.0, 24.0
+    # right of the bit columns the tracks of iref, gp and the bits are free again
+    track_outp, track_track, track_hold, track_outn = 19.0, 20.0, 21.0, 22.0
     row_p = 27.0
     track_gp_top, track_vdd = 29.0, 30.0
     track_source = [31.0 + k for k in range(6)]
@@ -427,7 +429,7 @@ def threshold_dac():
         hwire(cell, METAL[1], cascode.columns[0] - 0.08, dump.columns[-1] + 0.08, cascode.far, 0.4)
         stub(cascode.near_x, cascode.near, track_sink[bit], 4, f"sink{bit}")
         stub(cascode.gate_x, cascode.gate, track_iref, 2, "iref")
-        stub(switch.near_x, switch.near, track_outp, 2, "outp")
+        stub(switch.near_x, switch.near, track_base_p, 2, "basep")
         stub(switch.gate_x, switch.gate, track_bit, 2, f"b{bit}")
         stub(dump.near_x, dump.near, track_rbp, 2, "rbp")
         stub(dump.gate_x, dump.gate, track_bit_n, 2, f"b{bit}n")
@@ -439,7 +441,7 @@ def threshold_dac():
             (0.3 * n, 0.13, n, {}), (0.3 * n, 0.13, n, {}), (0.6, 0.13, 1, {})])
         hwire(cell, METAL[1], switch_p.columns[0] - 0.08, dump_p.columns[-1] + 0.08, switch_p.far, 0.4)
         stub(switch_p.columns[0], switch_p.far, track_source[bit], 2, f"source{bit}")
-        stub(switch_p.near_x, switch_p.near, track_outn, 4, "outn")
+        stub(switch_p.near_x, switch_p.near, track_base_n, 4, "basen")
         stub(switch_p.gate_x, switch_p.gate, track_bit_n, 4, f"b{bit}n")
         stub(dump_p.near_x, dump_p.near, track_rbn, 4, "rbn")
         stub(dump_p.gate_x, dump_p.gate, track_bit, 4, f"b{bit}")
@@ -447,6 +449,24 @@ def threshold_dac():
         stub(inverter_p.near_x, inverter_p.near, track_bit_n, 4, f"b{bit}n")
         stub(inverter_p.gate_x, inverter_p.gate, track_bit, 4, f"b{bit}")
         x = max(inverter.gate_right, inverter_p.gate_right) + 4.0
+
+    # baseline hold gates, p side then n side; outer sources reach their tracks beside the device,
+    # clear of the inner drain's stack
+    for base, track_base, out, track_out in [("basep", track_base_p, "outp", track_outp),
+                                             ("basen", track_base_n, "outn", track_outn)]:
+        x += 1.0
+        hold_n = strapped_row(cell, "nmos", row_n, False, x, [(1, 0.13, 1, {})])[0]
+        box(cell, METAL[1], x - 0.9, hold_n.y(-0.9), hold_n.columns[0], hold_n.y(-0.5))
+        stub(x - 0.8, hold_n.far, track_out, 2, out)
+        stub(hold_n.near_x, hold_n.near, track_base, 2, base)
+        stub(hold_n.gate_x, hold_n.gate, track_track, 2, "track")
+
+        hold_p = strapped_row(cell, "pmos", row_p, True, x, [(2, 0.13, 4, {})])[0]
+        box(cell, METAL[1], x - 0.9, hold_p.y(-0.9), hold_p.columns[0], hold_p.y(-0.5))
+        stub(x - 0.8, hold_p.far, track_out, 2, out)
+        stub(hold_p.near_x, hold_p.near, track_base, 4, base)
+        stub(hold_p.gate_x, hold_p.gate, track_hold, 4, "hold")
+        x = max(hold_n.gate_right, hold_p.gate_right) + 4.0
     right_bits = x
 
     # source units, common centroid by bit, and the pmos reference diode
@@ -501,7 +521,7 @@ def threshold_dac():
             via(cell, pads[first][0], y, 1, 2, rows=1)
             via(cell, pads[second][0], y, 1, 2, rows=1)
             hwire(cell, METAL[2], pads[first][0], pads[second][0], y)
-    ends = [(0, track_outp, "outp"), (6, track_rbp, "rbp"), (1, track_outn, "outn"), (7, track_rbn, "rbn")]
+    ends = [(0, track_base_p, "basep"), (6, track_rbp, "rbp"), (1, track_base_n, "basen"), (7, track_rbn, "rbn")]
     for j, track, net in ends:
         x, y = pads[j][0], pads[j][1]
         via(cell, x, y, 1, 4, rows=1)
@@ -522,6 +542,7 @@ def threshold_dac():
     # tracks
     heights = {"gn": track_gn, "gpc": track_gpc, "vss": track_vss, "outp": track_outp, "rbp": track_rbp,
                "iref": track_iref, "gp": track_gp, "rbn": track_rbn, "outn": track_outn,
+               "basep": track_base_p, "basen": track_base_n, "track": track_track, "hold": track_hold,
                "gp_top": track_gp_top, "vdd": track_vdd}
     for bit in range(6):
         heights[f"sink{bit}"] = track_sink[bit]
@@ -530,7 +551,7 @@ def threshold_dac():
         heights[f"b{bit}n"] = track_bit_n
     for net, points in tracks.items():
         hwire(cell, METAL[3], min(points) - 0.2, max(points) + 0.2, heights[net], 0.4)
-    for net in ["outp", "outn", "rbp", "rbn", "iref"]:
+    for net in ["outp", "outn", "rbp", "rbn", "iref", "track", "hold"]:
         port(cell, net, 3, min(tracks[net]), heights[net])
     for bit in range(6):
         port(cell, f"b{bit}", 3, min(tracks[f"b{bit}"]), track_bit)

@@ -1,4 +1,4 @@
-.subckt postamp inp inn outp outn vdd vss ibias vcm
+.subckt postamp inp inn outp outn vdd vss ibias vcm track hold
 
 * input coupling and common mode
 * 2 pf, high-pass corner 0.74 mhz at tt, under 1 mhz at bcs passives
@@ -6,9 +6,19 @@ xccp gp inp cap_cmim w=36.5u l=36.5u
 * 2 pf, high-pass corner 0.74 mhz at tt, under 1 mhz at bcs passives
 xccn gn inn cap_cmim w=36.5u l=36.5u
 * 99 kohm with the coupling cap
-xrcmp gp vcm vss rppd w=0.5u l=189u b=0
+xrcmp hcp vcm vss rppd w=0.5u l=189u b=0
 * 99 kohm with the coupling cap
-xrcmn gn vcm vss rppd w=0.5u l=189u b=0
+xrcmn hcn vcm vss rppd w=0.5u l=189u b=0
+
+* baseline hold
+* at the coupling end, so the resistor's own capacitance never follows a held input
+xholdn_p gp track hcp vss sg13_lv_nmos w=1u l=0.13u ng=1
+* pmos half of the gate, twice the nmos
+xholdp_p gp hold hcp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* as the p side, both switch together so the injection is common mode
+xholdn_n gn track hcn vss sg13_lv_nmos w=1u l=0.13u ng=1
+* pmos half of the gate
+xholdp_n gn hold hcn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * tail mirror
 * unit for 20 ua, wide for low vdsat in the tails

@@ -8,15 +8,18 @@ xdummy dummy_in dummy_out dummy_in vdd vss ib_tia_d tia
 xcdummy dummy_in ret cap_cmim w=36.5u l=36.5u
 
 * post-amplifier, signal tia on the inverting side so outp rises with current
-xpostamp dummy_out tia_out pa_outp pa_outn vdd vss ib_pa vcm_pa postamp
+xpostamp dummy_out tia_out pa_outp pa_outn vdd vss ib_pa vcm_pa track hold postamp
 
 * thresholds and comparators
 xdac_low pa_outp pa_outn cmp_low_p cmp_low_n vcm_cmp vcm_cmp code_l5 code_l4 code_l3 code_l2 code_l1 code_l0
-+ iref_l vdd vss threshold_dac
++ iref_l track hold vdd vss threshold_dac
 xdac_high pa_outp pa_outn cmp_high_p cmp_high_n vcm_cmp vcm_cmp code_u5 code_u4 code_u3 code_u2 code_u1 code_u0
-+ iref_h vdd vss threshold_dac
++ iref_h track hold vdd vss threshold_dac
 xcmp_low cmp_low_p cmp_low_n stop1 stop3 vdd vss ib_cmp_l comparator
 xcmp_high cmp_high_p cmp_high_n stop2 stop2_b vdd vss ib_cmp_h comparator
+
+* baseline hold while stop2 is high
+xhold stop2_b track hold vdd vss hold
 
 * bias and reference decoupling
 xbias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias

@@ -28,8 +28,8 @@ efar far fardc step 0 1
 erbp rbp vcm_cmp far 0 0.5
 erbn rbn vcm_cmp far 0 -0.5
 
-xdac_low sp sn cmp_low_p cmp_low_n rbp rbn zero one one one zero zero iref_l vdd 0 threshold_dac
-xdac_high sp sn cmp_high_p cmp_high_n rbp rbn one one zero zero one zero iref_h vdd 0 threshold_dac
+xdac_low sp sn cmp_low_p cmp_low_n rbp rbn zero one one one zero zero iref_l vdd 0 vdd 0 threshold_dac
+xdac_high sp sn cmp_high_p cmp_high_n rbp rbn one one zero zero one zero iref_h vdd 0 vdd 0 threshold_dac
 xcmp_low cmp_low_p cmp_low_n stop1 stop3 vdd 0 ib_cmp_l comparator
 xcmp_high cmp_high_p cmp_high_n stop2 stop2_b vdd 0 ib_cmp_h comparator
 

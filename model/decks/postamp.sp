@@ -19,15 +19,15 @@ esn srcn rest step 0 -0.5
 rsp srcp inp 50
 rsn srcn inn 50
 
-xpostamp inp inn pa_outp pa_outn vdd 0 ib_pa vcm_pa postamp
+xpostamp inp inn pa_outp pa_outn vdd 0 ib_pa vcm_pa vdd 0 postamp
 cw_pa_outp pa_outp 0 30f
 cw_pa_outn pa_outn 0 30f
 
 * codes 28 and 50
 vone one 0 {vdd}
 vzero zero 0 0
-xdac_low pa_outp pa_outn cmp_low_p cmp_low_n vcm_cmp vcm_cmp zero one one one zero zero iref_l vdd 0 threshold_dac
-xdac_high pa_outp pa_outn cmp_high_p cmp_high_n vcm_cmp vcm_cmp one one zero zero one zero iref_h vdd 0 threshold_dac
+xdac_low pa_outp pa_outn cmp_low_p cmp_low_n vcm_cmp vcm_cmp zero one one one zero zero iref_l vdd 0 vdd 0 threshold_dac
+xdac_high pa_outp pa_outn cmp_high_p cmp_high_n vcm_cmp vcm_cmp one one zero zero one zero iref_h vdd 0 vdd 0 threshold_dac
 xcmp_low cmp_low_p cmp_low_n stop1 stop3 vdd 0 ib_cmp_l comparator
 xcmp_high cmp_high_p cmp_high_n stop2 stop2_b vdd 0 ib_cmp_h comparator
 cl1 stop1 0 60f

@@ -25,7 +25,7 @@ cw_out out 0 15f
 cw_dummy_out dummy_out 0 15f
 
 * next stage, with both comparator networks as its load
-xpostamp dummy_out out pa_outp pa_outn vdd 0 ib_pa vcm_pa postamp
+xpostamp dummy_out out pa_outp pa_outn vdd 0 ib_pa vcm_pa vdd 0 postamp
 cpa_outp pa_outp 0 330f
 cpa_outn pa_outn 0 330f
 
