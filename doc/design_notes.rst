@@ -163,6 +163,56 @@ Baseline shift after an overload
    each corner's own table +3.6 to +14.6 ps remain. The post-amp input corner stays under 1 MHz, as
    it must.
 
+Overload recovery
+-----------------
+
+Weak echo lost after a strong one
+   A 2 uA echo 50 ns after the start of a 10 mA echo was missed, at 100 ns it came 739 ps late and
+   1.75 ns wide, and 25 ns after the 10 mA echo the low comparator input sat at -494 mV (tt,
+   extracted core). Both couplings take charge through their resistors while the echo is clipped,
+   for 13 to 14 ns, and give it back with their own time constants (43 ns at the comparator, 200 ns
+   at the post-amp input). Neither a smaller swing nor another time constant brings the residue
+   under the 24 mV that a 2 uA echo can spare. The couplings are now held: while stop2 is high,
+   transmission gates open the resistive path of each threshold network and of each post-amp input,
+   so the couplings take no charge, and close it again when stop2 falls. In the threshold DAC the
+   switch drains and the top of R_B moved to an inner node, and the gate joins that node to the
+   comparator input, so the DAC current never flows through the gate and the threshold is the same
+   held or not. The 10 pairs of ``echo_pair`` now give one stop1 and one stop3 at every corner, and
+   the residual walk after the slope of the first two table echoes is within 25.2 ps from 100 ns
+   (ss_hot) and 57.3 ps from 50 ns (ss_cold), with 11.0 and 35.2 ps at tt (extracted core). 25 ns
+   after the start of the 10 mA echo the low comparator input sits 78 mV below its rest, and 34 mV
+   below it when the echo 50 ns later begins (tt). The 1 us recovery shift of ``echo`` fell to
+   -8.4 to +5.3 ps over the corners.
+
+Held post-amp input still took charge
+   The first cut placed each post-amp hold gate at the common-mode end of the 99 kOhm resistor,
+   with a 1 MOhm rppd across it as a leak. The post-amp input still stepped by -18.5 mV at 20 ns,
+   as without the hold (tt, schematic DAC), because the capacitance of the long leak resistor hung
+   on the node between resistor and gate, followed the held input through the 99 kOhm and gave its
+   charge back when the gate closed. The gate now sits at the coupling end, and the leak is gone.
+   The input steps by -10.4 mV at 20 ns, most of it the TIA's own recovery, and -3.1 mV remain at
+   50 ns. That rest is charge taken in the 0.8 ns between the start of the clip and the opening of
+   the gates, which stop2 and the hold logic cannot shorten.
+
+Leaks across the held paths
+   An rppd leak of ten times the path's resistance loads a held node with its own capacitance, as
+   above, and at the comparator input it would take a tenth of the charge the hold keeps out. The
+   hold is bounded in time instead. A narrow 20 um PMOS charges 0.2 pF from stop2, and when that
+   timer reaches its inverter's trip the gates close even if stop2 stays high, so a fast step of
+   background light leaves the couplings to recover with their own time constants. After a 50 uA
+   step with a 1.5 ns edge the gates closed 0.41 us after stop2 rose at tt and 0.47 us at ss_cold,
+   stop2 fell 33 and 21 ns later, and the low comparator input was back at rest 2 us after the step.
+
+Hold taken from the low comparator
+   Taking the hold from stop3 opens the gates 0.17 ns earlier (5.92 against 6.09 ns), and the low
+   comparator input 50 ns after the 10 mA echo was 27.8 mV under its rest against 31.2 mV (tt,
+   schematic DAC). That gain is small, and the hold would then act on every echo, the weak ones
+   included, so it is taken from stop2.
+
+Hold gate against the basen track
+   A hold PMOS drawn as one 2 um finger put its gate via stack 0.14 um from the basen track on
+   Metal3 (M3.b). It is drawn as four 0.5 um fingers, which keeps the gate row clear of the tracks.
+
 Layout
 ------
 

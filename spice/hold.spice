@@ -7,7 +7,7 @@ xm1 high stop2_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xm2 high stop2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * time-out
-* long and narrow, a small current from stop2 charges the timer to the inverter trip in about 1 us
+* long and narrow, a small current from stop2 charges the timer to the inverter trip in about 0.4 us
 xm3 timer vss high vdd sg13_lv_pmos w=0.15u l=20u ng=1
 * 0.2 pf timer capacitor
 xctimer timer vss cap_cmim w=11.5u l=11.5u
@@ -30,7 +30,7 @@ xm10 track fresh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * hold, the complement of track
 * drives the pmos gates of three hold pairs
-xm13 hold track vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xm11 hold track vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * drives the pmos gates of three hold pairs
-xm14 hold track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xm12 hold track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends hold
