@@ -201,7 +201,7 @@ Leaks across the held paths
    timer reaches its inverter's trip the gates close even if stop2 stays high, so a fast step of
    background light leaves the couplings to recover with their own time constants. After a 50 uA
    step with a 1.5 ns edge the gates closed 0.41 us after stop2 rose at tt and 0.47 us at ss_cold,
-   stop2 fell 33 and 21 ns later, and the low comparator input was back at rest 2 us after the step.
+   stop2 fell 33 and 21 ns later, and the low comparator input was back at its rest within 3 us.
 
 Hold taken from the low comparator
    Taking the hold from stop3 opens the gates 0.17 ns earlier (5.92 against 6.09 ns), and the low
