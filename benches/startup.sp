@@ -28,7 +28,9 @@ print core_op ref_op
 * release; the start-up branch is the pull-up stack and the gate pull-down
 save @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids] @n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]
 + @n.xdut.xbias.xmpulllo.nsg13_lv_pmos[ids] @n.xdut.xbias.xmrefl.nsg13_lv_pmos[ids]
-tran 20n 30u
+* 5 ns bound: the high comparator trips while its threshold builds, the hold then keeps the
+* threshold network open until its time-out about 0.4 us later, and 20 ns steps stopped there
+tran 20n 30u 0 5n
 let core = @n.xdut.xbias.xmcore.nsg13_lv_nmos[ids]
 let branch = abs(@n.xdut.xbias.xmsu.nsg13_lv_nmos[ids]) + abs(@n.xdut.xbias.xmpulllo.nsg13_lv_pmos[ids])
 let reference = @n.xdut.xbias.xmrefl.nsg13_lv_pmos[ids]

@@ -203,6 +203,14 @@ Leaks across the held paths
    step with a 1.5 ns edge the gates closed 0.41 us after stop2 rose at tt and 0.47 us at ss_cold,
    stop2 fell 33 and 21 ns later, and the low comparator input was back at its rest within 3 us.
 
+Hold latched at start-up
+   While the bias starts, the DAC currents are not yet flowing and the high comparator sees no
+   threshold, so it trips and the hold opens the threshold networks before the threshold builds. The
+   networks then stay open until the time-out, about 0.4 us after release, and close at once. The
+   ``startup`` transient with its 20 ns step bound stopped there (timestep too small at 418 ns, tt)
+   and gave no start time. The core itself starts as before (12 ns at tt), so the deck now bounds its
+   step to 5 ns, which costs about 45 s more at tt.
+
 Hold taken from the low comparator
    Taking the hold from stop3 opens the gates 0.17 ns earlier (5.92 against 6.09 ns), and the low
    comparator input 50 ns after the 10 mA echo was 27.8 mV under its rest against 31.2 mV (tt,
