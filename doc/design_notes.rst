@@ -211,6 +211,13 @@ Hold latched at start-up
    and gave no start time. The core itself starts as before (12 ns at tt), so the deck now bounds its
    step to 5 ns, which costs about 45 s more at tt.
 
+Residual at 50 ns over 50 ps at ss_cold
+   With the hold, the pair 50 ns after a 10 mA echo leaves -57.3 ps at ss_cold (``echo_pair``,
+   extracted core), against 35.2 ps at tt. Doubling the post-amp input resistor to 198 kOhm halves
+   the charge taken before the gates open, but the rest then decays twice as slowly: -53.3 ps at
+   50 ns, -34.3 ps at 100 ns (24.4 ps before) and a 1 us recovery shift of -25.5 ps (-8.4 ps before),
+   all at ss_cold. The resistor stays at 99 kOhm.
+
 Hold taken from the low comparator
    Taking the hold from stop3 opens the gates 0.17 ns earlier (5.92 against 6.09 ns), and the low
    comparator input 50 ns after the 10 mA echo was 27.8 mV under its rest against 31.2 mV (tt,
