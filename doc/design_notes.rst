@@ -177,8 +177,7 @@ Weak echo lost after a strong echo
    100 ns pairs as well. The largest residual from 100 ns on is 60.2 ps at ss_cold, 58.6 ps at ss_hot,
    69.1 ps at ff_cold and 90.2 ps at ff_hot (100 ns after 10 mA). The clipped echo charges the
    comparator input networks and the post-amp input coupling, and their residue outlasts the echo by
-   hundreds of nanoseconds. It is not fixed yet. The planned remedy is a baseline restorer at each
-   comparator input network.
+   hundreds of nanoseconds. The baseline hold of the next section keeps that charge off the couplings.
 
 Echo pair edges moved with the step bound
    With a 0.2 ns step bound and the echoes' own breakpoints, the lone echoes' stop1 moved by up to
