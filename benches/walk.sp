@@ -30,7 +30,7 @@ foreach k 00 01 02 03 04 05 06 07 08 09 10 11 12
   let amplitude = 2e-6 * 5000 ^ ($k / 12)
   alterparam amp = $&amplitude
   reset
-  tran 10p 40n 0 10p
+  tran 10p 32n 0 10p
   wrdata walk_table_{$k}.txt v(stop1) v(stop2) v(stop3)
   destroy all
 end
@@ -40,7 +40,7 @@ foreach k 00 01 02 03 04 05 06 07 08 09 10 11
   let amplitude = 2e-6 * 5000 ^ (($k + 0.5) / 12)
   alterparam amp = $&amplitude
   reset
-  tran 10p 40n 0 10p
+  tran 10p 32n 0 10p
   wrdata walk_check_{$k}.txt v(stop1) v(stop2) v(stop3)
   destroy all
 end

@@ -352,6 +352,10 @@ A coarser walk step moved the fast edges
    largest check echo by 5.75 ps at 30 ps, each more than the 0.5 ps allowed, while the residual
    walk stayed at 7.13 to 7.18 ps because table and check echoes moved alike. The bound stays at
    10 ps, and the check echoes run at the typical corner alone, where the residual walk row binds.
+   Each echo's run ends at 32 ns, not 40 ns: the last stop edge of the 13 table echoes came at
+   20.1 ns at tt and 23.1 ns at ff_hot (the 10 mA echo, CI run of 2026-12-20), so a run still
+   watches 9 ns past it for a second stop1, and the 10 mA echo's edges at tt came out the same to
+   the femtosecond in runs of 30 and 40 ns.
 
 A transimpedance-only model bench cost more than it spared
    The block runs and the fit, not the 13 transistor echoes, are most of the ``model`` bench: at tt

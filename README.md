@@ -2,67 +2,105 @@
 
 tokstop is one receiver channel of a pulsed time-of-flight lidar in IHP SG13G2, built from sg13_lv devices for 1.14 to 1.26 V and -40 to 85 C. Detector current enters at `iin`, and three CMOS timing edges leave for an external TDC: `stop1` when the echo rises through the low threshold Vth_L, `stop3` when it falls back through Vth_L, and `stop2` when it rises through the high threshold Vth_U. The channel clips gracefully, so the width from stop1 to stop3 keeps growing with amplitude over the whole 1:5,000 range from 2 uA to 10 mA. Walk is removed in the time domain: a Walk_vs_Width table built from 13 calibration amplitudes maps the measured width of each echo to its stop1 correction.
 
+The channel is built for the conditions of a lidar pixel. A baseline hold keeps the couplings from taking charge while an overload lasts, so a weak echo 50 ns after a 10 mA return is still ranged. The dummy TIA's capacitor returns to the detector's own return pin `ret`, so a bump on that return reaches both TIAs alike. An ambient light loop, on while `alc` is high, sinks the DC of background light at the TIA input.
+
 ```
           +-----+ cmim +-----------------+ outp  +---------------+     +------------+ out  -> stop1
  iin --+--| tia |--||--| postamp         |---+---| threshold_dac |-----| comparator | outb -> stop3
-       |  +-----+      |  stage 1        |   |   |  low (code_l) |     |    low     |
- 2 pF  |  +-----+ cmim |  stage 2        |   |   +---------------+     +------------+
- photo |  | tia |--||--|  (rppd loads)   |---+
- diode |  |dummy|      +-----------------+ outn  +---------------+     +------------+
-       |  +-----+                            +---| threshold_dac |-----| comparator | out  -> stop2
-       |  2 pF cmim at the dummy's input         |  high (code_u)|     |    high    |
-       |                                         +---------------+     +------------+
+       |  +-----+  |   |  stage 1        |   |   |  low (code_l) |     |    low     |
+ 2 pF  |  +-----+  |   |  stage 2        |   |   +-------^-------+     +------------+
+ photo |  | tia |--||--|  (rppd loads)   |---+           | hold
+ diode |  |dummy|  |   +--------^--------+ outn  +-------v-------+     +------------+
+   |   |  +-----+  |            | hold       +---| threshold_dac |-----| comparator | out  -> stop2
+  ret  |  2 pF cmim from the dummy's input       |  high (code_u)|     |    high    | outb -+
+       |  to ret   |                             +---------------+     +------------+       |
+       +-----------+-- alc: ambient light loop, senses both tia outputs     hold <----------+
   bias: beta multiplier with start-up, mirrors and references for every block
 ```
 
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| `iin` | input | detector current (photodiode anode); current flows into the pin |
+| `ret` | input | detector return: tied on the board to the node the photodiode's other side is decoupled to |
+| `code_l5` .. `code_l0` | input | low threshold code, static; Vth_L = code x 2 mV, nominal 28 |
+| `code_u5` .. `code_u0` | input | high threshold code, static; Vth_U = code x 8 mV, nominal 50 |
+| `alc` | input | ambient light cancellation on when high, the normal mode; off when low |
+| `stop1`, `stop2`, `stop3` | output | CMOS timing outputs, each a rising edge at its event, for 50 fF and one kit inverter |
+| `vdd`, `vss` | supply | 1.2 V nominal |
+
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-20 (a second run of the final commit gave the same figures), at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp and bias from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic.
+Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-20, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's.
 
-| figure | specification | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
-| transimpedance at the low comparator input (kOhm) | >= 40 | 60.6 | 64.7 | 64.1 | 56.7 | 52.2 | `ac` |
-| bandwidth with 2 pF (MHz) | >= 150 | 255 | 250 | 227 | 282 | 219 | `ac` |
-| TIA loop phase margin (deg) | >= 55 | 73.1 | 69.5 | 74.1 | 71.8 | 79.8 | `ac` |
+| transimpedance at the low comparator input (kOhm) | >= 40 | 60.9 | 65.5 | 64.5 | 56.9 | 52.2 | `ac` |
+| bandwidth with 2 pF (MHz) | >= 150 | 255 | 254 | 229 | 281 | 218 | `ac` |
+| TIA loop phase margin (deg) | >= 55 | 72.8 | 69.2 | 73.9 | 71.5 | 79.6 | `ac` |
+| ambient light loop phase margin, 100 uA of background (deg) | >= 55 (own) | 89.0 | 88.9 | 89.5 | 88.1 | 89.5 | `ac` |
 | Vth_L at code 28 (mV) | 45 to 67 (own) | 55.9 | 59.1 | 58.0 | 53.6 | 55.1 | `ac` |
 | Vth_U at code 50 (mV) | 320 to 480 (own) | 395 | 416 | 408 | 379 | 387 | `ac` |
 | DAC codes within tolerance, of 14 | 14 (own) | 14 | 14 | 14 | 14 | 14 | `ac` |
-| input-referred noise to 1 GHz (nA rms) | <= 200 | 103.3 | 89.1 | 101.0 | 101.5 | 103.2 | `noise` |
+| input-referred noise to 1 GHz, dark (nA rms) | <= 200 | 103.0 | 89.9 | 102.0 | 100.3 | 102.1 | `noise` |
 | input peak at 10 mA (V) | <= 1.32 | 1.088 | 1.043 | 1.149 | 1.012 | 1.125 | `clamp` |
+| post-amp input high-pass corner (kHz) | < 1000 (own) | 715 | 598 | 589 | 878 | 864 | `postamp_block` |
 | table amplitudes with one stop1 and one stop3, of 13 | 13 | 13 | 13 | 13 | 13 | 13 | `walk` |
 | rising width steps, of 12 | 12 | 12 | 12 | 12 | 12 | 12 | `walk` |
-| residual walk after the table (ps) | <= 50 at tt | 7.16 | 11.28 | 7.59 | 7.17 | 4.27 | `walk` |
-| walk before compensation, 2 uA to 10 mA (ps) | printed | 1944 | 1981 | 2080 | 1841 | 2114 | `walk` |
+| residual walk after the table (ps) | <= 50 at tt | 7.61 |  |  |  |  | `walk` |
+| walk before compensation, 2 uA to 10 mA (ps) | printed | 1943 | 1967 | 2067 | 1848 | 2121 | `walk` |
 | correct echo windows, of 7 | 7 | 7 | 7 | 7 | 7 | 7 | `echo` |
-| stop1 shift of a 2 uA echo after an overload (ps) | printed | -15.7 | -25.2 | -30.4 | -6.7 | -8.9 | `echo` |
-| start-up from a held core (us) | <= 10 | 0.012 | 0.013 | 0.018 | 0.008 | 0.011 | `startup` |
+| stop1 shift of a 2 uA echo 1 us after an overload (ps) | printed | -3.4 | -8.1 | -6.8 | 3.6 | 6.0 | `echo` |
+| 2 uA echoes 50 to 400 ns after a 10 mA or 1 mA echo with one stop1 and one stop3, of 10 | 10 (own) | 10 | 10 | 10 | 10 | 10 | `echo_pair` |
+| residual walk of those echoes from 100 ns (ps) | <= 50 (own) | 9.9 | 20.1 | 17.8 | 10.2 | 3.9 | `echo_pair` |
+| the same from 50 ns (ps) | printed | 22.6 | 44.1 | 27.6 | 20.0 | 55.9 | `echo_pair` |
+| stop edges from 10 mV ground bumps, matched photodiode | 0 (own) | 0 | 0 | 0 | 0 | 0 | `bump` |
+| stop edges from 4 mV ground bumps, photodiode 10% off | 0 (own) | 0 | 0 | 0 | 0 | 0 | `bump` |
+| largest matched bump with no stop edge (mV) | printed | 20 | 20 | 20 | 20 | 20 | `bump` |
+| correct windows with 100 uA of background, of 4 | 4 (own) | 4 | 4 | 4 | 4 | 4 | `background` |
+| stop1 shift of a 2 uA echo under 100 uA of background (ps) | within 20 at tt (own) | 4.6 |  |  |  |  | `background` |
+| input-referred noise with 100 uA of background (nA rms) | printed | 111.6 | 99.2 | 110.0 | 109.7 | 107.2 | `background` |
+| start-up from a held core (us) | <= 10 | 0.012 | 0.014 | 0.018 | 0.008 | 0.011 | `startup` |
 | start-up branch share at the end (%) | <= 1 | 0.14 | 0.19 | 0.08 | 0.27 | 0.15 | `startup` |
-| idle power (mW) | <= 16 at tt | 8.63 | | | | | `power` |
-| model stop1 delay against the transistors, largest of 13 table amplitudes (ps, model) | <= 40 at tt | 14.94 | | | | | `model` |
-| model transimpedance at the low comparator input (kOhm, model) | >= 40 at tt (own) | 60.34 | | | | | `model` |
+| idle power (mW) | <= 16 at tt | 8.63 |  |  |  |  | `power` |
+| model stop1 delay against the transistors, largest of 13 table amplitudes (ps, model) | <= 40 at tt | 24.67 |  |  |  |  | `model` |
+| model transimpedance at the low comparator input (kOhm, model) | >= 40 at tt (own) | 60.56 |  |  |  |  | `model` |
+| model TIA dc transimpedance (kOhm, model) | >= 4 at tt (own) | 4.809 |  |  |  |  | `model_tia` |
 
 Mismatch, fixed seeds, same run:
 
-| figure | specification | result | bench |
+| figure | limit | result | bench |
 |---|---|---|---|
-| comparator offset sigma, one comparator alone, extracted, 30 samples | <= 3 mV | 2.08 mV (tt), 2.00 mV (ss_cold), 2.21 mV (ff_hot) | `comparator_offset` (`signoff/core.toml`) |
-| low comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.52 mV | `offset` |
-| high comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.39 mV | `offset` |
-| 2 uA echo with exactly one stop1 and one stop3, 10 samples each at tt, ss_cold, ff_hot | every sample (own row) | 30 of 30; narrowest width 2.58 ns (ff_hot) | `weak_echo` |
-| the same at ff_hot with 1.14 V, 10 samples | every sample (own row) | 10 of 10; narrowest width 2.50 ns | `weak_echo` |
-| DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own row) | 0.0016 (tt), 0.0019 (ss_cold), 0.0015 (ff_hot) | `dac_block` (`signoff/core.toml`) |
+| comparator offset sigma, one comparator alone, extracted, 30 samples | <= 3 mV | 2.37 mV (tt), 2.36 mV (ss_cold), 2.43 mV (ff_hot) | `comparator_offset` (`signoff/core.toml`) |
+| low comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.71 mV | `offset` |
+| high comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.12 mV | `offset` |
+| 2 uA echo with exactly one stop1 and one stop3, 10 samples each at tt, ss_cold, ff_hot | every sample (own) | 30 of 30; narrowest width 2.65 ns (ff_hot) | `weak_echo` |
+| the same at ff_hot with 1.14 V, the lowest transimpedance, 10 samples | every sample (own) | 10 of 10; narrowest width 2.58 ns | `weak_echo` |
+| the same with ss transistors and bcs passives at 1.14 V, -40 C and 85 C, the largest input-referred threshold, 10 samples each | every sample (own) | 20 of 20; narrowest width 2.14 ns (-40 C) | `weak_echo` (`signoff/crossings.toml`) |
+| DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own) | 0.0016 (tt), 0.0019 (ss_cold), 0.0014 (ff_hot) | `dac_block` (`signoff/core.toml`) |
 
-`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault). `signoff run signoff/tokstop.toml` gave SIGNOFF PASS: all 22 rows met, and all five planted faults caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, and the TIA's R_F at half its length, `rf_half` on `transimpedance` with 26.2 to 32.4 kOhm and `rf_half_model` on the model's own transimpedance row with 30.4 kOhm). The stretch row `residual_walk_temperature` was measured at 203.5 ps against 100 ps; it gates nothing and stands in `signoff/pending` with its analysis. Residual walk binds at tt alone; the other corners use their own table. The stop1 shift after an overload is the largest of the two 2 uA echoes that follow the 10 mA and 1 mA echoes; after each corner's table it leaves +3.6 to +14.6 ps. Ten crossed corners were run once outside CI with `make crossings`; `doc/design_review.rst` gives their results. `doc/datasheet.md` is generated from the same run. Not run in CI: the block benches (`tia_block`, `postamp_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners, and the model at any corner but tt.
+`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. `signoff run signoff/tokstop.toml` gave SIGNOFF OPEN: 31 of its 36 rows met, the five rows of the trim logic, which is not built, open in `signoff/pending`, and all six planted faults caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, `dummy_to_vss` on `ground_bump`, the TIA's R_F at half its length, `rf_half`, on `transimpedance`, and the same slip, `rf_half_model`, on the model TIA's own transimpedance). The stretch row `residual_walk_temperature` is printed as not measured, because `model_walk` now runs outside CI; its last figure stands in `signoff/pending`. Residual walk binds at tt alone, where the walk bench also runs its 12 check echoes; the other corners run the 13 table echoes. The goal of the echo pairs, 50 ps of residual walk from 50 ns, is met at four corners and missed at ff_hot (55.9 ps); what remains is charge taken in the 0.8 ns between the start of the clip and the opening of the hold. The background goal of 200 uA was run once at tt (schematic TIA, extracted core, while the loop was designed): 4 of 4 windows and a 10.0 ps shift. Under 100 uA the shift is 4.6 ps at tt, where its row binds, and 1.3 to 3.9 ps at three other corners, but 71.9 ps at ff_hot, where the loop leaves about 25 mV at the TIA output uncancelled (its built-in offset and the leakage of the device that holds the sink's gate low). Ten crossed corners were run once outside CI with `make crossings` before the second phase; `doc/design_review.rst` gives their results. `doc/datasheet.md` is generated from the same run. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`.
 
 The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_FOLDER` from the edge files of the walk run at tt (extracted core). Its caption names the run, and `make datasheet` draws it again with the other plots.
 
 ![walk at tt](doc/walk_tt.png)
 
+## Echo environment
+
+A lidar pixel sees a strong return (cover glass, a near object, fog) before the weak one it ranges, on a ground that moves under its neighbours' echoes, under sunlight. Each case has a bench and rows of the project's own at every corner, and each figure below comes from the run named under Results (extracted core).
+
+**Overload recovery.** A clipped echo used to leave charge on each coupling: after a 10 mA echo the threshold networks sat hundreds of millivolts below rest and the post-amp input held a step that decayed with 200 ns, so a 2 uA echo 50 ns later was missed and one 100 ns later came 0.7 ns late. The cell `hold` now takes stop2 from the high comparator's complement output and, while it is high, opens a transmission gate in the resistive path of each threshold network and of each post-amp input coupling, so the couplings take no charge during the overload. In the threshold DAC the switch drains and the top of R_B sit on an inner node behind the gate, so the DAC current never flows through it and the threshold is the same held or not. A timer closes the gates about 0.4 us after stop2 rises even if it stays high, so a fast step of background light cannot hold the couplings open. The `echo_pair` bench places a 2 uA echo 50, 70, 100, 200 and 400 ns after the start of a 10 mA and of a 1 mA echo, and judges each against a lone 2 uA echo, its width shift taken at the local slope of the first two table amplitudes.
+
+**Detector return.** The photodiode's capacitance returns to the board at `ret`, and so does the dummy TIA's 2 pF cap_cmim, so a bump between vss and the detector's return enters both TIAs alike and the pseudo-differential post-amp rejects it. The `bump` bench drives echo-shaped bumps of both signs on `ret` with no photocurrent: 10 mV with the photodiode at the dummy's own capacitance at the corner (found by an `ac` probe of the same cap_cmim), and 4 mV with it 10% above and below, the detector that the cap_cmim's corner spread leaves unmatched. The planted fault `dummy_to_vss` returns the dummy's capacitor to vss, as before the pin existed, and fails `ground_bump`. In an array, 1 nH of shared bond wire under a neighbour's 10 mA echo gives about 6.7 mV, so each channel's `ret` and vss must come out apart or the dummy must match its detector.
+
+**Background light.** The cell `alc` senses the TIA output against the dummy's with a PMOS pair, integrates the difference on a 10 pF cap_cmim and sinks the background at the TIA input through an 8/2 um NMOS. The loop crosses over at 3.5 to 13 kHz, far below the post-amp's high-pass, and its integrator's slew, not its gain, bounds what a 10 mA echo does to it (18 nA of sink at tt, 30 nA at ff_cold). A built-in offset of 10 to 15 mV in the pair keeps the sink off in the dark, so the dark noise row is unchanged; it costs about 3 uA of background left uncancelled. The `background` bench runs a quiet window and echoes of 2 uA, 10 mA and 2 uA 1 us apart with 100 uA of background present from the operating point, a 2 uA echo in the dark in the same bench, and `.noise` with the background; the bench takes `--at background=200u`.
+
 ## Model
 
 `model/tokstop.sv` is a real-number SystemVerilog model of the channel with timed edges, run in Icarus Verilog. Detector current (`iin`, a real in amperes) drives the 2 pF, 20 Ohm photodiode into a model of the TIA (its input node with the clamp, the amplifier's static law from a dc sweep into one pole, R_F, and an input capacitance whose Miller part goes with the amplifier's own gain, so it leaves in overload). The TIA output reaches the post-amp gates through the coupling high-pass and a biquad for the dummy TIA's own motion, each post-amp stage is its static law into two poles and a zero, and each threshold network is a gain with its high-pass less the threshold `code * LSB`. Each comparator output (out and outb of each comparator) is a path of three stage laws, each into its own lag, and switches a fixed delay after the third stage crosses the output inverter's level. `stop1`, `stop2` and `stop3` are timed edges placed between the model's 1 ps steps.
 
-No fitted number is committed. The `model` and `model_walk` benches simulate the blocks at their corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the drawn core extracted and every block biased by the `bias` block, and `model/fit.py` writes `tokstop_params.svh` in the run folder:
+No fitted number is committed. The `model`, `model_tia` and `model_walk` benches simulate the blocks at their corner through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, the drawn core extracted and every block biased by the `bias` block, and `model/fit.py` writes `tokstop_params.svh` in the run folder:
 
 | deck | blocks | what the model takes from it |
 |---|---|---|
@@ -76,23 +114,23 @@ Agreement with the transistor channel at tt, from the `model` bench of the run a
 
 | amplitude (uA) | stop1 delay, transistors (ps) | stop1 delay, model (ps) | difference (ps) | width, transistors (ns) | width, model (ns) |
 |---|---|---|---|---|---|
-| 2 | 1898.0 | 1913.0 | +14.9 | 3.03 | 2.99 |
-| 4.067 | 1354.1 | 1352.1 | -1.9 | 3.96 | 4.01 |
-| 8.27 | 1002.3 | 994.5 | -7.8 | 4.55 | 4.64 |
-| 16.818 | 749.0 | 738.4 | -10.5 | 4.97 | 5.10 |
-| 34.2 | 558.5 | 548.6 | -9.9 | 5.32 | 5.47 |
-| 69.545 | 411.0 | 404.5 | -6.5 | 5.92 | 5.96 |
-| 141.421 | 294.7 | 292.5 | -2.2 | 7.60 | 7.56 |
-| 287.583 | 202.1 | 203.9 | +1.8 | 10.77 | 10.75 |
-| 584.804 | 127.9 | 132.9 | +5.0 | 13.01 | 13.14 |
-| 1189.21 | 68.3 | 75.8 | +7.5 | 13.36 | 13.49 |
-| 2418.27 | 20.7 | 29.9 | +9.2 | 13.59 | 13.72 |
-| 4917.59 | -16.9 | -6.7 | +10.2 | 13.76 | 13.90 |
-| 10000 | -46.4 | -35.8 | +10.6 | 13.89 | 14.03 |
+| 2 | 1884.6 | 1891.5 | +6.8 | 3.04 | 3.00 |
+| 4.067 | 1342.3 | 1327.3 | -15.0 | 3.97 | 4.03 |
+| 8.27 | 990.5 | 968.6 | -21.9 | 4.56 | 4.68 |
+| 16.818 | 737.1 | 712.4 | -24.7 | 4.99 | 5.14 |
+| 34.2 | 546.6 | 523.4 | -23.2 | 5.34 | 5.50 |
+| 69.545 | 399.4 | 380.6 | -18.8 | 5.98 | 5.98 |
+| 141.421 | 283.6 | 270.2 | -13.5 | 7.78 | 7.56 |
+| 287.583 | 191.5 | 183.0 | -8.5 | 11.11 | 10.75 |
+| 584.804 | 117.8 | 113.4 | -4.4 | 13.47 | 13.14 |
+| 1189.21 | 58.3 | 57.3 | -1.0 | 13.82 | 13.49 |
+| 2418.27 | 10.4 | 12.1 | +1.7 | 14.06 | 13.73 |
+| 4917.59 | -27.8 | -24.0 | +3.8 | 14.24 | 13.90 |
+| 10000 | -58.0 | -52.8 | +5.2 | 14.37 | 14.03 |
 
-The largest stop1 difference is 14.94 ps against the specification's 40 ps, and the model's own midband transimpedance is 60.34 kOhm against 60.6 kOhm on transistors.
+The largest stop1 difference is 24.67 ps against the specification's 40 ps (14.94 ps before the echo environment's changes), and the model's own midband transimpedance is 60.56 kOhm against 60.9 kOhm on transistors. The model holds neither the baseline hold nor the ambient light loop: the hold lengthens the transistors' overload widths by up to 0.47 ns, which the model's widths now miss by up to 3%, and in the dark the loop's sink is off. The `model_tia` bench takes the model TIA's dc transimpedance, R_F times A over 1 + A from the law fitted to the TIA deck's dc sweeps (4.809 kOhm at tt), from the TIA deck alone in about 12 s; the model fault `rf_half_model` is judged there (2.42 kOhm).
 
-The `model_walk` bench characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C Walk_vs_Width table of the 13 table amplitudes to all three; widths outside the table take its end entry. At 27 C the table leaves 7.2 ps. At -40 C it leaves 180.8 ps (at 10 mA) and at 85 C 203.5 ps (at 446 uA), so the stretch row (100 ps) is not met and stands in `signoff/pending`. At 85 C the stop1 of echoes from 2 to 30 uA comes 120 to 130 ps later than the 27 C table gives for its width, and the steep part of the width curve (the onset of the overload stretch, near 300 to 500 uA) moves, so the table maps those widths to the wrong delays; at -40 C the largest echoes come early.
+The `model_walk` bench, run by `make model-walk` outside CI, characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C Walk_vs_Width table of the 13 table amplitudes to all three; widths outside the table take its end entry. At 27 C the table leaves 7.2 ps. At -40 C it leaves 180.8 ps (at 10 mA) and at 85 C 203.5 ps (at 446 uA), so the stretch row (100 ps) is not met and stands in `signoff/pending`. At 85 C the stop1 of echoes from 2 to 30 uA comes 120 to 130 ps later than the 27 C table gives for its width, and the steep part of the width curve (the onset of the overload stretch, near 300 to 500 uA) moves, so the table maps those widths to the wrong delays; at -40 C the largest echoes come early.
 
 The same bench applies the 27 C table of a channel whose low comparator has no offset to the model with +9 mV and -9 mV of input offset on that comparator (3 sigma of the specification's 3 mV). The residual reaches 170.8 ps with +9 mV, at the weakest echoes, whose crossing moves most with the threshold, and 45.9 ps with -9 mV. So a table made on one channel does not carry over, at the weakest echoes, to a channel whose offset is 9 mV away. No row binds these two figures.
 
@@ -100,12 +138,12 @@ The same bench applies the 27 C table of a channel whose low comparator has no o
 
 ## Drawn core
 
-The two comparators and their threshold DACs are the drawn core, drawn once each by `layout/core.py` with the kit's PCells and placed twice. The comparator's input pair and first limiter are common-centroid (ABBA in two rows, dummies at the ends) with interleaved load halves; each DAC array is common-centroid by bit with dummies at its ends, and the two R_B are interdigitated. `make layout` writes the GDS to `build/gds/`, and `make extracted` extracts both cells with `signoff extract` and merges each extracted device's parallel fingers (`layout/merge_fingers.py`), which keeps the channel transients near their schematic speed. Every channel bench simulates the merged extraction of both cells with their wiring capacitance; the TIA, post-amp and bias are schematic. No GDS or extracted netlist is committed.
+The two comparators and their threshold DACs are the drawn core, drawn once each by `layout/core.py` with the kit's PCells and placed twice. The comparator's input pair and first limiter are common-centroid (ABBA in two rows, dummies at the ends) with interleaved load halves; each DAC array is common-centroid by bit with dummies at its ends, the two R_B are interdigitated, and the four hold gates stand in a column beside the bit columns, matched between the p and n sides. `make layout` writes the GDS to `build/gds/`, and `make extracted` extracts both cells with `signoff extract` and merges each extracted device's parallel fingers (`layout/merge_fingers.py`), which keeps the channel transients near their schematic speed. Every channel bench simulates the merged extraction of both cells with their wiring capacitance; the TIA, post-amp, bias, ambient light loop and hold are schematic. No GDS or extracted netlist is committed.
 
 | cell | area (um2) | MOS devices, schematic | MOS fingers, extracted | MOS devices, merged (with dummies) |
 |---|---|---|---|---|
 | `comparator` | 5009 | 25 | 123 | 27 |
-| `threshold_dac` | 41293 | 59 | 567 | 61 |
+| `threshold_dac` | 41293 | 63 | 577 | 65 |
 
 ![drawn core](doc/core.png)
 
@@ -124,23 +162,23 @@ Build the drawn core, run the measurement tests and then `signoff run` whole on 
 
     make check
 
-`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `echo`, `weak_echo` and `model`, and `make model-walk` runs the `model_walk` bench at tt (about 22 minutes on 8 cores). `make -j7 crossings` runs each block's bench and the `ac`, `clamp` and `startup` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
+`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `echo`, `weak_echo`, `echo_pair`, `bump`, `background`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 22 minutes on 8 cores). `make -j7 crossings` runs each block's bench and the `ac`, `clamp` and `startup` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
 
-`make datasheet` writes `doc/datasheet.md` and its plots (`doc/zt.png`, `noise.png`, `offset.png`, `residual_temp.png` and `walk_tt.png`) from the outputs of `signoff run` on both configurations in `build/signoff/`. Where a run's `report.json` is missing it first builds the drawn core and makes that run, which takes about 35 minutes on 8 cores for `signoff/tokstop.toml`.
+`make datasheet` writes `doc/datasheet.md` and its plots (`doc/zt.png`, `noise.png`, `offset.png`, `residual_temp.png` and `walk_tt.png`) from the outputs of `signoff run` on the three configurations in `build/signoff/` and of `make model-walk`. Where one of them is missing it first builds the drawn core and makes that run, which takes about 30 minutes on 8 cores for `signoff/tokstop.toml`.
 
-The channel holds no logic: the DAC codes are static pins, so no logic bench, reset test or OpenROAD flow applies.
+The channel holds no clocked logic: the DAC codes are static pins and the hold is a few gates on the high comparator's output, so no logic bench, reset test or OpenROAD flow applies until the offset trim's logic is built.
 
 ## Layout of the project
 
 | path | contents |
 |---|---|
-| `spice/` | one subcircuit a block: `tia`, `postamp`, `threshold_dac`, `comparator`, `bias`, and the top level `tokstop` |
+| `spice/` | one subcircuit a block: `tia`, `postamp`, `threshold_dac`, `comparator`, `bias`, `alc` (ambient light loop), `hold` (baseline hold), and the top level `tokstop` |
 | `layout/` | the drawing script of the drawn core and the finger merge of its extraction |
-| `benches/` | ngspice decks of the channel benches and of each block, the common channel fixture, and the crossed corners |
-| `model/` | the real-number model, its testbench, the block decks that characterise it, and the fit and bench scripts of `model` and `model_walk` |
-| `measure/` | edge times, the walk table and residual, the echo windows and overload recovery, the weak echo and the DAC code check, run as the benches' post scripts, and the readers of sign-off run outputs |
+| `benches/` | ngspice decks of the channel benches and of each block, the common channel fixture, the crossed corners run outside CI, and the configuration of `model_walk` |
+| `model/` | the real-number model, its testbench, the block decks that characterise it, and the fit and bench scripts of `model`, `model_tia` and `model_walk` |
+| `measure/` | edge times, the walk table and residual, the echo windows and overload recovery, the echo pairs, ground bumps and background, the weak echo and the DAC code check, run as the benches' post scripts, and the readers of sign-off run outputs |
 | `tests/` | tests of `measure/`, of the model and its fit, of the datasheet generator and of the finger merge, their written inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations of the channel (`tokstop.toml`) and the drawn core (`core.toml`), the specification's limits and the list of open items |
+| `signoff/` | the sign-off configurations of the channel (`tokstop.toml`), the drawn core (`core.toml`) and the crossed corners that bind a row (`crossings.toml`), the blocks they share (`parts/cells.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
 CI runs `.ci/run`, which installs what it uses and then runs `make check`. Two clean-clone runs on 2026-12-20 with the model, with identical figures, took 2043 s and 1771 s of wall time on 8 cores, and their simulations used 10834 s and 9364 s of CPU time (user and system). The `model_walk` bench alone takes about 22 minutes and 75 minutes of CPU time, so a run can pass the 30 minutes aimed at, and a 2-core machine needs at least 80 to 90 minutes of its 2 hours. Earlier clean-clone runs before the model took 1097 s and 1430 s.
