@@ -80,7 +80,7 @@ Mismatch, fixed seeds, same run:
 | the same with ss transistors and bcs passives at 1.14 V, -40 C and 85 C, the largest input-referred threshold, 10 samples each | every sample (own) | 20 of 20; narrowest width 2.14 ns (-40 C) | `weak_echo` (`signoff/crossings.toml`) |
 | DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own) | 0.0016 (tt), 0.0019 (ss_cold), 0.0014 (ff_hot) | `dac_block` (`signoff/core.toml`) |
 
-`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. `signoff run signoff/tokstop.toml` gave SIGNOFF OPEN: 31 of its 36 rows met, the five rows of the trim logic, which is not built, open in `signoff/pending`, and all six planted faults caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, `dummy_to_vss` on `ground_bump`, the TIA's R_F at half its length, `rf_half`, on `transimpedance`, and the same slip, `rf_half_model`, on the model TIA's own transimpedance). The stretch row `residual_walk_temperature` is printed as not measured, because `model_walk` now runs outside CI; its last figure stands in `signoff/pending`. Residual walk binds at tt alone, where the walk bench also runs its 12 check echoes; the other corners run the 13 table echoes. The goal of the echo pairs, 50 ps of residual walk from 50 ns, is met at four corners and missed at ff_hot (55.9 ps); what remains is charge taken in the 0.8 ns between the start of the clip and the opening of the hold. The background goal of 200 uA was run once at tt (schematic TIA, extracted core, while the loop was designed): 4 of 4 windows and a 10.0 ps shift. Under 100 uA the shift is 4.6 ps at tt, where its row binds, and 1.3 to 3.9 ps at three other corners, but 71.9 ps at ff_hot, where the loop leaves about 25 mV at the TIA output uncancelled (its built-in offset and the leakage of the device that holds the sink's gate low). Ten crossed corners were run once outside CI with `make crossings` before the second phase; `doc/design_review.rst` gives their results. `doc/datasheet.md` is generated from the same run. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`.
+`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. `signoff run signoff/tokstop.toml` gave SIGNOFF OPEN: 31 of its 36 spec items passed, the stretch row among them as not measured, and the five that failed are the rows of the trim logic, which is not built, each open in `signoff/pending`; all six planted faults were caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, `dummy_to_vss` on `ground_bump`, the TIA's R_F at half its length, `rf_half`, on `transimpedance`, and the same slip, `rf_half_model`, on the model TIA's own transimpedance). The stretch row `residual_walk_temperature` is printed as not measured, because `model_walk` now runs outside CI; its last figure stands in `signoff/pending`. Residual walk binds at tt alone, where the walk bench also runs its 12 check echoes; the other corners run the 13 table echoes. The goal of the echo pairs, 50 ps of residual walk from 50 ns, is met at four corners and missed at ff_hot (55.9 ps); what remains is charge taken in the 0.8 ns between the start of the clip and the opening of the hold. The background goal of 200 uA was run once at tt (schematic TIA, extracted core, while the loop was designed): 4 of 4 windows and a 10.0 ps shift. Under 100 uA the shift is 4.6 ps at tt, where its row binds, and 1.3 to 3.9 ps at three other corners, but 71.9 ps at ff_hot, where the loop leaves about 25 mV at the TIA output uncancelled (its built-in offset and the leakage of the device that holds the sink's gate low). Ten crossed corners were run once outside CI with `make crossings` before the second phase; `doc/design_review.rst` gives their results. `doc/datasheet.md` is generated from the same run. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`.
 
 The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_FOLDER` from the edge files of the walk run at tt (extracted core). Its caption names the run, and `make datasheet` draws it again with the other plots.
 
