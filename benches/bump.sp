@@ -21,15 +21,15 @@ set cpd_matched = "$&matched"
 destroy all
 save v(stop1) v(stop2) v(stop3)
 
-* matched photodiode, bumps every 100 ns, shared with measure/bump.py
+* matched photodiode, bumps every 300 ns, shared with measure/bump.py
 alterparam cpd = $cpd_matched
 reset
 alter @vret[pwl] = [ 0 0
-+ 50n 0 51.5n 10m 53n 10m 54.5n 0 150n 0 151.5n -10m 153n -10m 154.5n 0
-+ 250n 0 251.5n 20m 253n 20m 254.5n 0 350n 0 351.5n -20m 353n -20m 354.5n 0
-+ 450n 0 451.5n 40m 453n 40m 454.5n 0 550n 0 551.5n -40m 553n -40m 554.5n 0
-+ 650n 0 651.5n 80m 653n 80m 654.5n 0 750n 0 751.5n -80m 753n -80m 754.5n 0 ]
-tran 0.2n 800n 0 0.2n
++ 50n 0 51.5n 10m 53n 10m 54.5n 0 350n 0 351.5n -10m 353n -10m 354.5n 0
++ 650n 0 651.5n 20m 653n 20m 654.5n 0 950n 0 951.5n -20m 953n -20m 954.5n 0
++ 1250n 0 1251.5n 40m 1253n 40m 1254.5n 0 1550n 0 1551.5n -40m 1553n -40m 1554.5n 0
++ 1850n 0 1851.5n 80m 1853n 80m 1854.5n 0 2150n 0 2151.5n -80m 2153n -80m 2154.5n 0 ]
+tran 0.2n 2.4u 0 0.2n
 wrdata bump_matched.txt v(stop1) v(stop2) v(stop3)
 destroy all
 
@@ -38,8 +38,8 @@ foreach percent 110 090
   let capacitance = $cpd_matched * $percent / 100
   alterparam cpd = $&capacitance
   reset
-  alter @vret[pwl] = [ 0 0 50n 0 51.5n 4m 53n 4m 54.5n 0 150n 0 151.5n -4m 153n -4m 154.5n 0 ]
-  tran 0.2n 200n 0 0.2n
+  alter @vret[pwl] = [ 0 0 50n 0 51.5n 4m 53n 4m 54.5n 0 350n 0 351.5n -4m 353n -4m 354.5n 0 ]
+  tran 0.2n 600n 0 0.2n
   wrdata bump_{$percent}.txt v(stop1) v(stop2) v(stop3)
   destroy all
 end

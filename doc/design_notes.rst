@@ -363,9 +363,11 @@ CI past its CPU budget with the echo environment
    (``echo_pair``, ``bump`` with ``dummy_to_vss``, ``background``, the crossed-corner weak echo)
    took about 6,000 s of it (run-folder times), and the hold and the ambient loop made each channel
    transient slower: a 10 mA and 2 uA pair at a 10 ps bound took 83.8 s against 69.5 s at tt, and a
-   walk transient about 44 s against 32 s in CI. Bump windows of 100 ns, which leave every count as
-   it was, cut the fault's run at tt to 118 s, and walk runs of 32 ns spare a fifth of that bench.
-   The rest stands in ``signoff/pending`` as ``ci-budget``.
+   walk transient about 44 s against 32 s in CI. Walk runs of 32 ns spare a fifth of that bench.
+   Bump windows of 100 ns gave the same counts at tt and cut the fault's run there to 118 s, but in
+   the next clean-clone run (commit ffe3b52) the 200 ns runs at ff_hot stopped with timestep too
+   small at their last point, so the windows are 300 ns again. The rest stands in
+   ``signoff/pending`` as ``ci-budget``.
 
 A transimpedance-only model bench cost more than it spared
    The block runs and the fit, not the 13 transistor echoes, are most of the ``model`` bench: at tt

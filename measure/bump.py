@@ -5,7 +5,7 @@ import numpy as np
 from measure.waves import STOP_COLUMNS, MeasureError, read_waves, rising_edges, run_post, supply_volts
 
 # bump placement, as in benches/bump.sp: one bump a window, LEAD into it
-WINDOW = 100e-9
+WINDOW = 300e-9
 LEAD = 50e-9
 MATCHED_MV = (10, -10, 20, -20, 40, -40, 80, -80)
 MISMATCHED_MV = (4, -4)

@@ -100,7 +100,7 @@ def test_swapped_stop1_and_stop3_count_as_stops(tmp_path, capsys, monkeypatch):
 
 def test_short_run_fails(tmp_path, monkeypatch):
     write_bench(tmp_path)
-    write_stops(tmp_path / "bump_090.txt", [], [], [], len(bump.MISMATCHED_MV) * bump.WINDOW - 20e-9)
+    write_stops(tmp_path / "bump_090.txt", [], [], [], 500e-9)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError):
         bump.main(str(tmp_path))

@@ -181,4 +181,4 @@ The channel holds no clocked logic: the DAC codes are static pins and the hold i
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`), the drawn core (`core.toml`) and the crossed corners that bind a row (`crossings.toml`), the blocks they share (`parts/cells.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-20 at commit 0d20eaa, whose figures the tables above give, took 2912 s of wall time on 8 cores, and its simulations used 14896 s of CPU time (user and system). That is past the plan's budget of 10,000 s of CPU and 35 minutes of wall on this machine, so a 2-core machine would need about 105 minutes for the simulations alone, and `signoff/pending` lists the miss (`ci-budget`) with its shares. The largest are `walk` (about 3,400 s), the `dummy_to_vss` fault's runs of `bump` (2,000 s), `echo` (1,700 s), `echo_pair` (1,400 s), `weak_echo` (1,200 s), `background` (1,000 s) and `model` (about 2,000 s at four workers); the hold and the ambient light loop made each channel transient about 20 to 35% slower. `model_walk` runs outside CI, the walk bench's check echoes run at tt alone, and the model fault is judged on the 12 s `model_tia` bench. After that run the bump windows were shortened to 100 ns and the walk runs to 32 ns, which move no edge. Earlier clean-clone runs took 1992 s and 10259 s with `model_walk` in CI, and 1097 s and 1430 s before the model.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-20 at commit 0d20eaa, whose figures the tables above give, took 2912 s of wall time on 8 cores, and its simulations used 14896 s of CPU time (user and system). That is past the plan's budget of 10,000 s of CPU and 35 minutes of wall on this machine, so a 2-core machine would need about 105 minutes for the simulations alone, and `signoff/pending` lists the miss (`ci-budget`) with its shares. The largest are `walk` (about 3,400 s), the `dummy_to_vss` fault's runs of `bump` (2,000 s), `echo` (1,700 s), `echo_pair` (1,400 s), `weak_echo` (1,200 s), `background` (1,000 s) and `model` (about 2,000 s at four workers); the hold and the ambient light loop made each channel transient about 20 to 35% slower. `model_walk` runs outside CI, the walk bench's check echoes run at tt alone, and the model fault is judged on the 12 s `model_tia` bench. After that run the walk runs were shortened to 32 ns, which moves no edge. Bump windows of 100 ns were tried as well, and the next clean-clone run (commit ffe3b52) failed on them: at ff_hot the 200 ns runs stopped with timestep too small at their last point, so the windows are 300 ns again, as in the run above. Earlier clean-clone runs took 1992 s and 10259 s with `model_walk` in CI, and 1097 s and 1430 s before the model.
