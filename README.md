@@ -32,7 +32,7 @@ The channel is built for the conditions of a lidar pixel. A baseline hold keeps 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-20, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's.
+Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-20 at commit 0d20eaa, which passed, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Mismatch, fixed seeds, same run:
 | the same with ss transistors and bcs passives at 1.14 V, -40 C and 85 C, the largest input-referred threshold, 10 samples each | every sample (own) | 20 of 20; narrowest width 2.14 ns (-40 C) | `weak_echo` (`signoff/crossings.toml`) |
 | DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own) | 0.0016 (tt), 0.0019 (ss_cold), 0.0014 (ff_hot) | `dac_block` (`signoff/core.toml`) |
 
-`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. `signoff run signoff/tokstop.toml` gave SIGNOFF OPEN: 31 of its 36 spec items passed, the stretch row among them as not measured, and the five that failed are the rows of the trim logic, which is not built, each open in `signoff/pending`; all six planted faults were caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, `dummy_to_vss` on `ground_bump`, the TIA's R_F at half its length, `rf_half`, on `transimpedance`, and the same slip, `rf_half_model`, on the model TIA's own transimpedance). The stretch row `residual_walk_temperature` is printed as not measured, because `model_walk` now runs outside CI; its last figure stands in `signoff/pending`. Residual walk binds at tt alone, where the walk bench also runs its 12 check echoes; the other corners run the 13 table echoes. The goal of the echo pairs, 50 ps of residual walk from 50 ns, is met at four corners and missed at ff_hot (55.9 ps); what remains is charge taken in the 0.8 ns between the start of the clip and the opening of the hold. The background goal of 200 uA was run once at tt (schematic TIA, extracted core, while the loop was designed): 4 of 4 windows and a 10.0 ps shift. Under 100 uA the shift is 4.6 ps at tt, where its row binds, and 1.3 to 3.9 ps at three other corners, but 71.9 ps at ff_hot, where the loop leaves about 25 mV at the TIA output uncancelled (its built-in offset and the leakage of the device that holds the sink's gate low). Ten crossed corners were run once outside CI with `make crossings` before the second phase; `doc/design_review.rst` gives their results. `doc/datasheet.md` is generated from the same run. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`.
+`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. `signoff run signoff/tokstop.toml` gave SIGNOFF OPEN: 31 of its 36 spec items passed, the stretch row among them as not measured, and the five that failed are the rows of the trim logic, which is not built, each open in `signoff/pending`; all six planted faults were caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, `dummy_to_vss` on `ground_bump`, the TIA's R_F at half its length, `rf_half`, on `transimpedance`, and the same slip, `rf_half_model`, on the model TIA's own transimpedance). The stretch row `residual_walk_temperature` is printed as not measured, because `model_walk` now runs outside CI; its last figure stands in `signoff/pending`. Residual walk binds at tt alone, where the walk bench also runs its 12 check echoes; the other corners run the 13 table echoes. The goal of the echo pairs, 50 ps of residual walk from 50 ns, is met at four corners and missed at ff_hot (55.9 ps); what remains is charge taken in the 0.8 ns between the start of the clip and the opening of the hold. The background goal of 200 uA was run once at tt (schematic TIA, extracted core, while the loop was designed): 4 of 4 windows and a 10.0 ps shift. Under 100 uA the shift is 4.6 ps at tt, where its row binds, and 1.3 to 3.9 ps at three other corners, but 71.9 ps at ff_hot, where the loop leaves about 25 mV at the TIA output uncancelled (its built-in offset and the leakage of the device that holds the sink's gate low). Ten crossed corners were run once outside CI with `make crossings` before the second phase; `doc/design_review.rst` gives their results. A second clean-clone run at commit ffe3b52 gave the same figures from every bench but `bump`, whose windows it had shortened and which stopped at ff_hot (see below); `doc/datasheet.md` and its plots are generated from that second run, the only whole run whose folders were kept, so the datasheet gives the bump rows as not measured and its verdict as SIGNOFF FAIL. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`.
 
 The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_FOLDER` from the edge files of the walk run at tt (extracted core). Its caption names the run, and `make datasheet` draws it again with the other plots.
 
@@ -181,4 +181,4 @@ The channel holds no clocked logic: the DAC codes are static pins and the hold i
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`), the drawn core (`core.toml`) and the crossed corners that bind a row (`crossings.toml`), the blocks they share (`parts/cells.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-20 at commit 0d20eaa, whose figures the tables above give, took 2912 s of wall time on 8 cores, and its simulations used 14896 s of CPU time (user and system). That is past the plan's budget of 10,000 s of CPU and 35 minutes of wall on this machine, so a 2-core machine would need about 105 minutes for the simulations alone, and `signoff/pending` lists the miss (`ci-budget`) with its shares. The largest are `walk` (about 3,400 s), the `dummy_to_vss` fault's runs of `bump` (2,000 s), `echo` (1,700 s), `echo_pair` (1,400 s), `weak_echo` (1,200 s), `background` (1,000 s) and `model` (about 2,000 s at four workers); the hold and the ambient light loop made each channel transient about 20 to 35% slower. `model_walk` runs outside CI, the walk bench's check echoes run at tt alone, and the model fault is judged on the 12 s `model_tia` bench. After that run the walk runs were shortened to 32 ns, which moves no edge. Bump windows of 100 ns were tried as well, and the next clean-clone run (commit ffe3b52) failed on them: at ff_hot the 200 ns runs stopped with timestep too small at their last point, so the windows are 300 ns again, as in the run above. Earlier clean-clone runs took 1992 s and 10259 s with `model_walk` in CI, and 1097 s and 1430 s before the model.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-20 at commit 0d20eaa, whose figures the tables above give, took 2912 s of wall time on 8 cores, and its simulations used 14896 s of CPU time (user and system). That is past the plan's budget of 10,000 s of CPU and 35 minutes of wall on this machine, so a 2-core machine would need about 105 minutes for the simulations alone, and `signoff/pending` lists the miss (`ci-budget`) with its shares. The largest are `walk` (about 3,400 s), the `dummy_to_vss` fault's runs of `bump` (2,000 s), `echo` (1,700 s), `echo_pair` (1,400 s), `weak_echo` (1,200 s), `background` (1,000 s) and `model` (about 2,000 s at four workers); the hold and the ambient light loop made each channel transient about 20 to 35% slower. `model_walk` runs outside CI, the walk bench's check echoes run at tt alone, and the model fault is judged on the 12 s `model_tia` bench. After that run the walk runs were shortened to 32 ns, which moves no edge. Bump windows of 100 ns were tried as well, and the next clean-clone run (commit ffe3b52, 2656 s of wall and 15213 s of CPU) failed on them: at ff_hot the 200 ns runs stopped with timestep too small at their last point, so the windows are 300 ns again, as in the run above; `signoff sim` of the restored `bump` met both rows at all five corners. No whole clean-clone run of the last commit was made before this was written. Earlier clean-clone runs took 1992 s and 10259 s with `model_walk` in CI, and 1097 s and 1430 s before the model.
