@@ -130,7 +130,7 @@ Agreement with the transistor channel at tt, from the `model` bench of the run a
 
 The largest stop1 difference is 24.67 ps against the specification's 40 ps (14.94 ps before the echo environment's changes), and the model's own midband transimpedance is 60.56 kOhm against 60.9 kOhm on transistors. The model holds neither the baseline hold nor the ambient light loop: the hold lengthens the transistors' overload widths by up to 0.47 ns, which the model's widths now miss by up to 3%, and in the dark the loop's sink is off. The `model_tia` bench takes the model TIA's dc transimpedance, R_F times A over 1 + A from the law fitted to the TIA deck's dc sweeps (4.809 kOhm at tt), from the TIA deck alone in about 12 s; the model fault `rf_half_model` is judged there (2.42 kOhm).
 
-The `model_walk` bench, run by `make model-walk` outside CI, characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C Walk_vs_Width table of the 13 table amplitudes to all three; widths outside the table take its end entry. Its run of 2026-12-20 on this design (`make model-walk` at commit ffe3b52, drawn core extracted) gave 7.8 ps at 27 C, 195.4 ps at -40 C (at 10 mA) and 198.5 ps at 85 C (at 446 uA), so the stretch row (100 ps) is not met and stands in `signoff/pending`; the run before the echo environment's changes gave 180.8 and 203.5 ps. At 85 C the stop1 of echoes from 2 to 33 uA comes 53 to 138 ps later than the 27 C table gives for its width, and the steep part of the width curve (the onset of the overload stretch, near 300 to 500 uA) moves, so the table maps those widths to the wrong delays; at -40 C the largest echoes come early.
+The `model_walk` bench, run by `make model-walk` outside CI, characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C Walk_vs_Width table of the 13 table amplitudes to all three; widths outside the table take its end entry. Its run of 2026-12-20 on this design (`make model-walk` at commit 0b7e8ab, whose circuits are those of the last commit, drawn core extracted) gave 7.8 ps at 27 C, 195.4 ps at -40 C (at 10 mA) and 198.5 ps at 85 C (at 446 uA), so the stretch row (100 ps) is not met and stands in `signoff/pending`; the run before the echo environment's changes gave 180.8 and 203.5 ps. At 85 C the stop1 of echoes from 2 to 33 uA comes 53 to 138 ps later than the 27 C table gives for its width, and the steep part of the width curve (the onset of the overload stretch, near 300 to 500 uA) moves, so the table maps those widths to the wrong delays; at -40 C the largest echoes come early.
 
 The same bench applies the 27 C table of a channel whose low comparator has no offset to the model with +9 mV and -9 mV of input offset on that comparator (3 sigma of the specification's 3 mV). The residual reaches 172.3 ps with +9 mV, at the weakest echoes, whose crossing moves most with the threshold, and 45.6 ps with -9 mV (same run). So a table made on one channel does not carry over, at the weakest echoes, to a channel whose offset is 9 mV away. No row binds these two figures, and the offset trim is the later work that answers them.
 
