@@ -1,4 +1,5 @@
 import os
+import sys
 
 import numpy as np
 
@@ -10,6 +11,7 @@ LEAD = 50e-9
 MATCHED_MV = (10, -10, 20, -20, 40, -40, 80, -80)
 MISMATCHED_MV = (4, -4)
 MISMATCH_RUNS = ("110", "090")
+PAIR_MV = (10, -10)
 JUDGED_MV = 10
 
 
@@ -65,5 +67,16 @@ def main(folder):
     return 0
 
 
+def pair(folder):
+    counts = window_stops(os.path.join(folder, "bump_pair.txt"), PAIR_MV, supply_volts())
+    for amplitude, count in zip(PAIR_MV, counts):
+        print(f"matched  {amplitude:+4d} mV  {count} stops")
+    print(f"bump_pair_stops = {sum(counts)}")
+    return 0
+
+
 if __name__ == "__main__":
-    run_post(main, "bump")
+    if sys.argv[1:] == ["pair"]:
+        run_post(pair, "bump_pair")
+    else:
+        run_post(main, "bump")

@@ -120,3 +120,43 @@ def test_missing_run_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError):
         bump.main(str(tmp_path))
+
+
+def pair_figures(folder, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bump.pair(str(folder)) == 0
+    return printed_figures(capsys.readouterr().out)
+
+
+def test_quiet_pair_is_clean(tmp_path, capsys, monkeypatch):
+    write_run(tmp_path / "bump_pair.txt", bump.PAIR_MV)
+    assert pair_figures(tmp_path, capsys, monkeypatch) == {"bump_pair_stops": 0}
+
+
+@pytest.mark.parametrize("fired, stop2_fired, expected", [((0,), (), 2), ((1,), (1,), 3), ((0, 1), (0,), 5)])
+def test_pair_counts_each_sign(tmp_path, capsys, monkeypatch, fired, stop2_fired, expected):
+    write_run(tmp_path / "bump_pair.txt", bump.PAIR_MV, fired, stop2_fired)
+    assert pair_figures(tmp_path, capsys, monkeypatch)["bump_pair_stops"] == expected
+
+
+def test_pair_output_left_high_counts(tmp_path, capsys, monkeypatch):
+    write_run(tmp_path / "bump_pair.txt", bump.PAIR_MV, stuck=1)
+    assert pair_figures(tmp_path, capsys, monkeypatch)["bump_pair_stops"] == 2
+
+
+def test_pair_swapped_stop1_and_stop3_count(tmp_path, capsys, monkeypatch):
+    write_run(tmp_path / "bump_pair.txt", bump.PAIR_MV)
+    swap_stop1_and_stop3(tmp_path / "bump_pair.txt")
+    assert pair_figures(tmp_path, capsys, monkeypatch)["bump_pair_stops"] == 4
+
+
+@pytest.mark.parametrize("case", ["short", "garbled", "missing"])
+def test_pair_bad_run_fails(tmp_path, monkeypatch, case):
+    path = tmp_path / "bump_pair.txt"
+    if case == "short":
+        write_stops(path, [], [], [], 500e-9)
+    elif case == "garbled":
+        shutil.copy(CASES / "garbled_wrdata.txt", path)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    with pytest.raises(MeasureError):
+        bump.pair(str(tmp_path))
