@@ -29,7 +29,7 @@ alter @vret[pwl] = [ 0 0
 + 650n 0 651.5n 20m 653n 20m 654.5n 0 950n 0 951.5n -20m 953n -20m 954.5n 0
 + 1250n 0 1251.5n 40m 1253n 40m 1254.5n 0 1550n 0 1551.5n -40m 1553n -40m 1554.5n 0
 + 1850n 0 1851.5n 80m 1853n 80m 1854.5n 0 2150n 0 2151.5n -80m 2153n -80m 2154.5n 0 ]
-tran 0.2n 2.4u 0 0.2n
+tran 0.2n 2.4u 0 2n
 wrdata bump_matched.txt v(stop1) v(stop2) v(stop3)
 destroy all
 
@@ -39,7 +39,7 @@ foreach percent 110 090
   alterparam cpd = $&capacitance
   reset
   alter @vret[pwl] = [ 0 0 50n 0 51.5n 4m 53n 4m 54.5n 0 350n 0 351.5n -4m 353n -4m 354.5n 0 ]
-  tran 0.2n 600n 0 0.2n
+  tran 0.2n 600n 0 2n
   wrdata bump_{$percent}.txt v(stop1) v(stop2) v(stop3)
   destroy all
 end

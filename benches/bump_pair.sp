@@ -25,7 +25,7 @@ save v(stop1) v(stop2) v(stop3)
 alterparam cpd = $cpd_matched
 reset
 alter @vret[pwl] = [ 0 0 50n 0 51.5n 10m 53n 10m 54.5n 0 350n 0 351.5n -10m 353n -10m 354.5n 0 ]
-tran 0.2n 600n 0 0.2n
+tran 0.2n 600n 0 2n
 wrdata bump_pair.txt v(stop1) v(stop2) v(stop3)
 .endc
 .end

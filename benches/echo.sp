@@ -12,12 +12,20 @@ iph 0 pd pwl(0 0
 + 5.1u 0 5.1015u 1m 5.103u 1m 5.1045u 0
 + 6.1u 0 6.1015u 2u 6.103u 2u 6.1045u 0)
 
+* breakpoints every 100 ps through the first 10 ns of each echo, coarse steps between
+vgrid1 grid1 0 pulse(0 0 1.1u 0.1n 0.1n 0.1n 0.4n 25)
+vgrid2 grid2 0 pulse(0 0 2.1u 0.1n 0.1n 0.1n 0.4n 25)
+vgrid3 grid3 0 pulse(0 0 3.1u 0.1n 0.1n 0.1n 0.4n 25)
+vgrid4 grid4 0 pulse(0 0 4.1u 0.1n 0.1n 0.1n 0.4n 25)
+vgrid5 grid5 0 pulse(0 0 5.1u 0.1n 0.1n 0.1n 0.4n 25)
+vgrid6 grid6 0 pulse(0 0 6.1u 0.1n 0.1n 0.1n 0.4n 25)
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(stop1) v(stop2) v(stop3)
-tran 0.2n 7u 0 0.2n
+tran 0.2n 7u 0 2n
 wrdata echo.txt v(stop1) v(stop2) v(stop3)
 .endc
 .end

@@ -15,13 +15,16 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* residual walk binds at the typical corner alone, so the check echoes run only there
+* residual walk binds at the typical corner alone, so the check echoes and the fine step run only there;
+* elsewhere the rows count stops and rising widths, whose narrowest step is over 100 ps
 op
 let typical = (abs(v(run_temp) - 27) lt 0.5) and (abs(v(vdd) - 1.2) lt 1e-3)
 if typical
   set checks = 1
+  set bound = 10p
 else
   set checks = 0
+  set bound = 40p
 end
 destroy all
 save v(stop1) v(stop2) v(stop3)
@@ -30,7 +33,7 @@ foreach k 00 01 02 03 04 05 06 07 08 09 10 11 12
   let amplitude = 2e-6 * 5000 ^ ($k / 12)
   alterparam amp = $&amplitude
   reset
-  tran 10p 32n 0 10p
+  tran 10p 32n 0 $bound
   wrdata walk_table_{$k}.txt v(stop1) v(stop2) v(stop3)
   destroy all
 end

@@ -11,7 +11,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(stop1) v(stop2) v(stop3)
-tran 10p 20n 0 10p
+tran 10p 20n 0 40p
 wrdata weak_echo.txt v(stop1) v(stop2) v(stop3)
 .endc
 .end
