@@ -18,7 +18,7 @@ cw_ref_loop ref_loop 0 15f
 xpa_loop ref_loop out_loop pa_loop_p pa_loop_n vdd 0 ib_loop_pa cm_loop vdd 0 postamp
 cpa_loop_p pa_loop_p 0 220f
 cpa_loop_n pa_loop_n 0 220f
-xbias_loop vdd 0 ib_loop ib_loop_d ib_loop_pa cmpl_loop cmph_loop refl_loop refh_loop cm_loop vcmcmp_loop alc_loop bias
+xbias_loop vdd 0 ib_loop ib_loop_d ib_loop_pa cmpl_loop cmph_loop refl_loop refh_loop cm_loop vcmcmp_loop alc_loop arm_loop bias
 xccm_loop cm_loop 0 cap_cmim w=40u l=40u
 xcvcmcmp_loop vcmcmp_loop 0 cap_cmim w=58u l=58u
 
@@ -44,7 +44,7 @@ ccp_alc out_alc 0 2p
 ccn_alc ref_alc 0 2p
 vprobe_alc sense_alc out_alc dc 0 ac 0
 xalc_loop sense_alc ref_alc in_alc alc ib_alc_loop vdd 0 alc
-xbias_alc vdd 0 ib_alc_tia ib_alc_dummy ib_alc_pa cmpl_alc cmph_alc refl_alc refh_alc cm_alc vcmcmp_alc ib_alc_loop bias
+xbias_alc vdd 0 ib_alc_tia ib_alc_dummy ib_alc_pa cmpl_alc cmph_alc refl_alc refh_alc cm_alc vcmcmp_alc ib_alc_loop arm_alc bias
 xcvcmcmp_alc vcmcmp_alc 0 cap_cmim w=58u l=58u
 xccm_alc cm_alc 0 cap_cmim w=40u l=40u
 vpa_alc ib_alc_pa 0 0.5

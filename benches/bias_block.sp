@@ -1,6 +1,6 @@
 bias block with pin levels, vcm load steps and a supply ramp
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-xdut vdd 0 tias tiad pa cmpl cmph refl refh vcmpa vcmcmp alc bias
+xdut vdd 0 tias tiad pa cmpl cmph refl refh vcmpa vcmcmp alc arm bias
 
 * pin levels of the loads
 vtias tias 0 {vdd-0.5}
@@ -22,7 +22,7 @@ cpa vcmpa 0 4p
 
 * second copy held off at full supply until the transient starts
 vdd2 vdd2 0 {vdd}
-xkick vdd2 0 kbias kbias kload kload kload kload kload kvcm kvcm kbias bias
+xkick vdd2 0 kbias kbias kload kload kload kload kload kvcm kvcm kbias karm bias
 vkbias kbias 0 {vdd-0.5}
 vkload kload 0 0.5
 ckvcm kvcm 0 4p

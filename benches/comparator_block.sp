@@ -15,7 +15,7 @@ vb1 b1 0 0
 vb0 b0 0 0
 
 * bias as in the channel; outputs the bench does not use held at their loads' levels
-xbias vdd 0 ib_tia_s ib_tia_d ib_pa ibias ib_cmp_h iref iref_h vcm_pa vcm_cmp ib_alc bias
+xbias vdd 0 ib_tia_s ib_tia_d ib_pa ibias ib_cmp_h iref iref_h vcm_pa vcm_cmp ib_alc arm bias
 vib_tia_s ib_tia_s 0 {vdd-0.5}
 vib_tia_d ib_tia_d 0 {vdd-0.5}
 vib_pa ib_pa 0 0.5

@@ -3,7 +3,7 @@ comparator_offset: one comparator behind its threshold network, dc sweep of the 
 vdd vdd 0 {vdd}
 
 * bias as in the channel, its other outputs parked at their load levels
-xbias vdd 0 tias tiad pa ibias cmph refl refh vcmpa vcm ialc bias
+xbias vdd 0 tias tiad pa ibias cmph refl refh vcmpa vcm ialc arm bias
 vtias tias 0 {vdd-0.5}
 vtiad tiad 0 {vdd-0.5}
 vpa pa 0 0.5

@@ -14,7 +14,7 @@ rsp srcp inp 300
 rsn srcn inn 300
 
 * bias as in the channel; outputs the bench does not use held at their loads' levels
-xbias vdd 0 tias tiad ibias cmpl cmph refl refh vcm vcmcmp ialc bias
+xbias vdd 0 tias tiad ibias cmpl cmph refl refh vcm vcmcmp ialc arm bias
 vtias tias 0 {vdd-0.5}
 vtiad tiad 0 {vdd-0.5}
 vcmpl cmpl 0 0.5

@@ -3,7 +3,7 @@ tia block testbench
 vsupply vdd 0 {vdd}
 
 * bias as in the channel; outputs the bench does not use held at their loads' levels
-xbias vdd 0 ibias ibias_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
+xbias vdd 0 ibias ibias_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc arm bias
 vibias_d ibias_d 0 {vdd-0.5}
 vib_pa ib_pa 0 0.5
 vib_cmp_l ib_cmp_l 0 0.5

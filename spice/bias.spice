@@ -1,4 +1,4 @@
-.subckt bias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc
+.subckt bias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc arm
 
 * beta multiplier core
 * wide, near weak inversion
@@ -23,6 +23,24 @@ xmpulllo su vgate pulllo vdd sg13_lv_pmos w=0.15u l=30u
 xmsense su vcas vss vss sg13_lv_nmos w=0.5u l=4u
 * pulls the pmos gates down while su is high
 xmsu pg su vss vss sg13_lv_nmos w=1u l=0.5u
+
+* power-up guard
+* the high comparator trips while its threshold builds, so arm rises only about 1 us after the core
+* starts, when that threshold is over 90% built, and the hold cannot latch the networks open before
+* a quarter of a dac reference unit, so the guard follows the current that builds the thresholds
+xmguard guard refe vdd vdd sg13_lv_pmos w=1u l=8u
+* empties the guard capacitor while the start-up branch is active
+xmguardclear guard su vss vss sg13_lv_nmos w=0.5u l=0.13u
+* 0.4 pf
+xcguard guard vss cap_cmim w=16.3u l=16.3u
+* long, so the slow guard ramp draws little crossing current
+xmguardn guard_b guard vss vss sg13_lv_nmos w=0.3u l=1u
+* long, so the slow guard ramp draws little crossing current
+xmguardp guard_b guard vdd vdd sg13_lv_pmos w=0.6u l=1u
+* minimum, drives one gate of the hold
+xmarmn arm guard_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+* minimum, drives one gate of the hold
+xmarmp arm guard_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * tia sinks
 * 20 ua for the cascode gate

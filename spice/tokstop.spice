@@ -22,10 +22,10 @@ xcmp_low cmp_low_p cmp_low_n stop1 stop3 vdd vss ib_cmp_l comparator
 xcmp_high cmp_high_p cmp_high_n stop2 stop2_b vdd vss ib_cmp_h comparator
 
 * baseline hold while stop2 is high
-xhold stop2_b track hold vdd vss hold
+xhold stop2_b track hold arm vdd vss hold
 
 * bias and reference decoupling
-xbias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
+xbias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc arm bias
 * 2.4 pF, holds the post-amp common mode
 xcvcm_pa vcm_pa vss cap_cmim w=40u l=40u
 * 5 pF, takes the dac currents' edges

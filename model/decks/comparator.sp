@@ -5,7 +5,7 @@ comparator characterisation: both comparators behind their threshold networks, s
 vdd vdd 0 {vdd}
 
 * bias as in the channel, the front-end outputs parked at their load levels
-xbias vdd 0 ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
+xbias vdd 0 ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc arm bias
 vib_tia_s ib_tia_s 0 {vdd-0.5}
 vib_tia_d ib_tia_d 0 {vdd-0.5}
 vib_alc ib_alc 0 0.5

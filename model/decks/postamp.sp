@@ -4,7 +4,7 @@ post-amp characterisation: both stages from tia-like sources, loaded by both thr
 
 vdd vdd 0 {vdd}
 
-xbias vdd 0 ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
+xbias vdd 0 ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc arm bias
 vib_tia_s ib_tia_s 0 {vdd-0.5}
 vib_tia_d ib_tia_d 0 {vdd-0.5}
 vib_alc ib_alc 0 0.5

@@ -4,7 +4,7 @@ tia characterisation: signal and dummy tia from the bias block, the post-amp as 
 
 vdd vdd 0 {vdd}
 
-xbias vdd 0 ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
+xbias vdd 0 ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc arm bias
 vib_cmp_l ib_cmp_l 0 0.5
 vib_cmp_h ib_cmp_h 0 0.5
 viref_l iref_l 0 0.5
