@@ -454,3 +454,50 @@ Sink not fully off in the dark at fast, hot silicon
    of a dead zone near 2 uA and about 3 uA left uncancelled at 100 uA (tt). With ``alc`` low the gate
    sits at 1.4 mV and the sink still leaks 78 nA at ff_hot. Its shot noise, about 0.3 pA/rtHz, is far
    under the channel's own, and the dark noise reads 103.1 nA at ff_hot (``noise``).
+
+Power-up
+--------
+
+Figures in this section are from the ``startup`` bench with the drawn core extracted: the bias core is
+held off with the supply up and released at t = 0, and a 2 uA echo follows 2 us later.
+
+Hold latched at start-up, ended only by its time-out
+   While the bias starts, the high comparator's inputs sit near 0 V, below its input range, and both of
+   its outputs fall, so the hold reads stop2 as high and opened every coupling 30 ns after the release
+   (tt). The open networks left the comparator inputs floating, and only the hold's time-out closed them
+   again, 0.45 us after the release. Every other bench starts from the operating point, so a slow or
+   broken time-out would have left the channel held with no bench to show it. The bias block now holds
+   a third input of the hold's gate, ``arm``, low until the high threshold has built, and in the dark the
+   hold stays closed from the release on at every corner.
+
+Guard armed before the threshold had built
+   The first guard charged 0.4 pF from one core unit (1 uA) and armed the hold 118 to 299 ns after the
+   release, while the high threshold stood at 0 to 28 mV, and at ff_cold the hold opened once in the
+   dark. Each DAC reference charges the gates of its arrays from its own 1 uA (low) or 4 uA (high), so
+   the high threshold is half built only 0.39 to 0.64 us after the release and the low one reaches 99%
+   after 1.6 to 2.1 us (later at ss_cold). The core current spreads from 13 to 29 uA over the corners while the reference
+   current stays near 1 uA. The guard capacitor is now charged by a quarter of a DAC reference unit,
+   which arms the hold 0.73 to 1.04 us after the release with the high threshold 92 to 99% built.
+
+Weak echo early 2 us after the release at the slow corners
+   The low threshold is still building when the echo arrives. At ss_cold it reads 57.0 of 59.1 mV
+   2 us after the release, because the DAC's PMOS reference starts only once its NMOS reference has
+   built, and stop1 comes 17.6 ps early against the same echo from the operating point, 14.2 ps at
+   ss_hot and 1.7 to 4.7 ps at the other corners. That leaves 2.4 ps to the 20 ps of the
+   ``channel_ready`` row at ss_cold. Nothing was changed for it. A faster build needs more current into
+   the DAC references while they start, with its overshoot gone by 2 us.
+
+Echo under background light lost after power-up
+   With 100 uA of background present before the release, the ambient loop starts from its dark rest,
+   the TIA output stays near 0.07 V against the dummy's 0.48 V (tt), and the 2 uA echo 2 us after the
+   release gives no stop at any corner, so ``channel_ready`` reads 1 of 2 at every corner. The same echo
+   from the operating point under the same background is ranged at every corner. The sink's gate rose
+   only 1.4 mV between 1 and 2.9 us after the release (tt), so this case needs an ambient loop that
+   settles from its dark rest within the 2 us.
+
+Release under background stopped at a coarse step
+   With a 50 ns step bound the release under background stopped with timestep too small at 0.98 us at
+   ss_cold (trouble at the photodiode node), where ``arm`` rises at 0.99 us. That run is bounded to 5 ns.
+   The dark release, which runs to 12 us so that a core that never starts fails the 10 us row, and the
+   two runs from the operating point keep the 50 ns bound, with breakpoints every 100 ps through the
+   echo. A corner of the bench took 49 to 85 s of CPU, against 55 s at tt for the bias-only bench.
