@@ -82,7 +82,7 @@ destroy all
 * release under background
 alterparam background=100u
 reset
-* 5 ns bound: the hold opens when it is armed under the saturated tia, and coarser steps stopped there
+* 5 ns bound: with 50 ns steps this run stopped at ss_cold as the hold was armed
 save v(stop1) v(stop2) v(stop3) v(xdut.track) v(xdut.hold) v(xdut.arm)
 tran 1n 2.04u 0 5n
 wrdata startup_light.txt v(stop1) v(stop2) v(stop3) v(xdut.track) v(xdut.hold) v(xdut.arm)
