@@ -25,8 +25,8 @@ xmsense su vcas vss vss sg13_lv_nmos w=0.5u l=4u
 xmsu pg su vss vss sg13_lv_nmos w=1u l=0.5u
 
 * power-up guard
-* the high comparator trips while its threshold builds, so arm rises only about 1 us after the core
-* starts, when that threshold is over 90% built, and the hold cannot latch the networks open before
+* the high comparator trips while its threshold builds, and an armed hold would then latch the
+* networks open, so arm rises only about 1 us after the core starts, with that threshold over 90% built
 * a quarter of a dac reference unit, so the guard follows the current that builds the thresholds
 xmguard guard refe vdd vdd sg13_lv_pmos w=1u l=8u
 * empties the guard capacitor while the start-up branch is active
