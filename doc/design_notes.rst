@@ -475,9 +475,10 @@ Guard armed before the threshold had built
    release, while the high threshold stood at 0 to 28 mV, and at ff_cold the hold opened once in the
    dark. Each DAC reference charges the gates of its arrays from its own 1 uA (low) or 4 uA (high), so
    the high threshold is half built only 0.39 to 0.64 us after the release and the low one reaches 99%
-   after 1.6 to 2.1 us (later at ss_cold). The core current spreads from 13 to 29 uA over the corners while the reference
-   current stays near 1 uA. The guard capacitor is now charged by a quarter of a DAC reference unit,
-   which arms the hold 0.73 to 1.04 us after the release with the high threshold 92 to 99% built.
+   after 1.6 to 2.1 us (later at ss_cold). The core current spreads from 13 to 29 uA over the corners
+   while the reference current stays near 1 uA. The guard capacitor is now charged by a quarter of a
+   DAC reference unit, which arms the hold 0.73 to 1.04 us after the release with the high threshold 92
+   to 99% built.
 
 Weak echo early 2 us after the release at the slow corners
    The low threshold is still building when the echo arrives. At ss_cold it reads 57.0 of 59.1 mV
@@ -489,11 +490,11 @@ Weak echo early 2 us after the release at the slow corners
 
 Echo under background light lost after power-up
    With 100 uA of background present before the release, the ambient loop starts from its dark rest,
-   the TIA output stays near 0.07 V against the dummy's 0.48 V (tt), and the 2 uA echo 2 us after the
-   release gives no stop at any corner, so ``channel_ready`` reads 1 of 2 at every corner. The same echo
-   from the operating point under the same background is ranged at every corner. The sink's gate rose
-   only 1.4 mV between 1 and 2.9 us after the release (tt), so this case needs an ambient loop that
-   settles from its dark rest within the 2 us.
+   the TIA output stays near 0.07 V against the dummy's 0.48 V (tt, before the guard), and the 2 uA
+   echo 2 us after the release gives no stop at any corner, so ``channel_ready`` reads 1 of 2 at every
+   corner. The same echo from the operating point under the same background is ranged at every corner.
+   The sink's gate rose only 1.4 mV between 1 and 2.9 us after the release (tt, before the guard), so
+   this case needs an ambient loop that settles from its dark rest within the 2 us.
 
 Release under background stopped at a coarse step
    With a 50 ns step bound the release under background stopped with timestep too small at 0.98 us at
