@@ -57,7 +57,7 @@ def test_pairs_like_the_lone_echo_have_no_walk(tmp_path, capsys, monkeypatch):
     write_bench(tmp_path)
     found, _ = figures(tmp_path, capsys, monkeypatch)
     assert found["pair_detected"] == 10
-    assert found["slope_ps_per_ns"] == pytest.approx(-200.0, abs=0.1)
+    assert found["pair_outside_table"] == 0
     assert found["pair_walk_ps"] == pytest.approx(0.0, abs=0.1)
     assert found["pair_walk_50_ps"] == pytest.approx(0.0, abs=0.1)
 
@@ -68,6 +68,56 @@ def test_residual_takes_the_width_shift_at_the_lone_slope(tmp_path, capsys, monk
     found, _ = figures(tmp_path, capsys, monkeypatch)
     assert found["pair_walk_ps"] == pytest.approx(70.0, abs=0.5)
     assert found["pair_walk_50_ps"] == pytest.approx(70.0, abs=0.5)
+
+
+def test_narrow_pair_is_looked_up_at_the_first_entry(tmp_path, capsys, monkeypatch):
+    # 115 ps late and 0.2 ns narrower: the slope would take 40 ps back, the table's rule none
+    write_bench(tmp_path, {(10, 100): shifted(115e-12, -0.2e-9)})
+    found, _ = figures(tmp_path, capsys, monkeypatch)
+    assert found["pair_walk_ps"] == pytest.approx(115.0, abs=0.5)
+    assert found["pair_outside_table"] == 1
+    assert found["pair_outside_table_50"] == 1
+
+
+def test_narrow_early_pair_keeps_its_sign_and_size(tmp_path, capsys, monkeypatch):
+    write_bench(tmp_path, {(1, 200): shifted(-60e-12, -0.5e-9)})
+    found, _ = figures(tmp_path, capsys, monkeypatch)
+    assert found["pair_walk_ps"] == pytest.approx(60.0, abs=0.5)
+
+
+def test_narrow_pairs_before_100_ns_count_only_from_50_ns(tmp_path, capsys, monkeypatch):
+    write_bench(tmp_path, {(10, 50): shifted(300e-12, -1.0e-9), (1, 70): shifted(150e-12, -0.4e-9)})
+    found, _ = figures(tmp_path, capsys, monkeypatch)
+    assert found["pair_outside_table"] == 0
+    assert found["pair_outside_table_50"] == 2
+    assert found["pair_walk_ps"] == pytest.approx(0.0, abs=0.1)
+    assert found["pair_walk_50_ps"] == pytest.approx(300.0, abs=0.5)
+
+
+@pytest.mark.parametrize("narrow, inside", [((10, 100), (1, 400)), ((1, 400), (10, 100))])
+def test_worst_of_a_narrow_and_an_inside_pair_in_either_order(tmp_path, capsys, monkeypatch, narrow, inside):
+    # narrow: 40 ps late, 0.3 ns narrower; inside: 20 ps late and 250 ps wider, 20 + 0.2 x 250 = 70 ps
+    write_bench(tmp_path, {narrow: shifted(40e-12, -0.3e-9), inside: shifted(20e-12, 250e-12)})
+    found, _ = figures(tmp_path, capsys, monkeypatch)
+    assert found["pair_walk_ps"] == pytest.approx(70.0, abs=0.5)
+    assert found["pair_outside_table"] == 1
+
+
+def test_pair_wider_than_the_last_lone_echo_is_not_judged(tmp_path, capsys, monkeypatch):
+    write_bench(tmp_path, {(10, 200): shifted(-30e-12, 0.6e-9)})
+    found, err = figures(tmp_path, capsys, monkeypatch)
+    assert "pair_walk_ps" not in found
+    assert "pair_walk_50_ps" not in found
+    assert "next table amplitude" in err
+    assert found["pair_outside_table"] == 0
+
+
+def test_lone_widths_that_do_not_rise_leave_the_residual_uncomputed(tmp_path, capsys, monkeypatch):
+    write_bench(tmp_path, lone=(LONE[0], (0.9e-9, 2.9e-9)))
+    found, err = figures(tmp_path, capsys, monkeypatch)
+    assert found["pair_detected"] == 10
+    assert "pair_walk_ps" not in found
+    assert "do not rise" in err
 
 
 @pytest.mark.parametrize("first, second", [(-45e-12, 30e-12), (30e-12, -45e-12)])
@@ -116,6 +166,7 @@ def test_missing_lone_echo_leaves_the_residual_uncomputed(tmp_path, capsys, monk
     assert found["pair_detected"] == 10
     assert "pair_walk_ps" not in found
     assert "pair_walk_50_ps" not in found
+    assert "pair_outside_table" not in found
     assert "not computed" in err
 
 
