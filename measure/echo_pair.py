@@ -11,7 +11,7 @@ STRONG_MA = (10, 1)
 LAGS_NS = (50, 70, 100, 200, 400)
 LONE_LAG_NS = 50
 LONE_ENTRIES = (0, 1)
-RUN_AFTER_ECHO = 40e-9
+RUN_AFTER_ECHO = 25e-9
 JUDGED_FROM_NS = 100
 
 # widths this close to the first entry are at it; edge times carry float noise of a few femtoseconds

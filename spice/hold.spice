@@ -1,10 +1,22 @@
-.subckt hold stop2_b track hold vdd vss
+.subckt hold stop2_b outp outn track hold vdd vss
 
 * stop2 from its complement
 * small, the only load on the comparator's complement output
 xm1 high stop2_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * small, the only load on the comparator's complement output
 xm2 high stop2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+
+* overload seen across the post-amp outputs, about 0.6 ns ahead of stop2
+* the outp side's current is mirrored at half against the outn side, so clip rises near 0.3 V of
+* difference at any common mode and opens the gates before the couplings take the clip's charge
+* outp side, moderate inversion at the output common mode
+xm13 sense outp vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+* mirror diode, twice the mirror output
+xm14 sense sense vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
+* mirror output, half the outp side's current
+xm15 clip sense vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+* outn side, equal to the outp side so both outputs carry the same load
+xm16 clip outn vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
 
 * time-out
 * long and narrow, a small current from stop2 charges the timer to the inverter trip in about 0.4 us
@@ -18,19 +30,23 @@ xm5 fresh timer vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 * long, so the slow timer ramp draws little crossing current
 xm6 fresh timer vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1
 
-* track is low while stop2 is high and the time-out has not expired
-* nand input on stop2
+* track is low while stop2 or the overload is high and the time-out has not expired
+* pull-down on stop2
 xm7 track high mid vss sg13_lv_nmos w=2u l=0.13u ng=1
-* nand input on the time-out
-xm8 mid fresh vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* nand pull-up on stop2
-xm9 track high vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* nand pull-up on the time-out
+* pull-down on the overload, beside stop2, small, so clip sees a light load
+xm17 track clip mid vss sg13_lv_nmos w=2u l=0.13u ng=1
+* pull-down on the time-out, in series with both, wide so track falls fast
+xm8 mid fresh vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+* pull-up on stop2, in series with the overload's, so twice the width
+xm9 track high up vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* pull-up on the overload, small, so clip sees a light load
+xm18 up clip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* pull-up on the time-out
 xm10 track fresh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * hold, the complement of track
-* drives the pmos gates of three hold pairs
-xm11 hold track vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-* drives the pmos gates of three hold pairs
-xm12 hold track vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* drives the pmos gates of the three hold pairs, twice the first cut for speed
+xm11 hold track vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+* drives the pmos gates of the three hold pairs, twice the first cut for speed
+xm12 hold track vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 .ends hold

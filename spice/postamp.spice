@@ -11,13 +11,11 @@ xrcmp hcp vcm vss rppd w=0.5u l=189u b=0
 xrcmn hcn vcm vss rppd w=0.5u l=189u b=0
 
 * baseline hold
-* at the coupling end, so the resistor's own capacitance never follows a held input
-xholdn_p gp track hcp vss sg13_lv_nmos w=1u l=0.13u ng=1
-* pmos half of the gate, twice the nmos
+* pmos gates alone: an overload pulls gn down, the pmos turns itself off and the resistor end stays
+* near vcm until hold rises, so the resistor's own capacitance gives gn little charge; track is unused
+* at the coupling end, a few kohm at rest against the 99 kohm
 xholdp_p gp hold hcp vdd sg13_lv_pmos w=2u l=0.13u ng=1
-* as the p side, both switch together so the injection is common mode
-xholdn_n gn track hcn vss sg13_lv_nmos w=1u l=0.13u ng=1
-* pmos half of the gate
+* as the p side, so the injection is common mode
 xholdp_n gn hold hcn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * tail mirror

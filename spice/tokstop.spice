@@ -21,8 +21,8 @@ xdac_high pa_outp pa_outn cmp_high_p cmp_high_n vcm_cmp vcm_cmp code_u5 code_u4 
 xcmp_low cmp_low_p cmp_low_n stop1 stop3 vdd vss ib_cmp_l comparator
 xcmp_high cmp_high_p cmp_high_n stop2 stop2_b vdd vss ib_cmp_h comparator
 
-* baseline hold while stop2 is high
-xhold stop2_b track hold vdd vss hold
+* baseline hold while stop2 or the post-amp overload is high
+xhold stop2_b pa_outp pa_outn track hold vdd vss hold
 
 * bias and reference decoupling
 xbias vdd vss ib_tia_s ib_tia_d ib_pa ib_cmp_l ib_cmp_h iref_l iref_h vcm_pa vcm_cmp ib_alc bias
