@@ -18,6 +18,16 @@ xm15 clip sense vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
 * outn side, equal to the outp side so both outputs carry the same load
 xm16 clip outn vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
 
+* the same comparison, falling, for the hold side
+* outn side, mirrored at twice against the outp side
+xm19 sense_b outn vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+* mirror diode, half the mirror output
+xm20 sense_b sense_b vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+* mirror output, twice the outn side's current
+xm21 clip_b sense_b vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
+* outp side, pulls clip_b down once outp carries twice the outn side
+xm22 clip_b outp vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+
 * time-out
 * long and narrow, a small current from stop2 charges the timer to the inverter trip in about 0.4 us
 xm3 timer vss high vdd sg13_lv_pmos w=0.15u l=20u ng=1
@@ -44,9 +54,21 @@ xm18 up clip vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * pull-up on the time-out
 xm10 track fresh vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* hold, the complement of track
-* drives the pmos gates of the three hold pairs, twice the first cut for speed
-xm11 hold track vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* drives the pmos gates of the three hold pairs, twice the first cut for speed
-xm12 hold track vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* hold is high while stop2 or the overload is high and the time-out has not expired
+* the time-out, inverted
+xm23 expired fresh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* the time-out, inverted
+xm24 expired fresh vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* pull-down on stop2's complement, small, the comparator output's load
+xm11 hold stop2_b low vss sg13_lv_nmos w=2u l=0.13u ng=1
+* pull-down on the overload's complement, in series with stop2's
+xm25 low clip_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* pull-down on the time-out, beside both
+xm26 hold expired vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+* pull-up on stop2's complement, small, the comparator output's load
+xm12 hold stop2_b pup vdd sg13_lv_pmos w=2u l=0.13u ng=1
+* pull-up on the overload's complement, beside stop2's
+xm27 hold clip_b pup vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* pull-up on the time-out, in series with both
+xm28 pup expired vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 .ends hold

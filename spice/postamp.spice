@@ -2,13 +2,13 @@
 
 * input coupling and common mode
 * 2 pf, high-pass corner 0.74 mhz at tt, under 1 mhz at bcs passives
-xccp gp inp cap_cmim w=36.5u l=36.5u
+xccp gp inp cap_cmim w=51.6u l=51.6u
 * 2 pf, high-pass corner 0.74 mhz at tt, under 1 mhz at bcs passives
-xccn gn inn cap_cmim w=36.5u l=36.5u
+xccn gn inn cap_cmim w=51.6u l=51.6u
 * 99 kohm with the coupling cap
-xrcmp hcp vcm vss rppd w=0.5u l=189u b=0
+xrcmp hcp vcm vss rppd w=0.5u l=94.5u b=0
 * 99 kohm with the coupling cap
-xrcmn hcn vcm vss rppd w=0.5u l=189u b=0
+xrcmn hcn vcm vss rppd w=0.5u l=94.5u b=0
 
 * baseline hold
 * pmos gates alone: an overload pulls gn down, the pmos turns itself off and the resistor end stays
