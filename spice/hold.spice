@@ -6,27 +6,28 @@ xm1 high stop2_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * small, the only load on the comparator's complement output
 xm2 high stop2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* overload seen across the post-amp outputs, about 0.6 ns ahead of stop2
-* the outp side's current is mirrored at half against the outn side, so clip rises near 0.3 V of
-* difference at any common mode and opens the gates before the couplings take the clip's charge
+* overload seen across the post-amp outputs, 0.4 to 0.6 ns ahead of stop2
+* each side's current is mirrored against the other's, so the trip is a ratio of currents and holds
+* at any output common mode; clip drives track, clip_b drives hold
 * outp side, moderate inversion at the output common mode
-xm13 sense outp vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+xm13 sense outp vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 * mirror diode, twice the mirror output
-xm14 sense sense vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
-* mirror output, half the outp side's current
-xm15 clip sense vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+xm14 sense sense vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8
+* mirror output, clip rises once outp carries twice the outn current
+xm15 clip sense vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
 * outn side, equal to the outp side so both outputs carry the same load
-xm16 clip outn vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+xm16 clip outn vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 
 * the same comparison, falling, for the hold side
-* outn side, mirrored at twice against the outp side
-xm19 sense_b outn vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
-* mirror diode, half the mirror output
-xm20 sense_b sense_b vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
-* mirror output, twice the outn side's current
-xm21 clip_b sense_b vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
-* outp side, pulls clip_b down once outp carries twice the outn side
-xm22 clip_b outp vss vss sg13_lv_nmos w=1.5u l=0.3u ng=1
+* outn side, as xm13
+xm19 sense_b outn vss vss sg13_lv_nmos w=3u l=0.3u ng=2
+* mirror diode, a third of the mirror output
+xm20 sense_b sense_b vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
+* mirror output, three times, not two, because clip_b need only fall a threshold voltage to turn the
+* pull-up on, and at two a lone 2 uA echo opened the hold at ss_cold
+xm21 clip_b sense_b vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12
+* outp side, pulls clip_b down once outp carries three times the outn current
+xm22 clip_b outp vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 
 * time-out
 * long and narrow, a small current from stop2 charges the timer to the inverter trip in about 0.4 us
