@@ -11,20 +11,20 @@ xm2 high stop2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * at any output common mode; clip drives track, clip_b drives hold
 * outp side, moderate inversion at the output common mode
 xm13 sense outp vss vss sg13_lv_nmos w=3u l=0.3u ng=2
-* mirror diode, twice the mirror output
-xm14 sense sense vdd vdd sg13_lv_pmos w=16u l=0.3u ng=8
-* mirror output, clip rises once outp carries twice the outn current
+* mirror diode, three times the mirror output
+xm14 sense sense vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12
+* mirror output, clip rises once outp carries three times the outn current
 xm15 clip sense vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
 * outn side, equal to the outp side so both outputs carry the same load
 xm16 clip outn vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 
 * the same comparison, falling, for the hold side
+* at a ratio of two, a lone 2 uA echo opened the hold at ss_cold and took track halfway down at ss_hot
 * outn side, as xm13
 xm19 sense_b outn vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 * mirror diode, a third of the mirror output
 xm20 sense_b sense_b vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
-* mirror output, three times, not two, because clip_b need only fall a threshold voltage to turn the
-* pull-up on, and at two a lone 2 uA echo opened the hold at ss_cold
+* mirror output, three times
 xm21 clip_b sense_b vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12
 * outp side, pulls clip_b down once outp carries three times the outn current
 xm22 clip_b outp vss vss sg13_lv_nmos w=3u l=0.3u ng=2
