@@ -454,3 +454,54 @@ Sink not fully off in the dark at fast, hot silicon
    of a dead zone near 2 uA and about 3 uA left uncancelled at 100 uA (tt). With ``alc`` low the gate
    sits at 1.4 mV and the sink still leaks 78 nA at ff_hot. Its shot noise, about 0.3 pA/rtHz, is far
    under the channel's own, and the dark noise reads 103.1 nA at ff_hot (``noise``).
+
+Echo pairs under the table's rule
+---------------------------------
+
+Figures in this section are from ``echo_pair`` runs and from 110 ns transients of a 10 mA or a 1 mA
+echo with a 2 uA echo 100 ns later, all with the drawn core extracted, at the corner named. The
+residual walk of a pair is taken as the walk table is applied: a width between the lone echoes of the
+first two table amplitudes is interpolated, and a width below the first is looked up at the first
+entry and never extrapolated. "Network residue" is the low comparator input's offset from its rest
+with no weak echo present.
+
+Pairs at 100 ns below the table
+   Under the table's rule the pairs 100 ns after a 10 mA and a 1 mA echo came 115.0 and 110.1 ps late
+   and 210 and 202 ps narrower than the lone 2 uA echo (tt), so ``pair_walk`` read 115.0 ps against
+   50 ps, and the 50 ns pairs 564 ps. The slope of the first two table amplitudes had taken all but
+   7.3 ps of it back. The hold opened at 6.19 ns, 1 ns after the TIA output began to fall. Until then
+   the signal side of the post-amp input took charge through its 99 kOhm and from the resistor's own
+   capacitance (about 9 fF at each end in the kit's model), whose gate end followed the input 0.4 V
+   down through the hold's NMOS, and the threshold networks took charge the same way. At release the
+   post-amp input held about 3.9 mV, and the network residue was -33 mV at 55 ns and -7.8 mV at
+   105 ns. With the gates driven from ideal sources, as a what-if outside the project, opening at
+   5.5 ns left -14 and -2.1 mV there, and opening at 5.3 ns -0.9 and +1.2 mV. Restoring the post-amp
+   input through a transmission gate of a few kOhm for 15 ns after release left -8.5 and -4.5 mV,
+   and holding the couplings 8 ns past the fall of stop2 left -46 and -12.7 mV. The opening time
+   counts far more than anything done after the echo.
+
+Hold opened from the post-amp outputs (first attempt)
+   The hold cell now senses the post-amp outputs and opens the gates before stop2. An inverter on
+   ``outn`` from vdd opened them at 5.48 ns (tt), but the outputs rest at 0.65 V at ff_hot, under its
+   trip, and it held the gates open at rest. An inverter on ``outn`` supplied from ``outp`` trips at a
+   threshold voltage of difference, which at ss_cold came later than stop2. A ratio of currents holds
+   at any common mode: the current of an NMOS on ``outp`` is mirrored at half against an equal NMOS on
+   ``outn``, and ``clip`` rises near 0.3 V of difference. The post-amp's hold gates became PMOS alone,
+   which turn themselves off once the input falls 0.2 V, so the resistor end stays near the common
+   mode. The hold opened at 5.50 ns (tt), and ``echo_pair`` gave 10.3, 17.1 and 22.2 ps from 100 ns at
+   tt, ss_cold and ff_hot, 86.6, 74.5 and 194.4 ps from 50 ns, and both 100 ns pairs below the table
+   at each (18 ps narrower at tt). The target of pairs inside the table was missed.
+
+Both gate polarities from their own comparison, 4 pF coupling (second attempt)
+   ``clip`` drove ``track`` and ``hold`` followed one gate later. A second, mirrored comparison now
+   pulls ``clip_b`` down and drives ``hold`` directly, which opened at 5.46 ns and left -3.5 mV at
+   55 ns and -0.13 mV at 100 ns (transient, tt). Most of the rest was charge from the resistor's end
+   capacitance, so the post-amp coupling became 4 pF with 49.5 kOhm. The time constant and the
+   high-pass corner stay, the resistor's capacitance halves, and the input's residue fell from 0.66
+   to 0.20 mV at 55 ns (tt). ``echo_pair`` gave 1.3 ps from 100 ns and 2.6 ps from 50 ns at tt with
+   every pair inside the table, and 8.3 and 48.9 ps at ff_hot, where both 100 ns pairs came 15 ps
+   narrower than the table. It was not kept. With the same ratios at twice the current, a lone 2 uA
+   echo at ss_cold opened the hold (transient): ``clip_b`` need only fall a threshold voltage below
+   vdd to turn the hold's pull-up on, and it fell from 0.97 to 0.35 V. A ratio of two on that side
+   is too close to a weak echo.
+

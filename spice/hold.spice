@@ -6,10 +6,11 @@ xm1 high stop2_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * small, the only load on the comparator's complement output
 xm2 high stop2_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
-* overload seen across the post-amp outputs, 0.4 to 0.6 ns ahead of stop2
+* overload seen across the post-amp outputs, 0.3 to 0.6 ns ahead of stop2
 * each side's current is mirrored against the other's, so the trip is a ratio of currents and holds
-* at any output common mode; clip drives track, clip_b drives hold
-* outp side, moderate inversion at the output common mode
+* at any output common mode; clip drives track, clip_b drives hold. at a ratio of two, a lone 2 uA
+* echo opened the hold at ss_cold and took track halfway down at ss_hot, so both sides use three
+* outp side, 3 um for a fast clip edge, moderate inversion at the output common mode
 xm13 sense outp vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 * mirror diode, three times the mirror output
 xm14 sense sense vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12
@@ -19,7 +20,6 @@ xm15 clip sense vdd vdd sg13_lv_pmos w=8u l=0.3u ng=4
 xm16 clip outn vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 
 * the same comparison, falling, for the hold side
-* at a ratio of two, a lone 2 uA echo opened the hold at ss_cold and took track halfway down at ss_hot
 * outn side, as xm13
 xm19 sense_b outn vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 * mirror diode, a third of the mirror output
