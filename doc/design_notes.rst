@@ -505,3 +505,51 @@ Both gate polarities from their own comparison, 4 pF coupling (second attempt)
    vdd to turn the hold's pull-up on, and it fell from 0.97 to 0.35 V. A ratio of two on that side
    is too close to a weak echo.
 
+Weak echo near the detector's trip (third attempt)
+   Both comparisons now trip at three times the current ratio, and each detector device is 3 um wide
+   for faster edges. During a lone 2 uA echo ``clip`` stays under 0.17 V and ``clip_b`` above 0.93 V
+   at tt, ss_cold, ss_hot and ff_hot (transient). The hold opens at 5.53 ns at tt, 5.63 ns at ss_cold
+   and 5.50 ns at ff_hot, 0.35 to 0.65 ns before stop2, for a 10 mA echo starting at 5 ns. With the
+   4 pF coupling and the PMOS gates this is the circuit kept:
+
+   ===========  ==============  ================  =====================  ======================
+   corner       from 100 ns     from 50 ns        pairs below the table  pairs below the table
+                (ps)            (ps)              from 100 ns            from 50 ns
+   ===========  ==============  ================  =====================  ======================
+   tt           1.1             21.5              2                      6
+   ss_cold      0.6             16.0              1                      5
+   ss_hot       13.4            47.3              2                      6
+   ff_cold      1.1             1.8               0                      0
+   ff_hot       22.8            100.6             2                      6
+   ===========  ==============  ================  =====================  ======================
+
+   All ten pairs give one stop1 and one stop3 at every corner. Every residual from 100 ns is within
+   50 ps, but 100 ns pairs still come narrower than the lone 2 uA echo at four corners: by 0.4 and
+   1.8 ps at tt, 0.5 ps at ss_cold, 25.0 and 25.6 ps at ss_hot and 41.0 and 42.2 ps at ff_hot. The goal from 50 ns is met at four corners
+   and missed at ff_hot (100.6 ps, 50 ns after a 10 mA echo). What remains is the threshold networks'
+   own charge before the gates open and the rest of the post-amp input's: at ff_hot the low
+   comparator input sits 5.8 mV under its rest at 55 ns and 1.5 mV at 100 ns (transient). With the
+   gates opened from ideal sources at 5.2 ns it sits 1.9 mV above its rest at 100 ns, so a trip
+   nearer the weak echo, or a faster comparison, would be needed to lift the 100 ns pairs into the
+   table at ff_hot, and three attempts have been made.
+
+Cost of the comparison and the larger coupling
+   The two comparisons draw about 0.8 mA at rest, and the idle power at tt rose from 8.63 to
+   9.63 mW (``power``). The 4 pF coupling raised the transimpedance at the low comparator input
+   from 60.9 to 64.3 kOhm at tt and from 52.2 to 55.6 kOhm at ff_hot, the bandwidth fell from 255
+   to 250 MHz at tt and from 218 to 215 MHz at ff_hot (``ac``), and the post-amp high-pass corner
+   rose from 878 to 908 kHz at ff_cold and from 864 to 893 kHz at ff_hot (``postamp_block``), under
+   its 1 MHz row. The kit's cap_cmim model has no bottom-plate capacitance, and the bottom plates
+   of both couplings sit on the TIA outputs, so that load, twice the earlier one, is first seen
+   with the drawn front end. At tt the walk bench gave 13 of 13 table echoes, 12 of 12 rising
+   widths and 7.81 ps of residual walk, ``echo`` 7 of 7 windows with a 1 us recovery shift of
+   4.1 ps, and ``bump`` no stop edge at 10 mV matched or 4 mV mismatched.
+
+Echo pair runs
+   The pair runs end 25 ns after the weak echo starts (40 ns before), breakpoints every 200 ps through
+   the strong echo's first 20 ns join the weak echo's 100 ps grid, and the step bound between them is
+   1 ns (0.2 ns before). Against the 0.2 ns bound on the same circuit (first attempt, tt) stop1 moved
+   by up to 1.2 ps and the width by up to 2.4 ps, both in the 50 ns pairs, and the bench took 194 s
+   of CPU against 202 s. The circuit kept took 210 s at tt, 241 s at ss_cold and ss_hot, 606 s at
+   ff_cold and 214 s at ff_hot (user time on a machine shared with other runs, where ff_cold took
+   392 s for the second attempt), against about 280 s a corner in the last clean-clone run.
