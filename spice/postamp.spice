@@ -1,19 +1,21 @@
 .subckt postamp inp inn outp outn vdd vss ibias vcm track hold
 
 * input coupling and common mode
-* 2 pf, high-pass corner 0.74 mhz at tt, under 1 mhz at bcs passives
+* 4 pf with half the resistor of a 2 pf coupling, so the resistor's own capacitance, which an
+* overload's edge charges before the hold opens, is halved at the same high-pass corner
+* 4 pf, high-pass corner 0.73 mhz at tt, under 1 mhz at bcs passives
 xccp gp inp cap_cmim w=51.6u l=51.6u
-* 2 pf, high-pass corner 0.74 mhz at tt, under 1 mhz at bcs passives
+* 4 pf, high-pass corner 0.73 mhz at tt, under 1 mhz at bcs passives
 xccn gn inn cap_cmim w=51.6u l=51.6u
-* 99 kohm with the coupling cap
+* 49.5 kohm with the coupling cap
 xrcmp hcp vcm vss rppd w=0.5u l=94.5u b=0
-* 99 kohm with the coupling cap
+* 49.5 kohm with the coupling cap
 xrcmn hcn vcm vss rppd w=0.5u l=94.5u b=0
 
 * baseline hold
 * pmos gates alone: an overload pulls gn down, the pmos turns itself off and the resistor end stays
 * near vcm until hold rises, so the resistor's own capacitance gives gn little charge; track is unused
-* at the coupling end, a few kohm at rest against the 99 kohm
+* at the coupling end, a few kohm at rest against the 49.5 kohm
 xholdp_p gp hold hcp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * as the p side, so the injection is common mode
 xholdp_n gn hold hcn vdd sg13_lv_pmos w=2u l=0.13u ng=1
