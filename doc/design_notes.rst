@@ -543,7 +543,10 @@ Cost of the comparison and the larger coupling
    of both couplings sit on the TIA outputs, so that load, twice the earlier one, is first seen
    with the drawn front end. At tt the walk bench gave 13 of 13 table echoes, 12 of 12 rising
    widths and 7.81 ps of residual walk, ``echo`` 7 of 7 windows with a 1 us recovery shift of
-   4.1 ps, and ``bump`` no stop edge at 10 mV matched or 4 mV mismatched.
+   4.1 ps, ``bump`` no stop edge at 10 mV matched or 4 mV mismatched, ``background`` 4 of 4
+   windows with a 4.4 ps shift, ``noise`` 100.8 nA and ``startup`` 0.012 us with a 0.14% branch
+   share. The other corners of these benches, ``clamp``, ``offset``, ``weak_echo`` and the model
+   benches were not run on this circuit.
 
 Echo pair runs
    The pair runs end 25 ns after the weak echo starts (40 ns before), breakpoints every 200 ps through
