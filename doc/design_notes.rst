@@ -455,6 +455,108 @@ Sink not fully off in the dark at fast, hot silicon
    sits at 1.4 mV and the sink still leaks 78 nA at ff_hot. Its shot noise, about 0.3 pA/rtHz, is far
    under the channel's own, and the dark noise reads 103.1 nA at ff_hot (``noise``).
 
+Echo pairs under the table's rule
+---------------------------------
+
+Figures in this section are from ``echo_pair`` runs and from 110 ns transients of a 10 mA or a 1 mA
+echo with a 2 uA echo 100 ns later, all with the drawn core extracted, at the corner named. The
+residual walk of a pair is taken as the walk table is applied: a width between the lone echoes of the
+first two table amplitudes is interpolated, and a width below the first is looked up at the first
+entry and never extrapolated. "Network residue" is the low comparator input's offset from its rest
+with no weak echo present.
+
+Pairs at 100 ns below the table
+   Under the table's rule the pairs 100 ns after a 10 mA and a 1 mA echo came 115.0 and 110.1 ps late
+   and 210 and 202 ps narrower than the lone 2 uA echo (tt), so ``pair_walk`` read 115.0 ps against
+   50 ps, and the 50 ns pairs 564 ps. The slope of the first two table amplitudes had taken all but
+   7.3 ps of it back. The hold opened at 6.19 ns, 1 ns after the TIA output began to fall. Until then
+   the signal side of the post-amp input took charge through its 99 kOhm and from the resistor's own
+   capacitance (about 9 fF at each end in the kit's model), whose gate end followed the input 0.4 V
+   down through the hold's NMOS, and the threshold networks took charge the same way. At release the
+   post-amp input held about 3.9 mV, and the network residue was -33 mV at 55 ns and -7.8 mV at
+   105 ns. With the gates driven from ideal sources, as a what-if outside the project, opening at
+   5.5 ns left -14 and -2.1 mV there, and opening at 5.3 ns -0.9 and +1.2 mV. Restoring the post-amp
+   input through a transmission gate of a few kOhm for 15 ns after release left -8.5 and -4.5 mV,
+   and holding the couplings 8 ns past the fall of stop2 left -46 and -12.7 mV. The opening time
+   counts far more than anything done after the echo.
+
+Hold opened from the post-amp outputs (first attempt)
+   The hold cell now senses the post-amp outputs and opens the gates before stop2. An inverter on
+   ``outn`` from vdd opened them at 5.48 ns (tt), but the outputs rest at 0.65 V at ff_hot, under its
+   trip, and it held the gates open at rest. An inverter on ``outn`` supplied from ``outp`` trips at a
+   threshold voltage of difference, which at ss_cold came later than stop2. A ratio of currents holds
+   at any common mode: the current of an NMOS on ``outp`` is mirrored at half against an equal NMOS on
+   ``outn``, and ``clip`` rises near 0.3 V of difference. The post-amp's hold gates became PMOS alone,
+   which turn themselves off once the input falls 0.2 V, so the resistor end stays near the common
+   mode. The hold opened at 5.50 ns (tt), and ``echo_pair`` gave 10.3, 17.1 and 22.2 ps from 100 ns at
+   tt, ss_cold and ff_hot, 86.6, 74.5 and 194.4 ps from 50 ns, and both 100 ns pairs below the table
+   at each (18 ps narrower at tt). The target of pairs inside the table was missed.
+
+Both gate polarities from their own comparison, 4 pF coupling (second attempt)
+   ``clip`` drove ``track`` and ``hold`` followed one gate later. A second, mirrored comparison now
+   pulls ``clip_b`` down and drives ``hold`` directly, which opened at 5.46 ns and left -3.5 mV at
+   55 ns and -0.13 mV at 100 ns (transient, tt). Most of the rest was charge from the resistor's end
+   capacitance, so the post-amp coupling became 4 pF with 49.5 kOhm. The time constant and the
+   high-pass corner stay, the resistor's capacitance halves, and the input's residue fell from 0.66
+   to 0.20 mV at 55 ns (tt). ``echo_pair`` gave 1.3 ps from 100 ns and 2.6 ps from 50 ns at tt with
+   every pair inside the table, and 8.3 and 48.9 ps at ff_hot, where both 100 ns pairs came 15 ps
+   narrower than the table. It was not kept. With the same ratios at twice the current, a lone 2 uA
+   echo at ss_cold opened the hold (transient): ``clip_b`` need only fall a threshold voltage below
+   vdd to turn the hold's pull-up on, and it fell from 0.97 to 0.35 V. A ratio of two on that side
+   is too close to a weak echo.
+
+Weak echo near the detector's trip (third attempt)
+   Both comparisons now trip at three times the current ratio, and each detector device is 3 um wide
+   for faster edges. During a lone 2 uA echo ``clip`` stays under 0.17 V and ``clip_b`` above 0.93 V
+   at tt, ss_cold, ss_hot and ff_hot (transient). The hold opens at 5.53 ns at tt, 5.63 ns at ss_cold
+   and 5.50 ns at ff_hot, 0.35 to 0.65 ns before stop2, for a 10 mA echo starting at 5 ns. With the
+   4 pF coupling and the PMOS gates this is the circuit kept:
+
+   ===========  ==============  ================  =====================  ======================
+   corner       from 100 ns     from 50 ns        pairs below the table  pairs below the table
+                (ps)            (ps)              from 100 ns            from 50 ns
+   ===========  ==============  ================  =====================  ======================
+   tt           1.1             21.5              2                      6
+   ss_cold      0.6             16.0              1                      5
+   ss_hot       13.4            47.3              2                      6
+   ff_cold      1.1             1.8               0                      0
+   ff_hot       22.8            100.6             2                      6
+   ===========  ==============  ================  =====================  ======================
+
+   All ten pairs give one stop1 and one stop3 at every corner. Every residual from 100 ns is within
+   50 ps, but 100 ns pairs still come narrower than the lone 2 uA echo at four corners: by 0.4 and
+   1.8 ps at tt, 0.5 ps at ss_cold, 25.0 and 25.6 ps at ss_hot and 41.0 and 42.2 ps at ff_hot. The goal from 50 ns is met at four corners
+   and missed at ff_hot (100.6 ps, 50 ns after a 10 mA echo). What remains is the threshold networks'
+   own charge before the gates open and the rest of the post-amp input's: at ff_hot the low
+   comparator input sits 5.8 mV under its rest at 55 ns and 1.5 mV at 100 ns (transient). With the
+   gates opened from ideal sources at 5.2 ns it sits 1.9 mV above its rest at 100 ns, so a trip
+   nearer the weak echo, or a faster comparison, would be needed to lift the 100 ns pairs into the
+   table at ff_hot, and three attempts have been made.
+
+Cost of the comparison and the larger coupling
+   The two comparisons draw about 0.8 mA at rest, and the idle power at tt rose from 8.63 to
+   9.63 mW (``power``). The 4 pF coupling raised the transimpedance at the low comparator input
+   from 60.9 to 64.3 kOhm at tt and from 52.2 to 55.6 kOhm at ff_hot, the bandwidth fell from 255
+   to 250 MHz at tt and from 218 to 215 MHz at ff_hot (``ac``), and the post-amp high-pass corner
+   rose from 878 to 908 kHz at ff_cold and from 864 to 893 kHz at ff_hot (``postamp_block``), under
+   its 1 MHz row. The kit's cap_cmim model has no bottom-plate capacitance, and the bottom plates
+   of both couplings sit on the TIA outputs, so that load, twice the earlier one, is first seen
+   with the drawn front end. At tt the walk bench gave 13 of 13 table echoes, 12 of 12 rising
+   widths and 7.81 ps of residual walk, ``echo`` 7 of 7 windows with a 1 us recovery shift of
+   4.1 ps, ``bump`` no stop edge at 10 mV matched or 4 mV mismatched, ``background`` 4 of 4
+   windows with a 4.4 ps shift, ``noise`` 100.8 nA and ``startup`` 0.012 us with a 0.14% branch
+   share. The other corners of these benches, ``clamp``, ``offset``, ``weak_echo`` and the model
+   benches were not run on this circuit.
+
+Echo pair runs
+   The pair runs end 25 ns after the weak echo starts (40 ns before), breakpoints every 200 ps through
+   the strong echo's first 20 ns join the weak echo's 100 ps grid, and the step bound between them is
+   1 ns (0.2 ns before). Against the 0.2 ns bound on the same circuit (first attempt, tt) stop1 moved
+   by up to 1.2 ps and the width by up to 2.4 ps, both in the 50 ns pairs, and the bench took 194 s
+   of CPU against 202 s. The circuit kept took 210 s at tt, 241 s at ss_cold and ss_hot, 606 s at
+   ff_cold and 214 s at ff_hot (user time on a machine shared with other runs, where ff_cold took
+   392 s for the second attempt), against about 280 s a corner in the last clean-clone run.
+
 Power-up
 --------
 
