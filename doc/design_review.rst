@@ -348,8 +348,8 @@ covers it now. P2, P3 and P5 concern the offset trim, which is not built yet.
      - blocks use beside other channels
      - Pin ``ret``: the dummy's capacitor returns there, as the detector does, so a bump reaches both
        TIAs alike and the post-amp rejects it.
-     - ``bump`` at every corner, rows ``ground_bump`` and ``ground_bump_mismatch``; fault
-       ``dummy_to_vss``
+     - ``bump`` at every corner, rows ``ground_bump`` and ``ground_bump_mismatch``; ``bump_pair`` at
+       every corner, row ``ground_bump_pair``, where fault ``dummy_to_vss`` is judged
    * - R10
      - ``weak_echo_low_supply`` ran at ff_hot with 1.14 V as the worst input-referred threshold, but
        Vth_L over the transimpedance is largest with ss transistors and bcs passives at 1.14 V (1.31 uA
@@ -393,3 +393,65 @@ covers it now. P2, P3 and P5 concern the offset trim, which is not built yet.
      - degrades a margin
      - The calibration runs with the laser idle.
      - not built yet (offset trim)
+
+The channel with its baseline hold, ambient light loop and detector return was read against its
+netlists, benches and measurement scripts, run from a clean clone, and tried in cases outside its
+benches (repeated strong returns at a high pulse rate, supply ripple, background light up to 200 uA, weak
+echoes at short gaps after an overload, a light step). The first three held; the rows below are the
+cases that failed or that no bench exercised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 24 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R11
+     - The ambient loop's integrator slewed at about 1 mV/us from a dark rest 0.5 V below the sink's
+       working point. 100 uA of background switched on saturated the TIA, 2 uA echoes 1, 19 and 199 us
+       later gave no stop, and the loop took about 480 us (tt). Light switched off, power-up under light
+       and ``alc`` switched back on take the same path. The ``background`` bench starts with the light
+       present from the operating point and never saw it.
+     - blocks ranging under changing light
+     - A boost that a persistent error alone starts (two current-ratio detectors, about a microsecond
+       of persistence against at most 15 ns of a clipped echo), and a dark current of a few microamps
+       that the sink takes back, so the integrator rests at the sink's working point.
+     - ``light_step`` at every corner, rows ``light_step_detect`` and ``light_step_shift``
+   * - R12
+     - ``pair_walk`` took the weak echo's width shift at the slope of the first two table amplitudes even
+       below the table. The pairs 100 ns after a 10 mA and a 1 mA echo came 115 and 110 ps late and
+       0.21 ns narrower than the 2 uA entry (tt), and the extrapolation printed -7.3 ps.
+     - blocks ranging behind a strong return
+     - The pairs are judged under the table's rule (a width below the first entry takes that entry).
+       The hold now opens from the post-amp outputs, through current-ratio comparisons, 0.35 to 0.65 ns
+       ahead of stop2, the post-amp's hold gates are PMOS only and its couplings 4 pF with 49.5 kOhm.
+     - ``echo_pair`` at every corner, rows ``pair_detect`` and ``pair_walk``; known-answer test of a pair
+       0.2 ns narrower and 115 ps late
+   * - R13
+     - At power-up the high comparator trips before the thresholds build, the hold opens the threshold
+       networks, and only the hold's 0.4 us time-out ended that state. Every bench but ``startup``
+       starts from the operating point, and ``startup`` watched bias currents alone.
+     - a gap in verification
+     - The bias block's output ``arm`` keeps the hold off until the thresholds have built. ``startup``
+       records the stops and the hold and ranges a 2 uA echo 2 us after the release, in the dark and
+       under 100 uA.
+     - ``startup`` at every corner, rows ``channel_ready`` and ``hold_armed``; fault ``guard_inverted``
+   * - R14
+     - The shift row bound at tt alone (4.6 ps). At ff_hot the loop's built-in offset and the leakage
+       of the device that held the sink's gate left about 25 mV at the TIA output, and a 2 uA echo moved
+       52 ps with 20 uA, 72 ps with 100 uA and 134 ps with 200 uA of background.
+     - degrades the walk budget at fast, hot silicon
+     - An equal sensing pair with the dark current in place of the built-in offset, a smaller sink
+       with a series enable in place of the gate clamp, and the row at every corner. The noise with
+       background now carries the background's own shot noise.
+     - ``background`` at every corner, row ``background_shift``; ``make crossings`` for the crossed
+       corners
+   * - R15
+     - The datasheet and its plots came from a clean-clone run that failed (the bump rows read "not
+       measured" and the verdict SIGNOFF FAIL).
+     - misleads a reader
+     - The datasheet is generated from a clean-clone run that passed.
+     - the datasheet's first line names its run
