@@ -22,6 +22,8 @@ rsn srcn inn 50
 xpostamp inp inn pa_outp pa_outn vdd 0 ib_pa vcm_pa vdd 0 postamp
 cw_pa_outp pa_outp 0 30f
 cw_pa_outn pa_outn 0 30f
+* the hold's overload detector loads both outputs; disarmed, so it never opens the couplings
+xhold vdd pa_outp pa_outn track hold 0 vdd 0 hold
 
 * codes 28 and 50
 vone one 0 {vdd}
