@@ -39,14 +39,29 @@ destroy all
 alterparam dark=0
 reset
 save all
-ac dec 20 1meg 100meg
+ac dec 50 1k 1g
 let zt = vm(xdut.cmp_low_p, xdut.cmp_low_n)
 meas ac zt_mid find zt at=20meg
 set midband = $&zt_mid
 
+* the source is noiseless, so the background's shot noise is added in quadrature over the channel's
+* noise bandwidth, the integral of zt^2 to 1 GHz over the midband zt^2, each point standing for its
+* fiftieth of a decade
+let freq = real(frequency)
+let cell = 10^(1/100) - 10^(-1/100)
+let bandwidth = mean((zt / zt_mid)^2 * freq) * length(freq) * cell
+let current = @ibg[dc]
+let shot = sqrt(2 * 1.602177e-19 * current * bandwidth) * 1e9
+set shot = $&shot
+let noise_bandwidth_mhz = bandwidth / 1e6
+let background_ua = current * 1e6
+print noise_bandwidth_mhz background_ua
+
 noise v(xdut.cmp_low_p, xdut.cmp_low_n) ibg dec 20 1k 1g
 setplot noise2
-let background_noise_na = onoise_total / $midband * 1e9
-print background_noise_na
+let background_circuit_noise_na = onoise_total / $midband * 1e9
+let background_shot_na = $shot
+let background_noise_na = sqrt(background_circuit_noise_na^2 + background_shot_na^2)
+print background_circuit_noise_na background_shot_na background_noise_na
 .endc
 .end
