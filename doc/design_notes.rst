@@ -462,8 +462,9 @@ Light step took about 480 us
    back on took the same path. The slew cannot simply rise, because it also sets the sink's step after a
    clipped echo, which switches the whole tail for up to 15 ns. The loop now has a boost that only a
    persistent error starts. Two detectors compare the pair's side currents, and one falls when a side
-   carries three times the other's current long enough to discharge the node at a fifth of the tail
-   (about a microsecond at tt; a 10 mA echo moves it by some 20 mV). While either is low, 1.4 uA more
+   carries three times the other's current long enough to discharge the node at a fifth of the tail,
+   1.7 us at tt and 2.8 us at ss_cold, while a 10 mA echo under light moved it by under 10 mV (front-end
+   transients as below). While either is low, 1.4 uA more
    flows into the pair's own tail, an 8/4 um diode joins each side's narrow units, and copies of these
    diodes drive the gate at up to 140 mV/us. Six more detector units while boosted hold the boost until
    the pair is within 20% of balance. A dark current of 5.6 uA (tt) into the TIA input keeps the sink
@@ -481,13 +482,14 @@ Light step took about 480 us
      slew to 50 mV/us.
    * The wide diodes with 9% of hysteresis kept the boost on in the dark, where the gate is low and the
      copies' drains sit far from their diodes', so the boosted balance lies about 9 mV off.
-   * Nineteen switched units in each of the integrator's own copies moved the TIA output by 15 to 45 mV
+   * Nineteen switched units in each of the integrator's own copies moved the TIA output by 5 to 45 mV
      after the boost ended, from the units' channel charge (tt, ff_hot).
    * A 0.5 pF capacitor switched onto each detector while boosted pulled both detectors down, and the
      boost oscillated. A PMOS cascode on the boost's source copy, gate at vss, left a node floating,
      and the operating point at ss_cold with 100 uA failed.
 
-   After the light is switched off the boost still hands over 9 to 14 mV above the balance in the dark,
+   After the light is switched off the boost still hands over 9 mV (tt) to 12 mV (ff_hot) above the
+   balance in the dark,
    where the slow loop, with the sink at a few microamps, takes hundreds of microseconds to remove it.
 
 Background left 25 mV at fast, hot silicon
@@ -498,26 +500,26 @@ Background left 25 mV at fast, hot silicon
    9.2 ps (sf, 85 C). The pair's two sides are now equal, and the dark current makes the loop hold the
    TIA output at the same balance in the dark and under light, so what reaches the echo is the change of
    that balance between 0 and 100 uA. Operating points of the front end showed 22 mV of change at
-   ff_hot at first, from four causes. The 0.5/4 um mirror units sat at 46 mV of V_GS and gave 1.5 to 3
-   times their ratio, and every NMOS unit of the integrator's mirrors is now 0.15/20 um. An NMOS switch
+   ff_hot at first, from four causes. The 0.5/4 um mirror units sat at 46 mV of V_GS and gave 1.4 to 2
+   times their ratio, more as the gate rose, and every NMOS unit of the integrator's mirrors is now 0.15/20 um. An NMOS switch
    at V_GS 0 leaked 4 to 7 nA into the gate, and each boost switch now has its far side held at the
    opposite rail while idle. The 8/2 um sink's gate leaked 1.7 nA at 200 uA, and the sink is 4/1 um. The
    0.15/10 um device that held the gate low leaked 1.5 nA, and a switch in the sink's source now cuts it
-   while ``alc`` is low. The balance now moves by 1.3 to 3.3 mV between 0 and 100 uA at every corner and
-   by 9.2 mV at 200 uA (ff_hot), in operating points of the channel.
+   while ``alc`` is low. The balance now moves by 1.2 to 3.2 mV between 0 and 100 uA at every corner and
+   by 9.2 mV at 200 uA (ff_hot), in operating points of the channel with the drawn core extracted.
 
 Sink's output conductance takes signal at fast, hot silicon
    At ff_hot the TIA input sits at 0.40 V, close to the sink's saturation voltage at 100 and 200 uA, and
-   the sink's output conductance (48 uS at 100 uA, 259 uS at 200 uA, operating point) takes about 1% and
-   5% of the echo's current from the TIA. The echo then comes late and narrow under light. Sinks of
+   the sink's output conductance (48 uS at 100 uA, 259 uS at 200 uA, operating point) takes an estimated
+   1% and 5% of the echo's current from the TIA. The echo then comes late and narrow under light. Sinks of
    16/2 and 24/2 um halve the conductance at 100 uA, but the dark gate then sits at 0.12 to 0.15 V, below
-   the mirrors' saturation, and the balance moved by 4.5 to 5.8 mV. A cascode needs about 0.45 V at
-   200 uA where the input has 0.40 V. The sink stays 4/1 um.
+   the mirrors' saturation, and the balance moved by 4.5 to 5.8 mV. A cascode would need roughly 0.45 V
+   at 200 uA where the input has 0.40 V, and was not tried. The sink stays 4/1 um.
 
 Operating point in the cold dark did not converge
    With the detectors and their gates added, the operating point at ss_cold failed in the dark (gmin and
-   source stepping), and the transient operating point left the gate at 0.19 V with the sink at 33 nA
-   against a balance of 2 uA. A weak pull-up (0.15/20 um from the loop's bias diode, a few nanoamps) on
+   source stepping), and the transient operating point left the gate at 0.19 V with the sink at 33 nA,
+   where the same circuit settled at 2.9 uA once the light had been on and off. A weak pull-up (0.15/20 um from the loop's bias diode, a few nanoamps) on
    each detector holds it high while the pair carries almost nothing, and the operating points converge
    at every corner with 0, 100 and 200 uA.
 
