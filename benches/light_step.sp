@@ -67,6 +67,13 @@ vgrid_off_50 grid_off_50 0 pwl(
 + td=110u)
 rgrid_off_50 grid_off_50 0 1k
 
+* steps of at most a nanosecond for a microsecond after each light edge, through the hold's time-out,
+* where ff_cold stopped with timestep too small under the 20 ns bound
+vgrid_on grid_on 0 pulse(0 1m 5u 1n 1n 0 2n 500)
+rgrid_on grid_on 0 1k
+vgrid_off grid_off 0 pulse(0 1m 60u 1n 1n 0 2n 500)
+rgrid_off grid_off 0 1k
+
 .control
 set num_threads=1
 set wr_singlescale
