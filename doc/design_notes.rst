@@ -533,11 +533,10 @@ Dark noise raised by the dark current
    The dark current and the sink that takes it back add their shot noise at the TIA input. The dark
    noise rose from 103.0 to 108.2 nA at tt, 89.9 to 92.4 nA at ss_cold, 102.0 to 106.7 nA at ss_hot,
    100.3 to 105.9 nA at ff_cold and 102.1 to 110.8 nA at ff_hot (``noise``, extracted core), against
-   the row's 200 nA. Half the current (2.8 uA) would halve the rise but slowed the loop's settling in
+   the row's 200 nA. Half the current (2.8 uA) roughly halves the rise, but it slowed the loop's settling in
    the dark and left about 1 mV more of the boost's residue after light off (front end, tt, ff_hot).
 
 Light step bench stopped at ff_cold
    With steps bounded at 20 ns between the echoes, the ``light_step`` run at ff_cold stopped with
-   timestep too small 0.23 us after the light came on, about when the hold's timer ends while stop2
-   stays high. A pulse source without load now sets a breakpoint every nanosecond for a microsecond
+   timestep too small 0.23 us after the light came on (at the photodiode node). A pulse source without load now sets a breakpoint every nanosecond for a microsecond
    after each light edge, and the run completes in 149 s of CPU at ff_cold.
