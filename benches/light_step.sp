@@ -15,7 +15,8 @@ iph 0 pd pwl(0 0
 + 110u 0 110.0015u 2u 110.003u 2u 110.0045u 0)
 
 * breakpoints every 100 ps through each echo, as in the echo pair bench; between echoes the step
-* may grow to 20 ns, since the loop moves over microseconds
+* may grow to 10 ns, since the loop moves over microseconds; with 20 ns ss_cold stopped with timestep
+* too small where the boost started
 vgrid_dark grid_dark 0 pwl(
 + 0.0n 0 0.1n 0 0.2n 0 0.3n 0 0.4n 0 0.5n 0 0.6n 0 0.7n 0 0.8n 0 0.9n 0 1.0n 0 1.1n 0 1.2n 0
 + 1.3n 0 1.4n 0 1.5n 0 1.6n 0 1.7n 0 1.8n 0 1.9n 0 2.0n 0 2.1n 0 2.2n 0 2.3n 0 2.4n 0 2.5n 0
@@ -68,7 +69,7 @@ vgrid_off_50 grid_off_50 0 pwl(
 rgrid_off_50 grid_off_50 0 1k
 
 * steps of at most a nanosecond for a microsecond after each light edge, through the hold's time-out,
-* where ff_cold stopped with timestep too small under the 20 ns bound
+* where ff_cold stopped with timestep too small under a 20 ns bound
 vgrid_on grid_on 0 pulse(0 1m 5u 1n 1n 0 2n 500)
 rgrid_on grid_on 0 1k
 vgrid_off grid_off 0 pulse(0 1m 60u 1n 1n 0 2n 500)
@@ -79,7 +80,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(stop1) v(stop2) v(stop3)
-tran 0.2n 110.1u 0 20n
+tran 0.2n 110.1u 0 10n
 wrdata light_step.txt v(stop1) v(stop2) v(stop3)
 .endc
 .end
