@@ -540,5 +540,5 @@ Light step bench stopped at ff_cold and ss_cold
    With steps bounded at 20 ns between the echoes, the ``light_step`` run at ff_cold stopped with
    timestep too small 0.23 us after the light came on (at the photodiode node). A pulse source without
    load now sets a breakpoint every nanosecond for a microsecond after each light edge, and ff_cold
-   completed (149 s of CPU). ss_cold then stopped the same way 3.1 us after the light went off, where its
+   completed (149 s of CPU). ss_cold then stopped the same way 3.1 us after the light went off, about when its
    boost starts, and the bound between the echoes is 10 ns (155 s of CPU at ss_cold).
