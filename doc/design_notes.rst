@@ -459,22 +459,22 @@ Light step took about 480 us
    The integrator slewed at about 1 mV/us from a dark rest 0.5 V below the sink's working point, so
    100 uA of background switched on saturated the TIA, 2 uA echoes 1, 19 and 199 us later gave no stop,
    and the loop needed about 480 us (tt). Light switched off, power-up under light and ``alc`` switched
-   back on took the same path. The slew cannot simply rise, because it also sets the sink's step after a
-   clipped echo, which switches the whole tail for up to 15 ns. The loop now has a boost that only a
+   back on took the same path. The slew cannot simply rise, because it also sets the sink's step after
+   a clipped echo, which switches the whole tail for up to 15 ns. The loop now has a boost that only a
    persistent error starts. Two detectors compare the pair's side currents, and one falls when a side
    carries three times the other's current long enough to discharge the node at a fifth of the tail,
-   1.7 us at tt and 2.8 us at ss_cold, while a 10 mA echo under light moved it by under 10 mV (front-end
-   transients as below). While either is low, 1.4 uA more
-   flows into the pair's own tail, an 8/4 um diode joins each side's narrow units, and copies of these
-   diodes drive the gate at up to 140 mV/us. Six more detector units while boosted hold the boost until
-   the pair is within 20% of balance. A dark current of 5.6 uA (tt) into the TIA input keeps the sink
-   conducting in the dark, so the gate rests at 0.29 to 0.35 V and not near zero. The ``light_step``
-   bench switches 100 uA on and off and places 2 uA echoes 10 and 50 us after each edge. The attempts
-   before this one were transients of the front end alone (both TIAs, the loop and the bias block,
-   schematic), 100 uA on at 2 us and off at 40 us:
+   1.7 us at tt and 2.8 us at ss_cold, while a 10 mA echo under light moved it by under 10 mV
+   (front-end transients as below). While either is low, 1.4 uA more flows into the pair's own tail, an
+   8/4 um diode joins each side's narrow units, and copies of these diodes drive the gate at up to
+   140 mV/us. Six more detector units while boosted hold the boost until the pair is within 20% of
+   balance. A dark current of 5.6 uA (tt) into the TIA input keeps the sink conducting in the dark, so
+   the gate rests at 0.29 to 0.35 V and not near zero. The ``light_step`` bench switches 100 uA on and
+   off and places 2 uA echoes 10 and 50 us after each edge. The attempts before this one were
+   transients of the front end alone (both TIAs, the loop and the bias block, schematic), 100 uA on at
+   2 us and off at 40 us:
 
-   * A separate boost pair (2/1 um units, 1.4 uA, wells on its tail) with mirrors of its own settled
-     in about 2.5 us at tt, but it handed over 5 mV (lit) and 12 mV (dark) of TIA output away from the
+   * A separate boost pair (2/1 um units, 1.4 uA, wells on its tail) with mirrors of its own settled in
+     about 2.5 us at tt, but it handed over 5 mV (lit) and 12 mV (dark) of TIA output away from the
      slow loop's balance, because a built-in offset of five units against four is larger in moderate
      inversion. Its idle 1 um copies leaked 50 nA into the gate at ff_hot.
    * One-to-one copies of the twenty narrow units put a pole near the boosted crossover on the 1 pF
@@ -489,39 +489,42 @@ Light step took about 480 us
      and the operating point at ss_cold with 100 uA failed.
 
    After the light is switched off the boost still hands over 9 mV (tt) to 12 mV (ff_hot) above the
-   balance in the dark,
-   where the slow loop, with the sink at a few microamps, takes hundreds of microseconds to remove it.
+   balance in the dark, where the slow loop, with the sink at a few microamps, takes hundreds of
+   microseconds to remove it.
 
 Background left 25 mV at fast, hot silicon
    The built-in offset of three pair units against five and the leakage of the device that held the
    gate low left about 25 mV at the TIA output at ff_hot, and a 2 uA echo moved by 52 ps with 20 uA,
    72 ps with 100 uA and 134 ps with 200 uA (``background``, ff_hot, extracted core); with 100 uA the
-   crossed corners gave 65.5 ps (ff, bcs, 1.14 V, 85 C), 66.5 ps (ff, wcs, 85 C), 30.4 ps (fs, 85 C) and
-   9.2 ps (sf, 85 C). The pair's two sides are now equal, and the dark current makes the loop hold the
-   TIA output at the same balance in the dark and under light, so what reaches the echo is the change of
-   that balance between 0 and 100 uA. Operating points of the front end showed 22 mV of change at
-   ff_hot at first, from four causes. The 0.5/4 um mirror units sat at 46 mV of V_GS and gave 1.4 to 2
-   times their ratio, more as the gate rose, and every NMOS unit of the integrator's mirrors is now 0.15/20 um. An NMOS switch
-   at V_GS 0 leaked 4 to 7 nA into the gate, and each boost switch now has its far side held at the
-   opposite rail while idle. The 8/2 um sink's gate leaked 1.7 nA at 200 uA, and the sink is 4/1 um. The
-   0.15/10 um device that held the gate low leaked 1.5 nA, and a switch in the sink's source now cuts it
-   while ``alc`` is low. The balance now moves by 1.2 to 3.2 mV between 0 and 100 uA at every corner and
-   by 9.2 mV at 200 uA (ff_hot), in operating points of the channel with the drawn core extracted.
+   crossed corners gave 65.5 ps (ff, bcs, 1.14 V, 85 C), 66.5 ps (ff, wcs, 85 C), 30.4 ps (fs, 85 C)
+   and 9.2 ps (sf, 85 C). The pair's two sides are now equal, and the dark current makes the loop hold
+   the TIA output at the same balance in the dark and under light, so what reaches the echo is the
+   change of that balance between 0 and 100 uA. Operating points of the front end showed 22 mV of
+   change at ff_hot at first, from four causes. The 0.5/4 um mirror units sat at 46 mV of V_GS and gave
+   1.4 to 2 times their ratio, more as the gate rose, and every NMOS unit of the integrator's mirrors
+   is now 0.15/20 um. An NMOS switch at V_GS 0 leaked 4 to 7 nA into the gate, and each boost switch
+   now has its far side held at the opposite rail while idle. The 8/2 um sink's gate leaked 1.7 nA at
+   200 uA, and the sink is 4/1 um. The 0.15/10 um device that held the gate low leaked 1.5 nA, and a
+   switch in the sink's source now cuts it while ``alc`` is low. The balance now moves by 1.2 to 3.2 mV
+   between 0 and 100 uA at every corner and by 9.2 mV at 200 uA (ff_hot), in operating points of the
+   channel with the drawn core extracted.
 
 Sink's output conductance takes signal at fast, hot silicon
-   At ff_hot the TIA input sits at 0.40 V, close to the sink's saturation voltage at 100 and 200 uA, and
-   the sink's output conductance (48 uS at 100 uA, 259 uS at 200 uA, operating point) takes an estimated
-   1% and 5% of the echo's current from the TIA. The echo then comes late and narrow under light. Sinks of
-   16/2 and 24/2 um halve the conductance at 100 uA, but the dark gate then sits at 0.12 to 0.15 V, below
-   the mirrors' saturation, and the balance moved by 4.5 to 5.8 mV. A cascode would need roughly 0.45 V
-   at 200 uA where the input has 0.40 V, and was not tried. The sink stays 4/1 um.
+   At ff_hot the TIA input sits at 0.40 V, close to the sink's saturation voltage at 100 and 200 uA,
+   and the sink's output conductance (48 uS at 100 uA, 259 uS at 200 uA, operating point) takes an
+   estimated 1% and 5% of the echo's current from the TIA. The echo then comes late and narrow under
+   light. Sinks of 16/2 and 24/2 um halve the conductance at 100 uA, but the dark gate then sits at
+   0.12 to 0.15 V, below the mirrors' saturation, and the balance moved by 4.5 to 5.8 mV. A cascode
+   would need roughly 0.45 V at 200 uA where the input has 0.40 V, and was not tried. The sink stays
+   4/1 um.
 
 Operating point in the cold dark did not converge
-   With the detectors and their gates added, the operating point at ss_cold failed in the dark (gmin and
-   source stepping), and the transient operating point left the gate at 0.19 V with the sink at 33 nA,
-   where the same circuit settled at 2.9 uA once the light had been on and off. A weak pull-up (0.15/20 um from the loop's bias diode, a few nanoamps) on
-   each detector holds it high while the pair carries almost nothing, and the operating points converge
-   at every corner with 0, 100 and 200 uA.
+   With the detectors and their gates added, the operating point at ss_cold failed in the dark (gmin
+   and source stepping), and the transient operating point left the gate at 0.19 V with the sink at
+   33 nA, where the same circuit settled at 2.9 uA once the light had been on and off. A weak pull-up
+   (0.15/20 um from the loop's bias diode, a few nanoamps) on each detector holds it high while the
+   pair carries almost nothing, and the operating points converge at every corner with 0, 100 and
+   200 uA.
 
 Noise with background left out the background
    The ``background`` bench's noise under 100 uA gave the circuit's noise alone, because the bench's
@@ -533,12 +536,13 @@ Dark noise raised by the dark current
    The dark current and the sink that takes it back add their shot noise at the TIA input. The dark
    noise rose from 103.0 to 108.2 nA at tt, 89.9 to 92.4 nA at ss_cold, 102.0 to 106.7 nA at ss_hot,
    100.3 to 105.9 nA at ff_cold and 102.1 to 110.8 nA at ff_hot (``noise``, extracted core), against
-   the row's 200 nA. Half the current (2.8 uA) roughly halves the rise, but it slowed the loop's settling in
-   the dark and left about 1 mV more of the boost's residue after light off (front end, tt, ff_hot).
+   the row's 200 nA. Half the current (2.8 uA) roughly halves the rise, but it slowed the loop's
+   settling in the dark and left about 1 mV more of the boost's residue after light off (front end, tt,
+   ff_hot).
 
 Light step bench stopped at ff_cold and ss_cold
    With steps bounded at 20 ns between the echoes, the ``light_step`` run at ff_cold stopped with
    timestep too small 0.23 us after the light came on (at the photodiode node). A pulse source without
    load now sets a breakpoint every nanosecond for a microsecond after each light edge, and ff_cold
-   completed (149 s of CPU). ss_cold then stopped the same way 3.1 us after the light went off, about when its
-   boost starts, and the bound between the echoes is 10 ns (155 s of CPU at ss_cold).
+   completed (149 s of CPU). ss_cold then stopped the same way 3.1 us after the light went off, about
+   when its boost starts, and the bound between the echoes is 10 ns (155 s of CPU at ss_cold).
