@@ -73,6 +73,11 @@ xmlitsw lithold fast vss vss sg13_lv_nmos w=0.5u l=0.13u
 xmheldn2 held d2 heldhold vss sg13_lv_nmos w=0.15u l=20u m=6
 * as for lit
 xmheldsw heldhold fast vss vss sg13_lv_nmos w=0.5u l=0.13u
+* about 25 ff, so the boost starts over some tens of nanoseconds; without it the run at ff_cold stopped
+* with timestep too small where the boost began
+xclit lit vss cap_cmim w=4u l=4u
+* as for lit
+xcheld held vss cap_cmim w=4u l=4u
 * a few na that hold each detector high when the pair carries almost nothing; without them the
 * operating point in the cold dark did not converge
 xmlitkeep lit ibias vdd vdd sg13_lv_pmos w=0.15u l=20u
