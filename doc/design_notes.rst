@@ -540,9 +540,13 @@ Dark noise raised by the dark current
    settling in the dark and left about 1 mV more of the boost's residue after light off (front end, tt,
    ff_hot).
 
-Light step bench stopped at ff_cold and ss_cold
+Light step bench stopped at the boost's start
    With steps bounded at 20 ns between the echoes, the ``light_step`` run at ff_cold stopped with
    timestep too small 0.23 us after the light came on (at the photodiode node). A pulse source without
    load now sets a breakpoint every nanosecond for a microsecond after each light edge, and ff_cold
-   completed (149 s of CPU). ss_cold then stopped the same way 3.1 us after the light went off, about
-   when its boost starts, and the bound between the echoes is 10 ns (155 s of CPU at ss_cold).
+   completed (149 s of CPU). ss_cold then stopped the same way 3.1 us after the light went off, and with
+   a 10 ns bound ss_cold completed (155 s of CPU) but ff_cold stopped 1.6 us after the light went off.
+   A run of the same deck that saved the loop's nodes showed that instant to be the start of the boost,
+   with ``fast`` rising through 0.3 V, so the failure followed the circuit and not the step bound. A
+   25 fF cap_cmim on each detector node, as in the loop's first cut, slows the regenerative start of
+   the boost, and the same run then passed that instant.
