@@ -550,3 +550,13 @@ Light step bench stopped at the boost's start
    with ``fast`` rising through 0.3 V, so the failure followed the circuit and not the step bound. A
    25 fF cap_cmim on each detector node, as in the loop's first cut, slows the regenerative start of
    the boost, and the same run then passed that instant.
+
+Light step goal at 10 us missed at the slow corners
+   In the ``light_step`` runs (extracted core) the 2 uA echoes 50 us after each edge come within 3.8 ps
+   of the dark echo at four corners and 14.5 ps at ff_hot, and every echo gives one stop1 and one stop3.
+   Ten microseconds after an edge the loop has settled at tt (17.6 ps, after the light went off), ff_cold
+   (2.5 ps) and ff_hot (-18.7 ps), but not at ss_hot (34.9 ps) or ss_cold (461.5 ps, after the light came
+   on). At ss_cold the pair's tail is smallest, so the detector takes longest and the boost slews
+   slowest, and 10 us after the edge the sink is still short of the background. A faster detector (a
+   larger share of the tail, or less capacitance) would meet the goal at the cost of a smaller margin
+   against a clipped echo, and was not tried.
