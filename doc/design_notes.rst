@@ -508,11 +508,11 @@ Background left 25 mV at fast, hot silicon
    switch in the sink's source now cuts it while ``alc`` is low. The balance now moves by 1.2 to 3.2 mV
    between 0 and 100 uA at every corner and by 9.2 mV at 200 uA (ff_hot), in operating points of the
    channel with the drawn core extracted. In ``background`` (extracted core) the shift under 100 uA is
-   now 3.0 ps at tt, 2.7 ps at ss_cold, 3.7 ps at ss_hot, 2.7 ps at ff_cold and 15.1 ps at ff_hot, and at
-   the crossed corners 15.0 ps (ff, bcs, 1.14 V, 85 C), 13.7 ps (ff, wcs, 85 C), 9.1 ps (fs, 85 C),
+   now 3.0 ps at tt, 2.7 ps at ss_cold, 3.7 ps at ss_hot, 2.7 ps at ff_cold and 15.1 ps at ff_hot, and
+   at the crossed corners 15.0 ps (ff, bcs, 1.14 V, 85 C), 13.7 ps (ff, wcs, 85 C), 9.1 ps (fs, 85 C),
    5.2 ps (sf, 85 C), 5.2 ps (ss, bcs, 85 C), 4.0 ps (ss, bcs, -40 C), 3.0 ps (sf, -40 C), 2.9 ps (fs,
    -40 C), 2.2 ps (ss, wcs, 1.26 V, -40 C) and 2.2 ps (ff, wcs, -40 C). What remains at fast, hot
-   silicon is mostly the sink's output conductance (next entry).
+   silicon comes from the sink's output conductance (next entry) and the few millivolts of balance.
 
 Sink's output conductance takes signal at fast, hot silicon
    At ff_hot the TIA input sits at 0.40 V, close to the sink's saturation voltage at 100 and 200 uA,
