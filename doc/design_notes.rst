@@ -521,8 +521,9 @@ Sink's output conductance takes signal at fast, hot silicon
    light. Sinks of 16/2 and 24/2 um halve the conductance at 100 uA, but the dark gate then sits at
    0.12 to 0.15 V, below the mirrors' saturation, and the balance moved by 4.5 to 5.8 mV. A cascode
    would need roughly 0.45 V at 200 uA where the input has 0.40 V, and was not tried. The sink stays
-   4/1 um, and with 200 uA the shift at ff_hot is 66.3 ps (``background`` with ``--at
-   background=200u``, extracted core; 134 ps before), against the goal of 20 ps.
+   4/1 um. With 200 uA (``background`` with ``--at background=200u``, extracted core) the shift is
+   10.2 ps at tt, 4.8 ps at ss_cold, 19.4 ps at ss_hot, 5.8 ps at ff_cold and 66.3 ps at ff_hot
+   (134 ps before), so the goal of 20 ps is missed at ff_hot.
 
 Operating point in the cold dark did not converge
    With the detectors and their gates added, the operating point at ss_cold failed in the dark (gmin
