@@ -567,3 +567,9 @@ Light step goal at 10 us missed at the slow corners
    slowest, and 10 us after the edge the sink is still short of the background. A faster detector (a
    larger share of the tail, or less capacitance) would meet the goal at the cost of a smaller margin
    against a clipped echo, and was not tried.
+
+Echo pair residual from 50 ns grew at ff_hot
+   With the loop of this section the printed residual of the echo pairs from 50 ns is 71.1 ps at
+   ff_hot against 55.9 ps before (``echo_pair``, extracted core), while the pairs' row figure from
+   100 ns stays at 4.3 ps and all ten pairs are found; tt (23.5 ps) and ff_cold (22.1 ps) moved by
+   about 1 to 2 ps. The cause was not investigated, and ss_cold and ss_hot were not run.
