@@ -455,6 +455,125 @@ Sink not fully off in the dark at fast, hot silicon
    sits at 1.4 mV and the sink still leaks 78 nA at ff_hot. Its shot noise, about 0.3 pA/rtHz, is far
    under the channel's own, and the dark noise reads 103.1 nA at ff_hot (``noise``).
 
+Light step took about 480 us
+   The integrator slewed at about 1 mV/us from a dark rest 0.5 V below the sink's working point, so
+   100 uA of background switched on saturated the TIA, 2 uA echoes 1, 19 and 199 us later gave no stop,
+   and the loop needed about 480 us (tt). Light switched off, power-up under light and ``alc`` switched
+   back on took the same path. The slew cannot simply rise, because it also sets the sink's step after
+   a clipped echo, which switches the whole tail for up to 15 ns. The loop now has a boost that only a
+   persistent error starts. Two detectors compare the pair's side currents, and one falls when a side
+   carries three times the other's current long enough to discharge the node at a fifth of the tail,
+   1.7 us at tt and 2.8 us at ss_cold, while a 10 mA echo under light moved it by under 10 mV
+   (front-end transients as below). While either is low, 1.4 uA more flows into the pair's own tail, an
+   8/4 um diode joins each side's narrow units, and copies of these diodes drive the gate at up to
+   140 mV/us. Six more detector units while boosted hold the boost until the pair is within 20% of
+   balance. A dark current of 5.6 uA (tt) into the TIA input keeps the sink conducting in the dark, so
+   the gate rests at 0.29 to 0.35 V and not near zero. The ``light_step`` bench switches 100 uA on and
+   off and places 2 uA echoes 10 and 50 us after each edge. The attempts before this one were
+   transients of the front end alone (both TIAs, the loop and the bias block, schematic), 100 uA on at
+   2 us and off at 40 us:
+
+   * A separate boost pair (2/1 um units, 1.4 uA, wells on its tail) with mirrors of its own settled in
+     about 2.5 us at tt, but it handed over 5 mV (lit) and 12 mV (dark) of TIA output away from the
+     slow loop's balance, because a built-in offset of five units against four is larger in moderate
+     inversion. Its idle 1 um copies leaked 50 nA into the gate at ff_hot.
+   * One-to-one copies of the twenty narrow units put a pole near the boosted crossover on the 1 pF
+     diode node. The loop overshot to 38 mV at tt, and at ss_cold the narrow diodes' voltage held the
+     slew to 50 mV/us.
+   * The wide diodes with 9% of hysteresis kept the boost on in the dark, where the gate is low and the
+     copies' drains sit far from their diodes', so the boosted balance lies about 9 mV off.
+   * Nineteen switched units in each of the integrator's own copies moved the TIA output by 5 to 45 mV
+     after the boost ended, from the units' channel charge (tt, ff_hot).
+   * A 0.5 pF capacitor switched onto each detector while boosted pulled both detectors down, and the
+     boost oscillated. A PMOS cascode on the boost's source copy, gate at vss, left a node floating,
+     and the operating point at ss_cold with 100 uA failed.
+
+   After the light is switched off the boost still hands over 9 mV (tt) to 12 mV (ff_hot) above the
+   balance in the dark, where the slow loop, with the sink at a few microamps, takes hundreds of
+   microseconds to remove it.
+
+Background left 25 mV at fast, hot silicon
+   The built-in offset of three pair units against five and the leakage of the device that held the
+   gate low left about 25 mV at the TIA output at ff_hot, and a 2 uA echo moved by 52 ps with 20 uA,
+   72 ps with 100 uA and 134 ps with 200 uA (``background``, ff_hot, extracted core); with 100 uA the
+   crossed corners gave 65.5 ps (ff, bcs, 1.14 V, 85 C), 66.5 ps (ff, wcs, 85 C), 30.4 ps (fs, 85 C)
+   and 9.2 ps (sf, 85 C). The pair's two sides are now equal, and the dark current makes the loop hold
+   the TIA output at the same balance in the dark and under light, so what reaches the echo is the
+   change of that balance between 0 and 100 uA. Operating points of the front end showed 22 mV of
+   change at ff_hot at first, from four causes. The 0.5/4 um mirror units sat at 46 mV of V_GS and gave
+   1.4 to 2 times their ratio, more as the gate rose, and every NMOS unit of the integrator's mirrors
+   is now 0.15/20 um. An NMOS switch at V_GS 0 leaked 4 to 7 nA into the gate, and each boost switch
+   now has its far side held at the opposite rail while idle. The 8/2 um sink's gate leaked 1.7 nA at
+   200 uA, and the sink is 4/1 um. The 0.15/10 um device that held the gate low leaked 1.5 nA, and a
+   switch in the sink's source now cuts it while ``alc`` is low. The balance now moves by 1.2 to 3.2 mV
+   between 0 and 100 uA at every corner and by 9.2 mV at 200 uA (ff_hot), in operating points of the
+   channel with the drawn core extracted. In ``background`` (extracted core) the shift under 100 uA is
+   now 3.0 ps at tt, 2.7 ps at ss_cold, 3.7 ps at ss_hot, 2.7 ps at ff_cold and 15.1 ps at ff_hot, and
+   at the crossed corners 15.0 ps (ff, bcs, 1.14 V, 85 C), 13.7 ps (ff, wcs, 85 C), 9.1 ps (fs, 85 C),
+   5.2 ps (sf, 85 C), 5.2 ps (ss, bcs, 85 C), 4.0 ps (ss, bcs, -40 C), 3.0 ps (sf, -40 C), 2.9 ps (fs,
+   -40 C), 2.2 ps (ss, wcs, 1.26 V, -40 C) and 2.2 ps (ff, wcs, -40 C). What remains at fast, hot
+   silicon comes from the sink's output conductance (next entry) and the few millivolts of balance.
+
+Sink's output conductance takes signal at fast, hot silicon
+   At ff_hot the TIA input sits at 0.40 V, close to the sink's saturation voltage at 100 and 200 uA,
+   and the sink's output conductance (48 uS at 100 uA, 259 uS at 200 uA, operating point) takes an
+   estimated 1% and 5% of the echo's current from the TIA. The echo then comes late and narrow under
+   light. Sinks of 16/2 and 24/2 um halve the conductance at 100 uA, but the dark gate then sits at
+   0.12 to 0.15 V, below the mirrors' saturation, and the balance moved by 4.5 to 5.8 mV. A cascode
+   would need roughly 0.45 V at 200 uA where the input has 0.40 V, and was not tried. The sink stays
+   4/1 um. With 200 uA (``background`` with ``--at background=200u``, extracted core) the shift is
+   10.2 ps at tt, 4.8 ps at ss_cold, 19.4 ps at ss_hot, 5.8 ps at ff_cold and 66.3 ps at ff_hot
+   (134 ps before), so the goal of 20 ps is missed at ff_hot.
+
+Operating point in the cold dark did not converge
+   With the detectors and their gates added, the operating point at ss_cold failed in the dark (gmin
+   and source stepping), and the transient operating point left the gate at 0.19 V with the sink at
+   33 nA, where the same circuit settled at 2.9 uA once the light had been on and off. A weak pull-up
+   (0.15/20 um from the loop's bias diode, a few nanoamps) on each detector holds it high while the
+   pair carries almost nothing, and the operating points converge at every corner with 0, 100 and
+   200 uA.
+
+Noise with background left out the background
+   The ``background`` bench's noise under 100 uA gave the circuit's noise alone, because the bench's
+   current source is noiseless. The bench now adds the background's shot noise, sqrt(2 q I) over the
+   channel's noise bandwidth (the integral of Zt^2 to 1 GHz over the midband Zt^2, 245 to 274 MHz), in
+   quadrature, and prints both parts.
+
+Dark noise raised by the dark current
+   The dark current and the sink that takes it back add their shot noise at the TIA input. The dark
+   noise rose from 103.0 to 108.2 nA at tt, 89.9 to 92.4 nA at ss_cold, 102.0 to 106.7 nA at ss_hot,
+   100.3 to 105.9 nA at ff_cold and 102.1 to 110.8 nA at ff_hot (``noise``, extracted core), against
+   the row's 200 nA. Half the current (2.8 uA) roughly halves the rise, but it slowed the loop's
+   settling in the dark and left about 1 mV more of the boost's residue after light off (front end, tt,
+   ff_hot).
+
+Light step bench stopped at the boost's start
+   With steps bounded at 20 ns between the echoes, the ``light_step`` run at ff_cold stopped with
+   timestep too small 0.23 us after the light came on (at the photodiode node). A pulse source without
+   load now sets a breakpoint every nanosecond for a microsecond after each light edge, and ff_cold
+   completed (149 s of CPU). ss_cold then stopped the same way 3.1 us after the light went off, and with
+   a 10 ns bound ss_cold completed (155 s of CPU) but ff_cold stopped 1.6 us after the light went off.
+   A run of the same deck that saved the loop's nodes showed that instant to be the start of the boost,
+   with ``fast`` rising through 0.3 V, so the failure followed the circuit and not the step bound. A
+   25 fF cap_cmim on each detector node, as in the loop's first cut, slows the regenerative start of
+   the boost, and the same run then passed that instant.
+
+Light step goal at 10 us missed at the slow corners
+   In the ``light_step`` runs (extracted core) the 2 uA echoes 50 us after each edge come within 3.8 ps
+   of the dark echo at four corners and 14.5 ps at ff_hot, and every echo gives one stop1 and one stop3.
+   Ten microseconds after an edge the loop has settled at tt (17.6 ps, after the light went off), ff_cold
+   (2.5 ps) and ff_hot (-18.7 ps), but not at ss_hot (34.9 ps) or ss_cold (461.5 ps, after the light came
+   on). At ss_cold the pair's tail is smallest, so the detector takes longest and the boost slews
+   slowest, and 10 us after the edge the sink is still short of the background. A faster detector (a
+   larger share of the tail, or less capacitance) would meet the goal at the cost of a smaller margin
+   against a clipped echo, and was not tried.
+
+Echo pair residual from 50 ns grew at ff_hot
+   With the loop of this section the printed residual of the echo pairs from 50 ns is 71.1 ps at
+   ff_hot against 55.9 ps before (``echo_pair``, extracted core), while the pairs' row figure from
+   100 ns stays at 4.3 ps and all ten pairs are found; tt (23.5 ps) and ff_cold (22.1 ps) moved by
+   about 1 to 2 ps. The cause was not investigated, and ss_cold and ss_hot were not run.
+
 Echo pairs under the table's rule
 ---------------------------------
 
