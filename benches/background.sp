@@ -16,6 +16,12 @@ iph 0 pd pwl(0 0
 * dark echo, as far into its run as the first weak echo into its window
 iph_dark 0 pd pwl(0 0 0.1u 0 0.1015u {2u * dark} 0.103u {2u * dark} 0.1045u 0)
 
+* breakpoints every 100 ps through the first 10 ns of each echo, coarse steps between
+vgrid0 grid0 0 pulse(0 0 0.1u 0.1n 0.1n 0.1n 0.4n 25)
+vgrid1 grid1 0 pulse(0 0 1.1u 0.1n 0.1n 0.1n 0.4n 25)
+vgrid2 grid2 0 pulse(0 0 2.1u 0.1n 0.1n 0.1n 0.4n 25)
+vgrid3 grid3 0 pulse(0 0 3.1u 0.1n 0.1n 0.1n 0.4n 25)
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -23,7 +29,7 @@ set wr_vecnames
 
 * echoes under background
 save v(stop1) v(stop2) v(stop3)
-tran 0.2n 4u 0 0.2n
+tran 0.2n 4u 0 2n
 wrdata background.txt v(stop1) v(stop2) v(stop3)
 destroy all
 
@@ -31,7 +37,7 @@ destroy all
 alterparam dark=1
 reset
 save v(stop1) v(stop2) v(stop3)
-tran 0.2n 1u 0 0.2n
+tran 0.2n 1u 0 2n
 wrdata background_dark.txt v(stop1) v(stop2) v(stop3)
 destroy all
 
