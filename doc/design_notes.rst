@@ -413,6 +413,13 @@ Overload stretch 3.5 ns long
    it with the amplifier's own gain from the dc sweep and fits the fixed part (1.2 pF) to the
    recovery of three TIA echo transients; widths then agree within 3% at every table amplitude.
 
+Post-amp outputs loaded by the hold's detector
+   Once the hold opened from the post-amp outputs, its overload detector (four gates of 3/0.3 um on
+   each output) loaded the second stage in the channel but not in the model's post-amp deck. The
+   model's stop1 then ran up to 32.05 ps ahead of the transistors between 4 and 34 uA (``model``, tt),
+   against 24.67 ps before. The deck now carries the hold cell, disarmed, as a load on both outputs,
+   which brought the largest difference back to 25.37 ps (same bench and corner).
+
 Ambient light cancellation
 --------------------------
 
