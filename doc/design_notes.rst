@@ -613,3 +613,31 @@ Release under background stopped at a coarse step
    The dark release, which runs to 12 us so that a core that never starts fails the 10 us row, and the
    two runs from the operating point keep the 50 ns bound, with breakpoints every 100 ps through the
    echo. A corner of the bench took 49 to 85 s of CPU, against 55 s at tt for the bias-only bench.
+
+Ambient loop far from its working point after the release
+   With the boosted ambient loop the ``startup`` run gave ``channel_ready`` 0 of 2 (tt): the dark
+   echo came 226 ps late and the echo under 100 uA gave no stop. The held operating point left the
+   integrator gate at 0.408 V in the dark, the sink took more than the loop's own 5.6 uA, and the TIA
+   output sat 71 mV above the dummy's. The slow path moved the gate by about 1 mV/us and the boost
+   started only about 2.5 us after the release. From a real power-up the gate starts near 0 V, with the
+   opposite error. No echo is ranged before ``arm``, so while ``arm`` is low the loop now acquires its
+   working point as a proportional loop of high gain. The attempts, each a ``startup`` run at tt:
+
+   * The boost forced on while ``arm`` is low (a third input on the boost's NAND). The held operating
+     point then put the gate at 1.06 V (dark) and 1.10 V (100 uA), and at 140 mV/us the gate was still
+     moving 2 us after the release. Neither echo gave a stop, 0 of 2.
+   * The boost forced on, 11 uA more in the pair's tail, a diode of a tenth of the sink on the gate and
+     0.7 uA into it. The dark echo came within 5.8 ps, but the echo under light 320.2 ps early, 1 of 2.
+     The TIA output was clipped at 0.07 V for about 0.6 us while the gate charged, and transients of
+     the channel with a larger tail showed the cause. The boost's 8/4 um PMOS copy carries at most some
+     13 uA, and the post-amp output stays clipped until about 1 us after the release and recovers with
+     a time constant near 0.25 us.
+   * As the second, with 45 uA more in the tail, a wide copy of each side (16/1 um PMOS diode and
+     output, two 8/4 um NMOS units) on the gate while ``arm`` is low, and a diode of about a fortieth
+     of the sink with 0.18 uA. Under light the gate reaches its working point 0.3 us after the release.
+     The dark echo comes within 7.2 ps and the echo under light 20.1 ps early, 1 of 2.
+
+   After the light case's acquisition the TIA output is handed over about 14 mV below its balance,
+   which is the proportional loop's own error at 100 uA, and the post-amp is still 4 mV from rest 2 us
+   after the release (transient of the channel, tt). That error and the post-amp's recovery from the
+   clipped TIA output set the light case. The third circuit is kept.
