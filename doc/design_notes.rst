@@ -620,8 +620,8 @@ Ambient loop far from its working point after the release
    integrator gate at 0.408 V in the dark, the sink took more than the loop's own 5.6 uA, and the TIA
    output sat 71 mV above the dummy's. The slow path moved the gate by about 1 mV/us and the boost
    started only about 2.5 us after the release. From a real power-up the gate starts near 0 V, with the
-   opposite error. No echo is ranged before ``arm``, so while ``arm`` is low the loop now acquires its
-   working point as a proportional loop of high gain. The attempts, each a ``startup`` run at tt:
+   opposite error. No echo is ranged before ``arm``, so the attempts let the loop acquire its working
+   point while ``arm`` is low, each judged by a ``startup`` run at tt:
 
    * The boost forced on while ``arm`` is low (a third input on the boost's NAND). The held operating
      point then put the gate at 1.06 V (dark) and 1.10 V (100 uA), and at 140 mV/us the gate was still
@@ -637,7 +637,14 @@ Ambient loop far from its working point after the release
      of the sink with 0.18 uA. Under light the gate reaches its working point 0.3 us after the release.
      The dark echo comes within 7.2 ps and the echo under light 20.1 ps early, 1 of 2.
 
-   After the light case's acquisition the TIA output is handed over about 14 mV below its balance,
-   which is the proportional loop's own error at 100 uA, and the post-amp is still 4 mV from rest 2 us
-   after the release (transient of the channel, tt). That error and the post-amp's recovery from the
-   clipped TIA output set the light case. The third circuit is kept.
+   After the third circuit's acquisition under light the TIA output is handed over about 14 mV below its
+   balance, which is the proportional loop's own error at 100 uA, and the post-amp is still 4 mV from
+   rest 2 us after the release (transient of the channel, tt). At the other corners the third circuit
+   gave 0 of 2 at ss_hot (dark -24.7 ps, light -144.0 ps) and ff_hot (dark -22.5 ps, light +69.8 ps),
+   and at ss_cold and ff_cold the ``startup`` run did not complete. At ss_cold the held operating point
+   failed, and at ff_cold a release stopped with timestep too small at 0.71 us, both with trouble at
+   the photodiode node, which also left ``bias_startup`` and ``hold_armed`` unmeasured. The second
+   circuit converged at ss_cold but gave 0 of 2 there (dark -26.2 ps, no stop under light), and its
+   dark release at ff_cold stopped the same way at 0.69 us. Neither circuit was kept, and the loop is
+   as it was before the attempts, with ``channel_ready`` open. The ``ac`` testbench places the loop
+   on its own, so a loop that takes ``arm`` also needs that input there.

@@ -1,4 +1,4 @@
-.subckt alc sense ref sink alc arm ibias vdd vss
+.subckt alc sense ref sink alc ibias vdd vss
 
 * enable
 * minimum inverter, static input
@@ -84,58 +84,15 @@ xmlitkeep lit ibias vdd vdd sg13_lv_pmos w=0.15u l=20u
 * as for lit
 xmheldkeep held ibias vdd vdd sg13_lv_pmos w=0.15u l=20u
 
-* acquisition while arm is low
-* minimum inverter
-xmarmp arm_b arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* minimum inverter
-xmarmn arm_b arm vss vss sg13_lv_nmos w=0.5u l=0.13u
-* 64 units, 45 ua more into the pair's tail while the boost runs as a proportional loop
-xmtaila tail ibias tailasw vdd sg13_lv_pmos w=2u l=1u m=64
-* enables the acquisition tail
-xmtailasw tailasw arm tailsw vdd sg13_lv_pmos w=2u l=0.13u
-* the boost's 8/4 um pmos copy carries at most some 13 ua, so a wide copy of the sensing side
-* drives the gate while arm is low; off and stacked behind an open switch once armed
-xmcfa fua d1 cfas vss sg13_lv_nmos w=8u l=4u m=2
-* connects the copy while arm is low
-xmcfasw cfas arm_b vss vss sg13_lv_nmos w=2u l=0.13u
-* wide diode of the pmos copy
-xmfua fua fua vdd vdd sg13_lv_pmos w=16u l=1u
-* the sensing side's current into the gate
-xmsourcea sourcea fua vdd vdd sg13_lv_pmos w=16u l=1u
-* cuts the copy off the gate once armed
-xmsourceasw gate arm sourcea vdd sg13_lv_pmos w=2u l=0.5u
-* twice the reference side's current from the gate, against the sensing side's copy
-xmsinka sinka d2 sinkas vss sg13_lv_nmos w=8u l=4u m=2
-* connects the copy while arm is low
-xmsinkasw sinkas arm_b vss vss sg13_lv_nmos w=2u l=0.13u
-* cuts the copy off the gate once armed
-xmsinkagate gate arm_b sinka vss sg13_lv_nmos w=2u l=0.5u
-* about a fortieth of the sink as a diode on the gate, so the sink mirrors some forty times the pair's
-* difference
-xmacq gate gate acqs vss sg13_lv_nmos w=0.15u l=1.5u
-* 0.18 ua into the diode, a fortieth of the dark current and a little more, which charges the gate
-* from a dark start where the pair alone sees only the dark current's 20 mv
-xmrep gate ibias repsw vdd sg13_lv_pmos w=0.5u l=1u
-* enables the replica current
-xmrepsw repsw arm tailsw vdd sg13_lv_pmos w=2u l=0.13u
-* connects the diode while arm is low; 1 um long to keep its leakage off the integrator once armed
-xmacqsw acqs arm_b vss vss sg13_lv_nmos w=0.5u l=1u
-
-* boost enable, high while either detector is low or the channel is not yet armed
-* the boost runs from the release until arm, because the integrator starts far from its working point
-* after every power-up and no echo is ranged before arm
+* boost enable, high while either detector is low
 * minimum nand
 xmnandp1 fast lit vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * minimum nand
 xmnandp2 fast held vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * minimum nand
-xmnandp3 fast arm vdd vdd sg13_lv_pmos w=0.5u l=0.13u
-* minimum nand
 xmnandn1 fast lit nand vss sg13_lv_nmos w=0.5u l=0.13u
 * minimum nand
-xmnandn2 nand held nand2 vss sg13_lv_nmos w=0.5u l=0.13u
-* minimum nand
-xmnandn3 nand2 arm vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmnandn2 nand held vss vss sg13_lv_nmos w=0.5u l=0.13u
 * minimum inverter
 xmfastp fast_b fast vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 * minimum inverter

@@ -8,7 +8,7 @@ xdummy dummy_in dummy_out dummy_in vdd vss ib_tia_d tia
 xcdummy dummy_in ret cap_cmim w=36.5u l=36.5u
 
 * ambient light cancellation
-xalc tia_out dummy_out iin alc arm ib_alc vdd vss alc
+xalc tia_out dummy_out iin alc ib_alc vdd vss alc
 
 * post-amplifier, signal tia on the inverting side so outp rises with current
 xpostamp dummy_out tia_out pa_outp pa_outn vdd vss ib_pa vcm_pa track hold postamp
