@@ -615,13 +615,13 @@ Release under background stopped at a coarse step
    echo. A corner of the bench took 49 to 85 s of CPU, against 55 s at tt for the bias-only bench.
 
 Ambient loop far from its working point after the release
-   With the boosted ambient loop the ``startup`` run gave ``channel_ready`` 0 of 2 (tt): the dark
-   echo came 226 ps late and the echo under 100 uA gave no stop. The held operating point left the
-   integrator gate at 0.408 V in the dark, the sink took more than the loop's own 5.6 uA, and the TIA
-   output sat 71 mV above the dummy's. The slow path moved the gate by about 1 mV/us and the boost
-   started only about 2.5 us after the release. From a real power-up the gate starts near 0 V, with the
-   opposite error. No echo is ranged before ``arm``, so the attempts let the loop acquire its working
-   point while ``arm`` is low, each judged by a ``startup`` run at tt:
+   With the boosted ambient loop the ``startup`` run gives ``channel_ready`` 1 of 2 at tt and ff_cold,
+   where the dark echo comes within 5.0 and 3.9 ps and the echo under 100 uA gives no stop, and 0 of 2
+   at ss_hot and ff_hot, where neither echo gives a single stop1 and stop3. After the release the
+   integrator starts far from its working point, the slow path moves the gate by about 1 mV/us, and the
+   boost starts only once an error has lasted about 2 us. No echo is ranged before ``arm``, so the
+   attempts let the loop acquire its working point while ``arm`` is low, each judged by a ``startup``
+   run at tt:
 
    * The boost forced on while ``arm`` is low (a third input on the boost's NAND). The held operating
      point then put the gate at 1.06 V (dark) and 1.10 V (100 uA), and at 140 mV/us the gate was still
@@ -645,6 +645,13 @@ Ambient loop far from its working point after the release
    failed, and at ff_cold a release stopped with timestep too small at 0.71 us, both with trouble at
    the photodiode node, which also left ``bias_startup`` and ``hold_armed`` unmeasured. The second
    circuit converged at ss_cold but gave 0 of 2 there (dark -26.2 ps, no stop under light), and its
-   dark release at ff_cold stopped the same way at 0.69 us. Neither circuit was kept, and the loop is
-   as it was before the attempts, with ``channel_ready`` open. The ``ac`` testbench places the loop
-   on its own, so a loop that takes ``arm`` also needs that input there.
+   dark release at ff_cold stopped the same way at 0.69 us. Neither circuit was kept, because each
+   lost the ff_cold run, and the loop is as it was before the attempts, with ``channel_ready`` open.
+   The ``ac`` testbench places the loop on its own, so a loop that takes ``arm`` also needs that input
+   there.
+
+Held operating point at ss_cold fails with the boosted loop
+   With the boosted ambient loop and no acquisition, the held operating point of the ``startup`` run at
+   ss_cold fails (timestep too small at the transient's operating point), so ``bias_startup``,
+   ``bias_startup_off``, ``hold_armed`` and ``channel_ready`` are not measured there. The cause was not
+   found.
