@@ -683,6 +683,7 @@ Echo pair runs
    ff_cold and 214 s at ff_hot (user time on a machine shared with other runs, where ff_cold took
    392 s for the second attempt), against about 280 s a corner in the last clean-clone run.
 
+
 Power-up
 --------
 
@@ -730,3 +731,46 @@ Release under background stopped at a coarse step
    The dark release, which runs to 12 us so that a core that never starts fails the 10 us row, and the
    two runs from the operating point keep the 50 ns bound, with breakpoints every 100 ps through the
    echo. A corner of the bench took 49 to 85 s of CPU, against 55 s at tt for the bias-only bench.
+
+
+Ambient loop far from its working point after the release
+   With the boosted ambient loop the ``startup`` run gives ``channel_ready`` 1 of 2 at tt and ff_cold,
+   where the dark echo comes within 5.0 and 3.9 ps and the echo under 100 uA gives no stop, and 0 of 2
+   at ss_hot and ff_hot, where neither echo gives a single stop1 and stop3. After the release the
+   integrator starts far from its working point, the slow path moves the gate by about 1 mV/us, and the
+   boost starts only once an error has lasted about 2 us. No echo is ranged before ``arm``, so the
+   attempts let the loop acquire its working point while ``arm`` is low, each judged by a ``startup``
+   run at tt:
+
+   * The boost forced on while ``arm`` is low (a third input on the boost's NAND). The held operating
+     point then put the gate at 1.06 V (dark) and 1.10 V (100 uA), and at 140 mV/us the gate was still
+     moving 2 us after the release. Neither echo gave a stop, 0 of 2.
+   * The boost forced on, 11 uA more in the pair's tail, a diode of a tenth of the sink on the gate and
+     0.7 uA into it. The dark echo came within 5.8 ps, but the echo under light 320.2 ps early, 1 of 2.
+     The TIA output was clipped at 0.07 V for about 0.6 us while the gate charged, and transients of
+     the channel with a larger tail showed the cause. The boost's 8/4 um PMOS copy carries at most some
+     13 uA, and the post-amp output stays clipped until about 1 us after the release and recovers with
+     a time constant near 0.25 us.
+   * As the second, with 45 uA more in the tail, a wide copy of each side (16/1 um PMOS diode and
+     output, two 8/4 um NMOS units) on the gate while ``arm`` is low, and a diode of about a fortieth
+     of the sink with 0.18 uA. Under light the gate reaches its working point 0.3 us after the release.
+     The dark echo comes within 7.2 ps and the echo under light 20.1 ps early, 1 of 2.
+
+   After the third circuit's acquisition under light the TIA output is handed over about 14 mV below its
+   balance, which is the proportional loop's own error at 100 uA, and the post-amp is still 4 mV from
+   rest 2 us after the release (transient of the channel, tt). At the other corners the third circuit
+   gave 0 of 2 at ss_hot (dark -24.7 ps, light -144.0 ps) and ff_hot (dark -22.5 ps, light +69.8 ps),
+   and at ss_cold and ff_cold the ``startup`` run did not complete. At ss_cold the held operating point
+   failed, and at ff_cold a release stopped with timestep too small at 0.71 us, both with trouble at
+   the photodiode node, which also left ``bias_startup`` and ``hold_armed`` unmeasured. The second
+   circuit converged at ss_cold but gave 0 of 2 there (dark -26.2 ps, no stop under light), and its
+   dark release at ff_cold stopped the same way at 0.69 us. Neither circuit was kept, because each
+   lost the ff_cold run, and the loop is as it was before the attempts, with ``channel_ready`` open.
+   The ``ac`` testbench places the loop on its own, so a loop that takes ``arm`` also needs that input
+   there.
+
+Held operating point at ss_cold fails with the boosted loop
+   With the boosted ambient loop and no acquisition, the held operating point of the ``startup`` run at
+   ss_cold fails (timestep too small at the transient's operating point), so ``bias_startup``,
+   ``bias_startup_off``, ``hold_armed`` and ``channel_ready`` are not measured there. The cause was not
+   found.
