@@ -22,7 +22,7 @@ rgrid grid 0 1k
 
 * .ic without uic applies only to the transient's initial point, so the op below still finds
 * the working point and a release run starts from a core held off; the steady runs set it to the working point
-.nodeset v(xdut.xbias.ng)=0.35 v(xdut.xbias.pg)=0.7
+.nodeset v(xdut.xbias.ng)=0.35 v(xdut.xbias.pg)=0.7 v(xdut.xalc.gate)=0.3
 .ic v(xdut.xbias.ng)={ng_start} v(xdut.xbias.pg)={pg_start}
 * with every bias off most nodes float; 1 TOhm to ground lets the held operating point converge
 * (it failed at ss with 1.26 V and -40 C) and adds only a picoampere a node

@@ -29,13 +29,31 @@ xm21 clip_b sense_b vdd vdd sg13_lv_pmos w=24u l=0.3u ng=12
 * outp side, pulls clip_b down once outp carries three times the outn current
 xm22 clip_b outp vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 
+* overload from either trigger
+* the time-out runs from both: an overload that the post-amp outputs alone report (the light going
+* off while the ambient loop slews back) otherwise held the couplings open with no time-out.
+* taken from clip_b, whose load is already large, as clip slowed the hold's opening under more load
+* minimum nand
+xm33 over stop2_b nand_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* minimum nand
+xm34 nand_mid clip_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* minimum nand
+xm35 over stop2_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* minimum nand
+xm36 over clip_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* minimum inverter
+xm37 over_b over vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* minimum inverter
+xm38 over_b over vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+
 * time-out
-* long and narrow, a small current from stop2 charges the timer to the inverter trip in about 0.4 us
-xm3 timer vss high vdd sg13_lv_pmos w=0.15u l=20u ng=1
+* long and narrow, a small current from the overload charges the timer to the inverter trip in about 0.4 us
+xm3 timer vss over vdd sg13_lv_pmos w=0.15u l=20u ng=1
 * 0.2 pf timer capacitor
 xctimer timer vss cap_cmim w=11.5u l=11.5u
-* empties the timer as soon as stop2 falls
-xm4 timer stop2_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* empties the timer over some 0.1 us once the overload ends, long and narrow so that a detector
+* chattering at its trip while the ambient loop slews back does not restart the time-out
+xm4 timer over_b vss vss sg13_lv_nmos w=0.15u l=20u ng=1
 * long, so the slow timer ramp draws little crossing current
 xm5 fresh timer vss vss sg13_lv_nmos w=0.3u l=1u ng=1
 * long, so the slow timer ramp draws little crossing current

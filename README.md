@@ -90,11 +90,15 @@ The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_
 
 A lidar pixel sees a strong return (cover glass, a near object, fog) before the weak one it ranges, on a ground that moves under its neighbours' echoes, under sunlight. Each case has a bench and rows of the project's own at every corner, and each figure below comes from the run named under Results (extracted core).
 
-**Overload recovery.** A clipped echo used to leave charge on each coupling: after a 10 mA echo the threshold networks sat hundreds of millivolts below rest and the post-amp input held a step that decayed with 200 ns, so a 2 uA echo 50 ns later was missed and one 100 ns later came 0.7 ns late. The cell `hold` now takes stop2 from the high comparator's complement output and, while it is high, opens a transmission gate in the resistive path of each threshold network and of each post-amp input coupling, so the couplings take no charge during the overload. In the threshold DAC the switch drains and the top of R_B sit on an inner node behind the gate, so the DAC current never flows through it and the threshold is the same held or not. A timer closes the gates about 0.4 us after stop2 rises even if it stays high, so a fast step of background light cannot hold the couplings open. The `echo_pair` bench places a 2 uA echo 50, 70, 100, 200 and 400 ns after the start of a 10 mA and of a 1 mA echo, and judges each against a lone 2 uA echo, its width shift taken at the local slope of the first two table amplitudes.
+**Overload recovery.** A clipped echo used to leave charge on each coupling: after a 10 mA echo the threshold networks sat hundreds of millivolts below rest and the post-amp input held a step that decayed with 200 ns, so a 2 uA echo 50 ns later was missed and one 100 ns later came 0.7 ns late. The cell `hold` opens a gate in the resistive path of each threshold network and of each post-amp input coupling while an overload lasts, so the couplings take no charge. It sees the overload at the post-amp outputs, where two current-ratio comparisons (one output carrying three times the other's current) trip 0.35 to 0.65 ns ahead of stop2, and stop2 itself keeps the gates open for as long as it is high. In the threshold DAC the switch drains and the top of R_B sit on an inner node behind the gate, so the DAC current never flows through it and the threshold is the same held or not. The post-amp's gates are PMOS alone and its couplings are 4 pF with 49.5 kOhm, the same corner as before with half the charge step. A timer closes the gates about 0.4 us after stop2 rises even if it stays high, so a fast step of background light cannot hold the couplings open. The `echo_pair` bench places a 2 uA echo 50, 70, 100, 200 and 400 ns after the start of a 10 mA and of a 1 mA echo, and judges each against lone echoes at the first table amplitudes under the table's own rule: a width below the first entry takes that entry, and none is extrapolated.
 
-**Detector return.** The photodiode's capacitance returns to the board at `ret`, and so does the dummy TIA's 2 pF cap_cmim, so a bump between vss and the detector's return enters both TIAs alike and the pseudo-differential post-amp rejects it. The `bump` bench drives echo-shaped bumps of both signs on `ret` with no photocurrent: 10 mV with the photodiode at the dummy's own capacitance at the corner (found by an `ac` probe of the same cap_cmim), and 4 mV with it 10% above and below, the detector that the cap_cmim's corner spread leaves unmatched. The planted fault `dummy_to_vss` returns the dummy's capacitor to vss, as before the pin existed, and fails `ground_bump`. In an array, 1 nH of shared bond wire under a neighbour's 10 mA echo gives about 6.7 mV, so each channel's `ret` and vss must come out apart or the dummy must match its detector.
+**Detector return.** The photodiode's capacitance returns to the board at `ret`, and so does the dummy TIA's 2 pF cap_cmim, so a bump between vss and the detector's return enters both TIAs alike and the pseudo-differential post-amp rejects it. The `bump` bench drives echo-shaped bumps of both signs on `ret` with no photocurrent: 10 to 80 mV with the photodiode at the dummy's own capacitance at the corner (found by an `ac` probe of the same cap_cmim), and 4 mV with it 10% above and below, the detector that the cap_cmim's corner spread leaves unmatched. The `bump_pair` bench repeats the two 10 mV bumps in one short run; the planted fault `dummy_to_vss` returns the dummy's capacitor to vss, as before the pin existed, and fails its row `ground_bump_pair`. In an array, 1 nH of shared bond wire under a neighbour's 10 mA echo gives about 6.7 mV, so each channel's `ret` and vss must come out apart or the dummy must match its detector.
 
-**Background light.** The cell `alc` senses the TIA output against the dummy's with a PMOS pair, integrates the difference on a 10 pF cap_cmim and sinks the background at the TIA input through an 8/2 um NMOS. The loop crosses over at 3.5 to 13 kHz, far below the post-amp's high-pass, and its integrator's slew, not its gain, bounds what a 10 mA echo does to it (18 nA of sink at tt, 30 nA at ff_cold). A built-in offset of 10 to 15 mV in the pair keeps the sink off in the dark, so the dark noise row is unchanged; it costs about 3 uA of background left uncancelled. The `background` bench runs a quiet window and echoes of 2 uA, 10 mA and 2 uA 1 us apart with 100 uA of background present from the operating point, a 2 uA echo in the dark in the same bench, and `.noise` with the background; the bench takes `--at background=200u`.
+**Background light.** The cell `alc` senses the TIA output against the dummy's with an equal PMOS pair, integrates the difference on a 10 pF cap_cmim and sinks the background at the TIA input through a 4/1 um NMOS with a series enable. A PMOS feeds 5.6 uA of its own into the TIA input, which the sink takes back, so in the dark the integrator rests where the sink conducts and the loop has no dead zone to leave uncancelled at fast, hot silicon. The loop crosses over at a few kHz, far below the post-amp's high-pass, and its integrator's slew, a twentieth of the pair's current, bounds what a 10 mA echo does to it. Two detectors compare the pair's side currents, and when one side carries three times the other's for about two microseconds they boost the pair's tail and connect wide mirrors to the integrator (up to 140 mV/us), until the pair is back within 20% of balance. A clipped echo lasts at most about 15 ns and cannot start the boost, while a change of light does. The `background` bench runs a quiet window and echoes of 2 uA, 10 mA and 2 uA 1 us apart with 100 uA of background present from the operating point, a 2 uA echo in the dark in the same bench, and `.noise` with the background. Its noise figure adds the background's own shot noise, sqrt(2 q I) over the channel's noise bandwidth from the same run's ac response, to the circuit's. The bench takes `--at background=200u`.
+
+**Light steps.** The `light_step` bench switches 100 uA of background on and, 60 us later, off (each edge 10 ns), with 2 uA echoes 10 us and 50 us after each edge and one in the dark before the light. Its rows ask for all four echoes ranged and for the two 50 us echoes within 20 ps of the dark one, at every corner.
+
+**Power-up.** At power-up the high comparator trips before the thresholds build, and the hold used to open every coupling within 30 ns of the bias starting and stay so until its 0.4 us timer ran out. The bias block now drives `arm`, which a quarter of a DAC reference unit raises about 1 us after the core starts, once the high threshold is over 90% built; the hold cannot open a coupling before. The `startup` bench holds the bias core off with the supply up, releases it, and ranges a 2 uA echo 2 us later, in the dark and under 100 uA of background present from before the release, against the same echo from the operating point.
 
 ## Model
 
