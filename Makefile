@@ -1,6 +1,6 @@
 CORNER ?= tt
 CONFIG := signoff/tokstop.toml
-BENCHES := ac noise clamp walk offset power startup echo weak_echo echo_pair bump background light_step model model_tia
+BENCHES := ac noise clamp walk offset power startup echo weak_echo echo_pair bump bump_pair background light_step model model_tia
 DRAWN := comparator threshold_dac
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

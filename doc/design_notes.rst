@@ -684,6 +684,28 @@ Echo pair runs
    392 s for the second attempt), against about 280 s a corner in the last clean-clone run.
 
 
+Couplings held open after the light went off
+   With the hold opened from the post-amp outputs and the boosted ambient loop together, the
+   ``light_step`` run at tt lost both echoes after the light went off, and with a 10 ns bound it
+   stopped with timestep too small 3.3 us after the edge. A transient of the light going off with the
+   loop settled at 100 uA showed the cause (tt). The boost pulls the TIA output back over about 2 us,
+   the coupling drags the post-amp input below its rest, and the overload detector opens the hold. The
+   time-out ran only from stop2, which never rose, so the couplings stayed open, the post-amp input
+   floated at 0.33 V against 0.75 V and stop1 stayed high to the end of the run. The time-out now runs
+   from stop2 or the detector (``over``), and a long, narrow device empties it over about 0.1 us, so a
+   detector that chatters at its trip while the loop settles cannot restart it. The 2 uA echo 10 us
+   after the light went off was then ranged (transient, tt), and ``light_step`` found 4 of 4 at tt
+   (shift 2.7 ps) and ss_cold (2.9 ps). The first form of ``over`` took the detector's own output,
+   whose extra load slowed the hold's opening. It now takes the complement, which already drives
+   larger gates.
+
+Echo pairs after the loop and the hold were merged
+   The pair residual from 100 ns read 1.1 ps at tt with the new hold and the old loop, and 17.1 ps at
+   tt and 45.3 ps at ff_hot with both (``echo_pair``, extracted core), the row still met. The residual
+   from 50 ns read 77.5 ps at tt and 166.3 ps at ff_hot against 21.5 and 100.6 ps. Both values with
+   the time-out's first form (16.8 ps at tt) were alike, so the loop, not the time-out, is the likely
+   cause, but this was not run apart.
+
 Power-up
 --------
 
@@ -773,4 +795,8 @@ Held operating point at ss_cold fails with the boosted loop
    With the boosted ambient loop and no acquisition, the held operating point of the ``startup`` run at
    ss_cold fails (timestep too small at the transient's operating point), so ``bias_startup``,
    ``bias_startup_off``, ``hold_armed`` and ``channel_ready`` are not measured there. The cause was not
-   found.
+   found. On the merged channel the failed operating point became a transient one and left the core
+   running at t = 0, so ``bias_startup`` read the run length. A nodeset of 0.3 V on the integrator's
+   gate now lets the held operating point converge: the core starts in 0.0135 us at ss_cold, while the
+   dark echo 2 us after the release comes 701 ps early and the echo under light gives no stop
+   (``startup``, ss_cold).

@@ -2,7 +2,7 @@
 
 tokstop is one receiver channel of a pulsed time-of-flight lidar in IHP SG13G2, built from sg13_lv devices for 1.14 to 1.26 V and -40 to 85 C. Detector current enters at `iin`, and three CMOS timing edges leave for an external TDC: `stop1` when the echo rises through the low threshold Vth_L, `stop3` when it falls back through Vth_L, and `stop2` when it rises through the high threshold Vth_U. The channel clips gracefully, so the width from stop1 to stop3 keeps growing with amplitude over the whole 1:5,000 range from 2 uA to 10 mA. Walk is removed in the time domain: a Walk_vs_Width table built from 13 calibration amplitudes maps the measured width of each echo to its stop1 correction.
 
-The channel is built for the conditions of a lidar pixel. A baseline hold keeps the couplings from taking charge while an overload lasts, so a weak echo 50 ns after a 10 mA return is still ranged. The dummy TIA's capacitor returns to the detector's own return pin `ret`, so a bump on that return reaches both TIAs alike. An ambient light loop, on while `alc` is high, sinks the DC of background light at the TIA input.
+The channel is built for the conditions of a lidar pixel. A baseline hold keeps the couplings from taking charge while an overload lasts, so a weak echo 50 ns after a 10 mA return is still ranged. The dummy TIA's capacitor returns to the detector's own return pin `ret`, so a bump on that return reaches both TIAs alike. An ambient light loop, on while `alc` is high, sinks the DC of background light at the TIA input and follows a change of light within microseconds. The hold stays off at power-up until the bias has built the thresholds.
 
 ```
           +-----+ cmim +-----------------+ outp  +---------------+     +------------+ out  -> stop1
@@ -15,7 +15,8 @@ The channel is built for the conditions of a lidar pixel. A baseline hold keeps 
   ret  |  2 pF cmim from the dummy's input       |  high (code_u)|     |    high    | outb -+
        |  to ret   |                             +---------------+     +------------+       |
        +-----------+-- alc: ambient light loop, senses both tia outputs     hold <----------+
-  bias: beta multiplier with start-up, mirrors and references for every block
+  bias: beta multiplier with start-up, mirrors and references for every block, arm for the hold
+  hold: also trips on the post-amp outputs (outp, outn) ahead of stop2
 ```
 
 ## Ports
@@ -32,55 +33,65 @@ The channel is built for the conditions of a lidar pixel. A baseline hold keeps 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-20 at commit 0d20eaa, which passed, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's.
+Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-21 at commit 2f4707e, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's. The last column gives the run before this one (commit 0d20eaa) where the row existed then, at its worst corner.
 
-| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|---|
-| transimpedance at the low comparator input (kOhm) | >= 40 | 60.9 | 65.5 | 64.5 | 56.9 | 52.2 | `ac` |
-| bandwidth with 2 pF (MHz) | >= 150 | 255 | 254 | 229 | 281 | 218 | `ac` |
-| TIA loop phase margin (deg) | >= 55 | 72.8 | 69.2 | 73.9 | 71.5 | 79.6 | `ac` |
-| ambient light loop phase margin, 100 uA of background (deg) | >= 55 (own) | 89.0 | 88.9 | 89.5 | 88.1 | 89.5 | `ac` |
-| Vth_L at code 28 (mV) | 45 to 67 (own) | 55.9 | 59.1 | 58.0 | 53.6 | 55.1 | `ac` |
-| Vth_U at code 50 (mV) | 320 to 480 (own) | 395 | 416 | 408 | 379 | 387 | `ac` |
-| DAC codes within tolerance, of 14 | 14 (own) | 14 | 14 | 14 | 14 | 14 | `ac` |
-| input-referred noise to 1 GHz, dark (nA rms) | <= 200 | 103.0 | 89.9 | 102.0 | 100.3 | 102.1 | `noise` |
-| input peak at 10 mA (V) | <= 1.32 | 1.088 | 1.043 | 1.149 | 1.012 | 1.125 | `clamp` |
-| post-amp input high-pass corner (kHz) | < 1000 (own) | 715 | 598 | 589 | 878 | 864 | `postamp_block` |
-| table amplitudes with one stop1 and one stop3, of 13 | 13 | 13 | 13 | 13 | 13 | 13 | `walk` |
-| rising width steps, of 12 | 12 | 12 | 12 | 12 | 12 | 12 | `walk` |
-| residual walk after the table (ps) | <= 50 at tt | 7.61 |  |  |  |  | `walk` |
-| walk before compensation, 2 uA to 10 mA (ps) | printed | 1943 | 1967 | 2067 | 1848 | 2121 | `walk` |
-| correct echo windows, of 7 | 7 | 7 | 7 | 7 | 7 | 7 | `echo` |
-| stop1 shift of a 2 uA echo 1 us after an overload (ps) | printed | -3.4 | -8.1 | -6.8 | 3.6 | 6.0 | `echo` |
-| 2 uA echoes 50 to 400 ns after a 10 mA or 1 mA echo with one stop1 and one stop3, of 10 | 10 (own) | 10 | 10 | 10 | 10 | 10 | `echo_pair` |
-| residual walk of those echoes from 100 ns (ps) | <= 50 (own) | 9.9 | 20.1 | 17.8 | 10.2 | 3.9 | `echo_pair` |
-| the same from 50 ns (ps) | printed | 22.6 | 44.1 | 27.6 | 20.0 | 55.9 | `echo_pair` |
-| stop edges from 10 mV ground bumps, matched photodiode | 0 (own) | 0 | 0 | 0 | 0 | 0 | `bump` |
-| stop edges from 4 mV ground bumps, photodiode 10% off | 0 (own) | 0 | 0 | 0 | 0 | 0 | `bump` |
-| largest matched bump with no stop edge (mV) | printed | 20 | 20 | 20 | 20 | 20 | `bump` |
-| correct windows with 100 uA of background, of 4 | 4 (own) | 4 | 4 | 4 | 4 | 4 | `background` |
-| stop1 shift of a 2 uA echo under 100 uA of background (ps) | within 20 at tt (own) | 4.6 |  |  |  |  | `background` |
-| input-referred noise with 100 uA of background (nA rms) | printed | 111.6 | 99.2 | 110.0 | 109.7 | 107.2 | `background` |
-| start-up from a held core (us) | <= 10 | 0.012 | 0.014 | 0.018 | 0.008 | 0.011 | `startup` |
-| start-up branch share at the end (%) | <= 1 | 0.14 | 0.19 | 0.08 | 0.27 | 0.15 | `startup` |
-| idle power (mW) | <= 16 at tt | 8.63 |  |  |  |  | `power` |
-| model stop1 delay against the transistors, largest of 13 table amplitudes (ps, model) | <= 40 at tt | 24.67 |  |  |  |  | `model` |
-| model transimpedance at the low comparator input (kOhm, model) | >= 40 at tt (own) | 60.56 |  |  |  |  | `model` |
-| model TIA dc transimpedance (kOhm, model) | >= 4 at tt (own) | 4.809 |  |  |  |  | `model_tia` |
+| figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | before | bench |
+|---|---|---|---|---|---|---|---|---|
+| transimpedance at the low comparator input (kOhm) | >= 40 | 64.35 | 68.74 | 67.64 | 60.62 | 55.64 | 52.2 | `ac` |
+| bandwidth with 2 pF (MHz) | >= 150 | 250.5 | 248.9 | 225.8 | 275.3 | 216.0 | 218 | `ac` |
+| TIA loop phase margin (deg) | >= 55 | 73.1 | 69.7 | 74.2 | 71.8 | 79.7 | 69.2 | `ac` |
+| ambient light loop phase margin, 100 uA of background (deg) | >= 55 (own) | 89.0 | 89.1 | 89.3 | 88.3 | 89.4 | 88.1 | `ac` |
+| Vth_L at code 28 (mV) | 45 to 67 (own) | 55.9 | 59.1 | 58.0 | 53.6 | 55.1 | 53.6 to 59.1 | `ac` |
+| Vth_U at code 50 (mV) | 320 to 480 (own) | 395 | 416 | 408 | 379 | 387 | 379 to 416 | `ac` |
+| DAC codes within tolerance, of 14 | 14 (own) | 14 | 14 | 14 | 14 | 14 | 14 | `ac` |
+| input-referred noise to 1 GHz, dark (nA rms) | <= 200 | 106.0 | 90.5 | 104.8 | 103.5 | 108.7 | 103.0 | `noise` |
+| input peak at 10 mA (V) | <= 1.32 | 1.088 | 1.043 | 1.149 | 1.012 | 1.125 | 1.149 | `clamp` |
+| post-amp input high-pass corner (kHz) | < 1000 (own) | 731 | 602 | 596 | 908 | 893 | 878 | `postamp_block` |
+| table amplitudes with one stop1 and one stop3, of 13 | 13 | 13 | 13 | 13 | 13 | 13 | 13 | `walk` |
+| rising width steps, of 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | `walk` |
+| residual walk after the table (ps) | <= 50 at tt | 7.92 |  |  |  |  | 7.61 | `walk` |
+| walk before compensation, 2 uA to 10 mA (ps) | printed | 1910 | 1949 | 2041 | 1817 | 2066 | 2121 | `walk` |
+| correct echo windows, of 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | `echo` |
+| stop1 shift of a 2 uA echo 1 us after an overload (ps) | printed | -0.3 | -0.4 | -0.6 | -0.1 | -0.2 | 6.0 | `echo` |
+| 2 uA echoes 50 to 400 ns after a 10 mA or 1 mA echo with one stop1 and one stop3, of 10 | 10 (own) | 10 | 10 | 10 | 10 | 10 | 10 | `echo_pair` |
+| residual walk of those echoes from 100 ns, table's rule (ps) | <= 50 (own) | 17.1 | 30.9 | 40.9 | 5.0 | 45.3 | 115 at tt, same rule | `echo_pair` |
+| the same from 50 ns (ps) | printed | 77.5 | 49.8 | 106.2 | 46.4 | 166.3 |  | `echo_pair` |
+| pairs from 100 ns narrower than the first table width, of 6 | printed | 2 | 2 | 4 | 1 | 2 |  | `echo_pair` |
+| stop edges from 10 mV ground bumps, matched photodiode | 0 (own) | 0 | 0 | 0 | 0 | 0 | 0 | `bump` |
+| the same, one bump of each sign in one short run | 0 (own) | 0 | 0 | 0 | 0 | 0 |  | `bump_pair` |
+| stop edges from 4 mV ground bumps, photodiode 10% off | 0 (own) | 0 | 0 | 0 | 0 | 0 | 0 | `bump` |
+| largest matched bump with no stop edge (mV) | printed | 20 | 10 | 10 | 20 | 20 | 20 | `bump` |
+| correct windows with 100 uA of background, of 4 | 4 (own) | 4 | 4 | 4 | 4 | 4 | 4 | `background` |
+| stop1 shift of a 2 uA echo under 100 uA of background (ps) | within 20 (own) | 2.9 | 2.5 | 3.4 | 2.3 | 14.2 | 4.6 at tt (71.9 at ff_hot) | `background` |
+| input-referred noise with 100 uA of background, with its shot noise (nA rms) | printed | 146.6 | 135.1 | 142.6 | 147.7 | 145.0 |  | `background` |
+| of that, the background's shot noise (nA rms) | printed | 92.8 | 92.0 | 88.4 | 97.0 | 87.9 |  | `background` |
+| 2 uA echoes 10 and 50 us after 100 uA is switched on or off, ranged, of 4 | 4 (own) | 4 | 4 | 4 | 4 | 4 |  | `light_step` |
+| stop1 shift of the echoes 50 us after a light edge (ps) | within 20 (own) | 2.7 | 2.9 | 3.6 | 2.5 | -14.1 |  | `light_step` |
+| the same 10 us after a light edge (ps) | printed, goal 20 | 17.6 | 451.8 | 35.3 | 2.0 | -18.2 |  | `light_step` |
+| start-up from a held core (us) | <= 10 | 0.012 | 0.013 | 0.018 | 0.008 | 0.011 | 0.018 | `startup` |
+| start-up branch share at the end (%) | <= 1 | 0.14 | 0.19 | 0.08 | 0.27 | 0.15 | 0.27 | `startup` |
+| hold armed after the release (us) | <= 2 (own) | 0.88 | 0.99 | 1.04 | 0.73 | 0.76 |  | `startup` |
+| 2 uA echo 2 us after the release ranged within 20 ps, dark and under 100 uA, of 2 | 2 (own), open | 1 | 0 | 0 | 1 | 0 |  | `startup` |
+| idle power (mW) | <= 16 at tt | 9.64 |  |  |  |  | 8.63 | `power` |
+| model stop1 delay against the transistors, largest of 13 table amplitudes (ps, model) | <= 40 at tt | 29.94 |  |  |  |  | 24.67 | `model` |
+| model transimpedance at the low comparator input (kOhm, model) | >= 40 at tt (own) | 63.92 |  |  |  |  | 60.56 | `model` |
+| model TIA dc transimpedance (kOhm, model) | >= 4 at tt (own) | 4.809 |  |  |  |  | 4.809 | `model_tia` |
 
 Mismatch, fixed seeds, same run:
 
 | figure | limit | result | bench |
 |---|---|---|---|
-| comparator offset sigma, one comparator alone, extracted, 30 samples | <= 3 mV | 2.37 mV (tt), 2.36 mV (ss_cold), 2.43 mV (ff_hot) | `comparator_offset` (`signoff/core.toml`) |
+| comparator offset sigma, one comparator alone, extracted, 30 samples | <= 3 mV | 2.18 to 2.20 mV over tt, ss_cold and ff_hot | `comparator_offset` (`signoff/core.toml`) |
 | low comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.71 mV | `offset` |
 | high comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.12 mV | `offset` |
-| 2 uA echo with exactly one stop1 and one stop3, 10 samples each at tt, ss_cold, ff_hot | every sample (own) | 30 of 30; narrowest width 2.65 ns (ff_hot) | `weak_echo` |
-| the same at ff_hot with 1.14 V, the lowest transimpedance, 10 samples | every sample (own) | 10 of 10; narrowest width 2.58 ns | `weak_echo` |
-| the same with ss transistors and bcs passives at 1.14 V, -40 C and 85 C, the largest input-referred threshold, 10 samples each | every sample (own) | 20 of 20; narrowest width 2.14 ns (-40 C) | `weak_echo` (`signoff/crossings.toml`) |
-| DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own) | 0.0016 (tt), 0.0019 (ss_cold), 0.0014 (ff_hot) | `dac_block` (`signoff/core.toml`) |
+| 2 uA echo with exactly one stop1 and one stop3, 10 samples each at tt, ss_cold, ff_hot | every sample (own) | 30 of 30; narrowest width 2.72 ns (ff_hot) | `weak_echo` |
+| the same at ff_hot with 1.14 V, the lowest transimpedance, 10 samples | every sample (own) | 10 of 10; narrowest width 2.65 ns | `weak_echo` |
+| the same with ss transistors and bcs passives at 1.14 V, -40 C and 85 C, 10 samples each | every sample (own) | 20 of 20; narrowest width 2.20 ns | `weak_echo` (`signoff/crossings.toml`) |
+| DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own) | 0.0019 LSB worst (ss_cold) | `dac_block` (`signoff/core.toml`) |
 
-`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. `signoff run signoff/tokstop.toml` gave SIGNOFF OPEN: 31 of its 36 spec items passed, the stretch row among them as not measured, and the five that failed are the rows of the trim logic, which is not built, each open in `signoff/pending`; all six planted faults were caught (`clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, the last at the -40 C corners only, as the design notes explain, `dummy_to_vss` on `ground_bump`, the TIA's R_F at half its length, `rf_half`, on `transimpedance`, and the same slip, `rf_half_model`, on the model TIA's own transimpedance). The stretch row `residual_walk_temperature` is printed as not measured, because `model_walk` now runs outside CI; its last figure stands in `signoff/pending`. Residual walk binds at tt alone, where the walk bench also runs its 12 check echoes; the other corners run the 13 table echoes. The goal of the echo pairs, 50 ps of residual walk from 50 ns, is met at four corners and missed at ff_hot (55.9 ps); what remains is charge taken in the 0.8 ns between the start of the clip and the opening of the hold. The background goal of 200 uA was run once at tt (schematic TIA, extracted core, while the loop was designed): 4 of 4 windows and a 10.0 ps shift. Under 100 uA the shift is 4.6 ps at tt, where its row binds, and 1.3 to 3.9 ps at three other corners, but 71.9 ps at ff_hot, where the loop leaves about 25 mV at the TIA output uncancelled (its built-in offset and the leakage of the device that holds the sink's gate low). Ten crossed corners were run once outside CI with `make crossings` before the second phase; `doc/design_review.rst` gives their results. A second clean-clone run at commit ffe3b52 gave the same figures from every bench but `bump`, whose windows it had shortened and which stopped at ff_hot (see below); `doc/datasheet.md` and its plots are generated from that second run, the only whole run whose folders were kept, so the datasheet gives the bump rows as not measured and its verdict as SIGNOFF FAIL. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`.
+The comparator-alone sigma moved from 2.36 to 2.43 mV to 2.18 to 2.20 mV with no change to the comparator: its bench now carries the bias block's guard, and the fixed seeds then draw each device's mismatch in another order.
+
+`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. In `signoff run signoff/tokstop.toml` 35 of its 41 spec items passed, the stretch row among them as not measured; the five rows of the trim logic, which is not built, and `channel_ready` failed, and all seven planted faults were caught: `clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, `guard_inverted` (the power-up guard's output of the wrong sense) on `hold_armed`, `dummy_to_vss` on `ground_bump_pair`, `rf_half` on `transimpedance` and `rf_half_model` on the model TIA's own transimpedance. `channel_ready` was not yet in `signoff/pending` at that commit, so that configuration read SIGNOFF FAIL and the run "check: 4 passed, 1 failed"; the row now stands there with its figures, which makes the verdict SIGNOFF OPEN. The power-up row is open because the ambient loop, which now rests where its own 5.6 uA dark current sets it, starts from the wrong end after the release and needs its boost, which waits for about 2 us of persistent error; three attempts at an acquisition while the hold is not armed are in the design notes. Under 100 uA of background at the release no corner ranges the echo 2 us later. The goals of the plan that are missed (pairs from 50 ns within 50 ps, pairs from 100 ns inside the table, 20 ps 10 us after a light edge at the slow corners, 200 uA of background at ff_hot) stand in `signoff/pending` with their figures. Ten crossed corners were run with `background` at 100 uA outside CI on the ambient loop of this run before the hold's new trigger and time-out were merged: 4 of 4 windows at each, and shifts of 2.2 (ss_cold_hv), 15.0 (ff_hot_lv), 4.0 (ss_bcs_cold), 5.2 (ss_bcs_hot), 2.2 (ff_wcs_cold), 13.7 (ff_wcs_hot), 3.0 (sf_cold), 5.2 (sf_hot), 2.9 (fs_cold) and 9.1 ps (fs_hot), against up to 66.5 ps before. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`, which was not run again on this design.
 
 The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_FOLDER` from the edge files of the walk run at tt (extracted core). Its caption names the run, and `make datasheet` draws it again with the other plots.
 
@@ -118,23 +129,23 @@ Agreement with the transistor channel at tt, from the `model` bench of the run a
 
 | amplitude (uA) | stop1 delay, transistors (ps) | stop1 delay, model (ps) | difference (ps) | width, transistors (ns) | width, model (ns) |
 |---|---|---|---|---|---|
-| 2 | 1884.6 | 1891.5 | +6.8 | 3.04 | 3.00 |
-| 4.067 | 1342.3 | 1327.3 | -15.0 | 3.97 | 4.03 |
-| 8.27 | 990.5 | 968.6 | -21.9 | 4.56 | 4.68 |
-| 16.818 | 737.1 | 712.4 | -24.7 | 4.99 | 5.14 |
-| 34.2 | 546.6 | 523.4 | -23.2 | 5.34 | 5.50 |
-| 69.545 | 399.4 | 380.6 | -18.8 | 5.98 | 5.98 |
-| 141.421 | 283.6 | 270.2 | -13.5 | 7.78 | 7.56 |
-| 287.583 | 191.5 | 183.0 | -8.5 | 11.11 | 10.75 |
-| 584.804 | 117.8 | 113.4 | -4.4 | 13.47 | 13.14 |
-| 1189.21 | 58.3 | 57.3 | -1.0 | 13.82 | 13.49 |
-| 2418.27 | 10.4 | 12.1 | +1.7 | 14.06 | 13.73 |
-| 4917.59 | -27.8 | -24.0 | +3.8 | 14.24 | 13.90 |
-| 10000 | -58.0 | -52.8 | +5.2 | 14.37 | 14.03 |
+| 2 | 1855.9 | 1854.4 | -1.5 | 3.13 | 3.10 |
+| 4.067 | 1332.1 | 1310.5 | -21.6 | 4.04 | 4.10 |
+| 8.27 | 987.1 | 959.3 | -27.9 | 4.67 | 4.74 |
+| 16.818 | 737.1 | 707.2 | -29.9 | 5.11 | 5.19 |
+| 34.2 | 548.5 | 520.7 | -27.8 | 5.48 | 5.55 |
+| 69.545 | 402.2 | 379.4 | -22.8 | 6.12 | 6.02 |
+| 141.421 | 286.9 | 269.8 | -17.0 | 7.92 | 7.60 |
+| 287.583 | 195.0 | 183.3 | -11.7 | 11.25 | 10.78 |
+| 584.804 | 121.2 | 114.0 | -7.2 | 13.64 | 13.16 |
+| 1189.207 | 61.8 | 58.1 | -3.6 | 14.02 | 13.51 |
+| 2418.271 | 13.9 | 13.2 | -0.8 | 14.27 | 13.74 |
+| 4917.592 | -24.2 | -22.9 | +1.3 | 14.46 | 13.92 |
+| 10000 | -54.4 | -51.6 | +2.8 | 14.61 | 14.05 |
 
-The largest stop1 difference is 24.67 ps against the specification's 40 ps (14.94 ps before the echo environment's changes), and the model's own midband transimpedance is 60.56 kOhm against 60.9 kOhm on transistors. The model holds neither the baseline hold nor the ambient light loop: the hold lengthens the transistors' overload widths by up to 0.47 ns, which the model's widths now miss by up to 3%, and in the dark the loop's sink is off. The `model_tia` bench takes the model TIA's dc transimpedance, R_F times A over 1 + A from the law fitted to the TIA deck's dc sweeps (4.809 kOhm at tt), from the TIA deck alone in about 12 s; the model fault `rf_half_model` is judged there (2.42 kOhm).
+The largest stop1 difference is 29.94 ps against the specification's 40 ps (24.67 ps in the run before, 14.94 ps before the echo environment's changes), and the model's own midband transimpedance is 63.92 kOhm against 64.35 kOhm on transistors. The model's post-amp deck carries the hold, disarmed, as a load on the post-amp outputs, because the hold's overload detector sits there in the channel; in a run before the new ambient loop was merged the difference read 32.05 ps without that load and 25.37 ps with it. The model holds neither the baseline hold nor the ambient light loop, and the transistors' overload widths run up to 0.56 ns (4%) longer than the model's.
 
-The `model_walk` bench, run by `make model-walk` outside CI, characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C Walk_vs_Width table of the 13 table amplitudes to all three; widths outside the table take its end entry. Its run of 2026-12-20 on this design (`make model-walk` at commit 0b7e8ab, whose circuits are those of the last commit, drawn core extracted) gave 7.8 ps at 27 C, 195.4 ps at -40 C (at 10 mA) and 198.5 ps at 85 C (at 446 uA), so the stretch row (100 ps) is not met and stands in `signoff/pending`; the run before the echo environment's changes gave 180.8 and 203.5 ps. At 85 C the stop1 of echoes from 2 to 33 uA comes 53 to 138 ps later than the 27 C table gives for its width, and the steep part of the width curve (the onset of the overload stretch, near 300 to 500 uA) moves, so the table maps those widths to the wrong delays; at -40 C the largest echoes come early.
+The `model_walk` bench, run by `make model-walk` outside CI, characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C Walk_vs_Width table of the 13 table amplitudes to all three; widths outside the table take its end entry. Its last run, of 2026-12-20 (`make model-walk` at commit 0b7e8ab, drawn core extracted), was made on the design before the hold's new trigger, the larger post-amp couplings and the new ambient loop, and was not repeated on this one. It gave 7.8 ps at 27 C, 195.4 ps at -40 C (at 10 mA) and 198.5 ps at 85 C (at 446 uA), so the stretch row (100 ps) is not met and stands in `signoff/pending`; the run before the echo environment's changes gave 180.8 and 203.5 ps. At 85 C the stop1 of echoes from 2 to 33 uA comes 53 to 138 ps later than the 27 C table gives for its width, and the steep part of the width curve (the onset of the overload stretch, near 300 to 500 uA) moves, so the table maps those widths to the wrong delays; at -40 C the largest echoes come early.
 
 The same bench applies the 27 C table of a channel whose low comparator has no offset to the model with +9 mV and -9 mV of input offset on that comparator (3 sigma of the specification's 3 mV). The residual reaches 172.3 ps with +9 mV, at the weakest echoes, whose crossing moves most with the threshold, and 45.6 ps with -9 mV (same run). So a table made on one channel does not carry over, at the weakest echoes, to a channel whose offset is 9 mV away. No row binds these two figures, and the offset trim is the later work that answers them.
 
@@ -166,7 +177,7 @@ Build the drawn core, run the measurement tests and then `signoff run` whole on 
 
     make check
 
-`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `echo`, `weak_echo`, `echo_pair`, `bump`, `background`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 22 minutes on 8 cores). `make -j7 crossings` runs each block's bench and the `ac`, `clamp` and `startup` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
+`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `echo`, `weak_echo`, `echo_pair`, `bump`, `bump_pair`, `background`, `light_step`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 22 minutes on 8 cores). `make -j7 crossings` runs each block's bench and the `ac`, `clamp`, `startup` and `background` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
 
 `make datasheet` writes `doc/datasheet.md` and its plots (`doc/zt.png`, `noise.png`, `offset.png`, `residual_temp.png` and `walk_tt.png`) from the outputs of `signoff run` on the three configurations in `build/signoff/` and of `make model-walk`. Where one of them is missing it first builds the drawn core and makes that run, which takes about 30 minutes on 8 cores for `signoff/tokstop.toml`.
 
@@ -185,4 +196,4 @@ The channel holds no clocked logic: the DAC codes are static pins and the hold i
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`), the drawn core (`core.toml`) and the crossed corners that bind a row (`crossings.toml`), the blocks they share (`parts/cells.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-20 at commit 0d20eaa, whose figures the tables above give, took 2912 s of wall time on 8 cores, and its simulations used 14896 s of CPU time (user and system). That is past the plan's budget of 10,000 s of CPU and 35 minutes of wall on this machine, so a 2-core machine would need about 105 minutes for the simulations alone, and `signoff/pending` lists the miss (`ci-budget`) with its shares. The largest are `walk` (about 3,400 s), the `dummy_to_vss` fault's runs of `bump` (2,000 s), `echo` (1,700 s), `echo_pair` (1,400 s), `weak_echo` (1,200 s), `background` (1,000 s) and `model` (about 2,000 s at four workers); the hold and the ambient light loop made each channel transient about 20 to 35% slower. `model_walk` runs outside CI, the walk bench's check echoes run at tt alone, and the model fault is judged on the 12 s `model_tia` bench. After that run the walk runs were shortened to 32 ns, which moves no edge. Bump windows of 100 ns were tried as well, and the next clean-clone run (commit ffe3b52, 2656 s of wall and 15213 s of CPU) failed on them: at ff_hot the 200 ns runs stopped with timestep too small at their last point, so the windows are 300 ns again, as in the run above; `signoff sim` of the restored `bump` met both rows at all five corners. No whole clean-clone run of the last commit was made before this was written. Earlier clean-clone runs took 1992 s and 10259 s with `model_walk` in CI, and 1097 s and 1430 s before the model.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-21 at commit 2f4707e, whose figures the tables above give, took 1,889 s of wall time on 8 cores (under the plan's 35 minutes), and its simulations used 12,119 s of CPU time (user and system), past the plan's 10,000 s, so `signoff/pending` lists the miss (`ci-budget`) with its shares and levers; a 2-core machine would need about 100 minutes for the simulations alone. The run before, at commit 0d20eaa, took 2,912 s and 14,896 s. The `dummy_to_vss` fault now runs the 0.6 us `bump_pair` bench (182 s against 1,999 s), and the echo, background and bump benches take coarse steps between breakpoint grids through each echo or bump, while the walk bench keeps its 10 ps bound at tt and takes 40 ps at the other corners, where its rows count stops and rising widths. The new `light_step` bench (about 1,430 s) and the larger `startup` bench with the `guard_inverted` fault (about 1,280 s) use most of what was saved.
