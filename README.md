@@ -91,7 +91,7 @@ Mismatch, fixed seeds, same run:
 
 The comparator-alone sigma moved from 2.36 to 2.43 mV to 2.18 to 2.20 mV with no change to the comparator: its bench now carries the bias block's guard, and the fixed seeds then draw each device's mismatch in another order.
 
-`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. In `signoff run signoff/tokstop.toml` 35 of its 41 spec items passed, the stretch row among them as not measured; the five rows of the trim logic, which is not built, and `channel_ready` failed, and all seven planted faults were caught: `clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, `guard_inverted` (the power-up guard's output of the wrong sense) on `hold_armed`, `dummy_to_vss` on `ground_bump_pair`, `rf_half` on `transimpedance` and `rf_half_model` on the model TIA's own transimpedance. `channel_ready` was not yet in `signoff/pending` at that commit, so that configuration read SIGNOFF FAIL and the run "check: 4 passed, 1 failed"; the row now stands there with its figures, which makes the verdict SIGNOFF OPEN. The power-up row is open because the ambient loop, which now rests where its own 5.6 uA dark current sets it, starts from the wrong end after the release and needs its boost, which waits for about 2 us of persistent error; three attempts at an acquisition while the hold is not armed are in the design notes. Under 100 uA of background at the release no corner ranges the echo 2 us later. The goals of the plan that are missed (pairs from 50 ns within 50 ps, pairs from 100 ns inside the table, 20 ps 10 us after a light edge at the slow corners, 200 uA of background at ff_hot) stand in `signoff/pending` with their figures. Ten crossed corners were run with `background` at 100 uA outside CI on the ambient loop of this run before the hold's new trigger and time-out were merged: 4 of 4 windows at each, and shifts of 2.2 (ss_cold_hv), 15.0 (ff_hot_lv), 4.0 (ss_bcs_cold), 5.2 (ss_bcs_hot), 2.2 (ff_wcs_cold), 13.7 (ff_wcs_hot), 3.0 (sf_cold), 5.2 (sf_hot), 2.9 (fs_cold) and 9.1 ps (fs_hot), against up to 66.5 ps before. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`, which was not run again on this design.
+`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. In `signoff run signoff/tokstop.toml` 35 of its 41 spec items passed, the stretch row among them as not measured; the five rows of the trim logic, which is not built, and `channel_ready` failed, and all seven planted faults were caught: `clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, `guard_inverted` (the power-up guard's output of the wrong sense) on `hold_armed`, `dummy_to_vss` on `ground_bump_pair`, `rf_half` on `transimpedance` and `rf_half_model` on the model TIA's own transimpedance. `channel_ready` was not yet in `signoff/pending` at that commit, so that configuration read SIGNOFF FAIL and the run "check: 4 passed, 1 failed"; the row now stands there with its figures. A second clean-clone run at commit d1f4dd6, which adds that row and documents, gave the same figures from every bench, SIGNOFF OPEN on `signoff/tokstop.toml`, SIGNOFF PASS on the other two and "check: 5 passed, 0 failed" (1,888 s of wall, 12,252 s of CPU); `doc/datasheet.md` and its plots are generated from that run. The power-up row is open because the ambient loop, which now rests where its own 5.6 uA dark current sets it, starts from the wrong end after the release and needs its boost, which waits for about 2 us of persistent error; three attempts at an acquisition while the hold is not armed are in the design notes. Under 100 uA of background at the release no corner ranges the echo 2 us later. The goals of the plan that are missed (pairs from 50 ns within 50 ps, pairs from 100 ns inside the table, 20 ps 10 us after a light edge at the slow corners, 200 uA of background at ff_hot) stand in `signoff/pending` with their figures. Ten crossed corners were run with `background` at 100 uA outside CI on the ambient loop of this run before the hold's new trigger and time-out were merged: 4 of 4 windows at each, and shifts of 2.2 (ss_cold_hv), 15.0 (ff_hot_lv), 4.0 (ss_bcs_cold), 5.2 (ss_bcs_hot), 2.2 (ff_wcs_cold), 13.7 (ff_wcs_hot), 3.0 (sf_cold), 5.2 (sf_hot), 2.9 (fs_cold) and 9.1 ps (fs_hot), against up to 66.5 ps before. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`, which was not run again on this design.
 
 The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_FOLDER` from the edge files of the walk run at tt (extracted core). Its caption names the run, and `make datasheet` draws it again with the other plots.
 
@@ -101,7 +101,7 @@ The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_
 
 A lidar pixel sees a strong return (cover glass, a near object, fog) before the weak one it ranges, on a ground that moves under its neighbours' echoes, under sunlight. Each case has a bench and rows of the project's own at every corner, and each figure below comes from the run named under Results (extracted core).
 
-**Overload recovery.** A clipped echo used to leave charge on each coupling: after a 10 mA echo the threshold networks sat hundreds of millivolts below rest and the post-amp input held a step that decayed with 200 ns, so a 2 uA echo 50 ns later was missed and one 100 ns later came 0.7 ns late. The cell `hold` opens a gate in the resistive path of each threshold network and of each post-amp input coupling while an overload lasts, so the couplings take no charge. It sees the overload at the post-amp outputs, where two current-ratio comparisons (one output carrying three times the other's current) trip 0.35 to 0.65 ns ahead of stop2, and stop2 itself keeps the gates open for as long as it is high. In the threshold DAC the switch drains and the top of R_B sit on an inner node behind the gate, so the DAC current never flows through it and the threshold is the same held or not. The post-amp's gates are PMOS alone and its couplings are 4 pF with 49.5 kOhm, the same corner as before with half the charge step. A timer closes the gates about 0.4 us after stop2 rises even if it stays high, so a fast step of background light cannot hold the couplings open. The `echo_pair` bench places a 2 uA echo 50, 70, 100, 200 and 400 ns after the start of a 10 mA and of a 1 mA echo, and judges each against lone echoes at the first table amplitudes under the table's own rule: a width below the first entry takes that entry, and none is extrapolated.
+**Overload recovery.** A clipped echo used to leave charge on each coupling: after a 10 mA echo the threshold networks sat hundreds of millivolts below rest and the post-amp input held a step that decayed with 200 ns, so a 2 uA echo 50 ns later was missed and one 100 ns later came 0.7 ns late. The cell `hold` opens a gate in the resistive path of each threshold network and of each post-amp input coupling while an overload lasts, so the couplings take no charge. It sees the overload at the post-amp outputs, where two current-ratio comparisons (one output carrying three times the other's current) trip 0.35 to 0.65 ns ahead of stop2, and stop2 itself keeps the gates open for as long as it is high. In the threshold DAC the switch drains and the top of R_B sit on an inner node behind the gate, so the DAC current never flows through it and the threshold is the same held or not. The post-amp's gates are PMOS alone and its couplings are 4 pF with 49.5 kOhm, the same corner as before with half the charge step. A timer, which either trigger starts, closes the gates about 0.4 us after an overload begins even if it lasts, so a change of background light cannot hold the couplings open, and it empties over about 0.1 us once the overload ends. The `echo_pair` bench places a 2 uA echo 50, 70, 100, 200 and 400 ns after the start of a 10 mA and of a 1 mA echo, and judges each against lone echoes at the first table amplitudes under the table's own rule: a width below the first entry takes that entry, and none is extrapolated.
 
 **Detector return.** The photodiode's capacitance returns to the board at `ret`, and so does the dummy TIA's 2 pF cap_cmim, so a bump between vss and the detector's return enters both TIAs alike and the pseudo-differential post-amp rejects it. The `bump` bench drives echo-shaped bumps of both signs on `ret` with no photocurrent: 10 to 80 mV with the photodiode at the dummy's own capacitance at the corner (found by an `ac` probe of the same cap_cmim), and 4 mV with it 10% above and below, the detector that the cap_cmim's corner spread leaves unmatched. The `bump_pair` bench repeats the two 10 mV bumps in one short run; the planted fault `dummy_to_vss` returns the dummy's capacitor to vss, as before the pin existed, and fails its row `ground_bump_pair`. In an array, 1 nH of shared bond wire under a neighbour's 10 mA echo gives about 6.7 mV, so each channel's `ret` and vss must come out apart or the dummy must match its detector.
 
