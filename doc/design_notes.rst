@@ -695,9 +695,10 @@ Couplings held open after the light went off
    from stop2 or the detector (``over``), and a long, narrow device empties it over about 0.1 us, so a
    detector that chatters at its trip while the loop settles cannot restart it. The 2 uA echo 10 us
    after the light went off was then ranged (transient, tt), and ``light_step`` found 4 of 4 at tt
-   (shift 2.7 ps) and ss_cold (2.9 ps). The first form of ``over`` took the detector's own output,
-   whose extra load slowed the hold's opening. It now takes the complement, which already drives
-   larger gates.
+   (shift 2.7 ps) and ss_cold (2.9 ps). ``over`` takes the detector's complement, which already
+   drives larger gates, to keep load off the node that opens the couplings. A first form on the
+   detector's own output gave the same pair residual at tt (16.8 ps against 17.1 ps), so no effect
+   of that load was measured.
 
 Echo pairs after the loop and the hold were merged
    The pair residual from 100 ns read 1.1 ps at tt with the new hold and the old loop, and 17.1 ps at

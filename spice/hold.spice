@@ -32,7 +32,7 @@ xm22 clip_b outp vss vss sg13_lv_nmos w=3u l=0.3u ng=2
 * overload from either trigger
 * the time-out runs from both: an overload that the post-amp outputs alone report (the light going
 * off while the ambient loop slews back) otherwise held the couplings open with no time-out.
-* taken from clip_b, whose load is already large, as clip slowed the hold's opening under more load
+* taken from clip_b, whose load is already large, to keep load off clip, which opens the couplings
 * minimum nand
 xm33 over stop2_b nand_mid vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * minimum nand
