@@ -1,6 +1,8 @@
-tokstop walk: 13 table echoes from 2 uA to 10 mA, and 12 check echoes at the typical corner
+tokstop walk: 13 table echoes from 2 uA to 10 mA, and 12 check echoes at the typical corner or where allchecks=1
 .include $ROOT/benches/channel.inc
 .param amp=2u
+* 1 runs the check echoes at the fine step at any temperature (make walk-temperature)
+.param allchecks=0
 
 vdd vdd 0 {vdd}
 
@@ -9,17 +11,19 @@ iph 0 pd pwl(0 0 5n 0 6.5n {amp} 8n {amp} 9.5n 0)
 
 * run temperature, for the control section
 btemp run_temp 0 v=temper
+vallchecks run_allchecks 0 {allchecks}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* residual walk binds at the typical corner alone, so the check echoes and the fine step run only there;
-* elsewhere the rows count stops and rising widths, whose narrowest step is over 100 ps
+* residual walk binds at the typical corner alone, so the check echoes and the fine step run only there
+* and in the temperature sweep; elsewhere the rows count stops and rising widths, whose narrowest step is over 100 ps
 op
 let typical = (abs(v(run_temp) - 27) lt 0.5) and (abs(v(vdd) - 1.2) lt 1e-3)
-if typical
+let checked = typical or (v(run_allchecks) gt 0.5)
+if checked
   set checks = 1
   set bound = 10p
 else

@@ -96,6 +96,14 @@ def at_typical():
     return abs(temperature - 27) < 0.5 and abs(supply_volts() - 1.2) < 1e-3
 
 
+def checks_run():
+    """True where the deck ran its check echoes: at the typical corner, or wherever allchecks=1."""
+    flag = os.environ.get("SIGNOFF_ALLCHECKS", "0")
+    if flag not in ("0", "1"):
+        raise MeasureError(f"allchecks is {flag!r}, not 0 or 1")
+    return at_typical() or flag == "1"
+
+
 def run_timings(folder, vdd, checks=True):
     """Timings of the 13 table echoes and, where `checks`, the 12 check echoes of one walk run (else None)."""
     table = [echo_timing(echo_edges(os.path.join(folder, f"walk_table_{k:02d}.txt"), vdd)) for k in range(13)]
@@ -105,7 +113,7 @@ def run_timings(folder, vdd, checks=True):
 
 
 def main(folder):
-    typical = at_typical()
+    typical = checks_run()
     table, checks = run_timings(folder, supply_volts(), checks=typical)
 
     print("walk   amplitude_ua   delay_ps   width_ps   rise_ps")
@@ -127,7 +135,7 @@ def main(folder):
     delays = [timing[0] for timing in table]
     print(f"walk_range_ps = {(max(delays) - min(delays)) * 1e12:.1f}")
     if not typical:
-        print("residual walk not computed: the check echoes run at the typical corner alone")
+        print("residual walk not computed: the check echoes run at the typical corner, or with allchecks=1")
         return 0
     if None in checks:
         print("residual walk not computed: a check echo lacks its stops", file=sys.stderr)
