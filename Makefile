@@ -4,7 +4,7 @@ BENCHES := ac noise clamp walk offset power startup echo weak_echo echo_pair bum
 DRAWN := comparator threshold_dac
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: $(BENCHES) test check layout extracted crossings datasheet matplotlib model-walk
+.PHONY: $(BENCHES) test check layout extracted crossings datasheet matplotlib model-walk walk-temperature
 
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -23,6 +23,20 @@ extracted: layout
 # the model at 116 amplitudes at -40, 27 and 85 C, each from its own block simulations at tt
 model-walk: extracted
 	signoff sim benches/model_walk.toml model_walk --corner tt
+
+# the walk bench at tt process at 27, -40 and 85 C with every check echo, the 27 C tables applied to all
+# three, and the model's stop1 against each (make -j3 walk-temperature)
+WALK_TEMPERATURES := 27 -40 85
+MODEL_WALK := build/signoff/model_walk.sim.model_walk
+MODEL_TABLE := $(MODEL_WALK)/spec/model_walk/tt/model_walk_table.txt
+
+walk-temperature: $(addprefix walk-temperature-,$(WALK_TEMPERATURES)) $(MODEL_TABLE)
+	python3 -m measure.walk_temperature --model $(MODEL_TABLE) --out build/walk-temperature/residual.txt \
+	  $(foreach temp,$(WALK_TEMPERATURES),build/walk-temperature/$(temp)/spec/walk/tt_*)
+
+walk-temperature-%: extracted
+	rm -rf build/walk-temperature/$*
+	signoff sim signoff/tokstop.toml walk --corner tt --at temp=$* --at allchecks=1 --out build/walk-temperature/$*
 
 test:
 	python3 -m pytest -q
@@ -60,13 +74,11 @@ build/signoff/%/report.json:
 matplotlib:
 	@python3 -c "import matplotlib" 2>/dev/null || { echo "make datasheet needs matplotlib (python3 -m pip install matplotlib)"; exit 1; }
 
-MODEL_WALK := build/signoff/model_walk.sim.model_walk
-
-$(MODEL_WALK)/spec/model_walk/tt/model_walk_residual.txt:
+$(MODEL_TABLE):
 	$(MAKE) --no-print-directory model-walk
 
 datasheet: matplotlib build/signoff/tokstop/report.json build/signoff/core/report.json build/signoff/crossings/report.json \
-		$(MODEL_WALK)/spec/model_walk/tt/model_walk_residual.txt
+		$(MODEL_TABLE)
 	for plot in zt noise offset; do python3 doc/plot_$$plot.py build/signoff/tokstop || exit 1; done
 	python3 doc/plot_residual_temp.py $(MODEL_WALK)
 	python3 doc/plot_walk.py build/signoff/tokstop/spec/walk/tt

@@ -70,10 +70,11 @@ def end_tangent(h0, h1, s0, s1):
     return tangent
 
 
-def residuals(table, checks):
+def residuals(table, checks, clip=False):
     """delay - table(width) of each check echo, in seconds.
 
-    table and checks are lists of (delay, width) pairs; the table's widths must rise strictly.
+    table and checks are lists of (delay, width) pairs; the table's widths must rise strictly. A width
+    outside the table fails, or with `clip` is looked up at the table's end entry.
     """
     widths = np.array([width for _, width in table])
     delays = np.array([delay for delay, _ in table])
@@ -82,9 +83,56 @@ def residuals(table, checks):
     found = []
     for delay, width in checks:
         if not widths[0] <= width <= widths[-1]:
-            raise MeasureError(f"check width {width * 1e9:.3f} ns lies outside the table")
+            if not clip:
+                raise MeasureError(f"check width {width * 1e9:.3f} ns lies outside the table")
+            width = min(max(width, widths[0]), widths[-1])
         found.append(delay - pchip(widths, delays, width))
     return np.array(found)
+
+
+def rise_table(table):
+    """Rises and delays of the table echoes with one stop2, in order of rising rise.
+
+    table holds (delay, width, rise) of each table echo, rise nan without one stop2. Rises must fall
+    strictly as the amplitude grows.
+    """
+    entries = [(delay, rise) for delay, _, rise in table if np.isfinite(rise)]
+    if len(entries) < 2:
+        raise MeasureError("fewer than two table echoes give a stop2")
+    rises = np.array([rise for _, rise in entries])
+    if np.any(rises <= 0):
+        raise MeasureError("a table echo's stop2 comes before its stop1")
+    if np.any(np.diff(rises) >= 0):
+        raise MeasureError("table rises do not fall strictly with amplitude")
+    return rises[::-1], np.array([delay for delay, _ in entries])[::-1]
+
+
+def uses_rise(rises, rise):
+    """The combined mode's rule: the rise-time table where the echo has one stop2 and its rise is no
+    longer than the table's longest, the width table otherwise; a rise shorter than the table's shortest
+    is looked up at that entry."""
+    if not np.isfinite(rise):
+        return False
+    if rise <= 0:
+        raise MeasureError("a check echo's stop2 comes before its stop1")
+    return rise <= rises[-1]
+
+
+def rise_residuals(table, checks):
+    """delay - table(rise) of each check echo under the combined mode's rule for the rise-time table
+    (None for an echo the rule sends to the width table)."""
+    rises, delays = rise_table(table)
+    found = []
+    for delay, _, rise in checks:
+        found.append(delay - pchip(rises, delays, max(rise, rises[0])) if uses_rise(rises, rise) else None)
+    return found
+
+
+def combined_residuals(table, checks, clip=False):
+    """delay - table(rise) where the rise-time table applies, delay - table(width) otherwise."""
+    by_rise = rise_residuals(table, checks)
+    by_width = residuals([entry[:2] for entry in table], [check[:2] for check in checks], clip)
+    return np.array([width if rise is None else rise for rise, width in zip(by_rise, by_width)])
 
 
 def at_typical():
@@ -146,6 +194,17 @@ def main(folder):
         print(f"residual walk not computed: {error}", file=sys.stderr)
         return 0
     print(f"residual_walk_ps = {worst * 1e12:.2f}")
+
+    try:
+        by_rise = [value for value in rise_residuals(table, checks) if value is not None]
+        combined = combined_residuals(table, checks)
+    except MeasureError as error:
+        print(f"rise-time and combined residuals not computed: {error}", file=sys.stderr)
+        return 0
+    print(f"rise_checks = {len(by_rise)}")
+    if by_rise:
+        print(f"residual_walk_rise_ps = {np.max(np.abs(by_rise)) * 1e12:.2f}")
+    print(f"residual_walk_combined_ps = {np.max(np.abs(combined)) * 1e12:.2f}")
     return 0
 
 

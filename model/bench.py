@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from measure.walk import echo_timing, residuals, table_amplitudes
+from measure.walk import combined_residuals, echo_timing, residuals, rise_residuals, table_amplitudes
 from measure.waves import MeasureError, stop_edges
 from model.fit import FitError, fit, tia_statics, tia_sweep
 
@@ -272,16 +272,28 @@ def walk_amplitudes():
     return 2e-6 * 5000 ** (np.arange(116) / 115)
 
 
-def table_residuals(table, timings):
-    """delay - table(width) of each echo (measure.walk.residuals); widths outside the table take its end entry."""
-    widths = [width for _, width, _ in table]
+def table_residuals(table, timings, mode="width"):
+    """delay - table(width) of each echo, or the combined or rise-time mode of measure.walk; widths outside
+    the table take its end entry, and the rise-time mode gives None where its rule takes the width table."""
     if None in timings:
         raise BenchError("an echo lacks its stops")
-    clipped = [(delay, min(max(width, min(widths)), max(widths))) for delay, width, _ in timings]
     try:
-        return residuals([(delay, width) for delay, width, _ in table], clipped)
+        if mode == "rise":
+            return rise_residuals(table, timings)
+        if mode == "combined":
+            return combined_residuals(table, timings, clip=True)
+        return residuals([entry[:2] for entry in table], [timing[:2] for timing in timings], clip=True)
     except MeasureError as error:
         raise BenchError(str(error)) from None
+
+
+def write_curves(name, label, curves, amplitudes):
+    with open(os.path.join(environment("SIGNOFF_DIR"), name), "w") as handle:
+        handle.write(f"{label} amplitude_ua residual_ps\n")
+        for key, residual in curves.items():
+            for amplitude, value in zip(amplitudes, residual):
+                if value is not None:
+                    handle.write(f"{key} {amplitude * 1e6:.4f} {value * 1e12:.2f}\n")
 
 
 def bench_model_walk(base, header, netlist):
@@ -291,23 +303,37 @@ def bench_model_walk(base, header, netlist):
              for job in block_jobs(os.path.join(base, f"t{temperature}"), header, netlist, temperature)])
     folders = {temperature: parameters(os.path.join(base, f"t{temperature}"), temperature)[0] for temperature in temperatures}
 
-    table = model_echoes(folders[27], table_amplitudes(), "table")
+    tables = {temperature: model_echoes(folders[temperature], table_amplitudes(), "table") for temperature in temperatures}
+    table = tables[27]
     if None in table:
         raise BenchError("a 27 C table echo lacks its stops")
-    walk = {temperature: table_residuals(table, model_echoes(folders[temperature], amplitudes, "walk"))
-            for temperature in (-40, 27, 85)}
+    echoes = {temperature: model_echoes(folders[temperature], amplitudes, "walk") for temperature in (-40, 27, 85)}
+    modes = {mode: {temperature: table_residuals(table, found, mode) for temperature, found in echoes.items()}
+             for mode in ("width", "rise", "combined")}
     transfer = {f"27_offset_{offset * 1e3:+.0f}mv": table_residuals(
         table, model_echoes(folders[27], amplitudes, f"offset_{offset * 1e3:+.0f}mv", offset)) for offset in (9e-3, -9e-3)}
 
-    for name, label, curves in (("model_walk_residual.txt", "temp_c", walk), ("model_walk_offset.txt", "case", transfer)):
-        with open(os.path.join(environment("SIGNOFF_DIR"), name), "w") as handle:
-            handle.write(f"{label} amplitude_ua residual_ps\n")
-            for key, residual in curves.items():
-                for amplitude, value in zip(amplitudes, residual):
-                    handle.write(f"{key} {amplitude * 1e6:.4f} {value * 1e12:.2f}\n")
-    for temperature, residual in walk.items():
-        print(f"model_walk: largest residual at {temperature} C with the 27 C table {largest(residual) * 1e12:.1f} ps")
-    print(f"residual_temp_ps = {largest(walk[-40], walk[85]) * 1e12:.2f}")
+    write_curves("model_walk_residual.txt", "temp_c", modes["width"], amplitudes)
+    write_curves("model_walk_combined.txt", "temp_c", modes["combined"], amplitudes)
+    write_curves("model_walk_offset.txt", "case", transfer, amplitudes)
+    with open(os.path.join(environment("SIGNOFF_DIR"), "model_walk_table.txt"), "w") as handle:
+        handle.write("temp_c amplitude_ua delay_ps width_ps rise_ps\n")
+        for temperature, found in tables.items():
+            for amplitude, timing in zip(table_amplitudes(), found):
+                if timing is None:
+                    raise BenchError(f"a {temperature} C table echo lacks its stops")
+                delay, width, rise = timing
+                handle.write(f"{temperature} {amplitude * 1e6:.6f} {delay * 1e12:.3f} {width * 1e12:.1f} {rise * 1e12:.1f}\n")
+
+    for temperature in (-40, 27, 85):
+        worst = {mode: largest([value for value in modes[mode][temperature] if value is not None]) for mode in modes}
+        print(f"model_walk: largest residual at {temperature} C with the 27 C tables: width {worst['width'] * 1e12:.1f} ps, "
+              f"rise-time {worst['rise'] * 1e12:.1f} ps, combined {worst['combined'] * 1e12:.1f} ps")
+    hot_cold = {mode: [value for temperature in (-40, 85) for value in modes[mode][temperature] if value is not None]
+                for mode in modes}
+    print(f"residual_temp_ps = {largest(hot_cold['width']) * 1e12:.2f}")
+    print(f"residual_temp_rise_ps = {largest(hot_cold['rise']) * 1e12:.2f}")
+    print(f"residual_temp_combined_ps = {largest(hot_cold['combined']) * 1e12:.2f}")
     print(f"transfer_plus9_ps = {largest(transfer['27_offset_+9mv']) * 1e12:.2f}")
     print(f"transfer_minus9_ps = {largest(transfer['27_offset_-9mv']) * 1e12:.2f}")
 

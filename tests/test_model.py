@@ -6,6 +6,7 @@ import subprocess
 import numpy as np
 import pytest
 
+from measure import walk
 from model import bench, fit
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -157,6 +158,20 @@ def test_residuals_against_the_table_keep_their_sign_and_clamp_at_the_ends():
     table = [(1.0e-9, 3e-9, 0), (0.5e-9, 5e-9, 0), (0.0, 9e-9, 0)]
     found = bench.table_residuals(table, [(0.6e-9, 5e-9, 0), (0.4e-9, 5e-9, 0), (-0.1e-9, 12e-9, 0), (1.2e-9, 2e-9, 0)])
     assert found == pytest.approx([0.1e-9, -0.1e-9, -0.1e-9, 0.2e-9], abs=1e-13)
+
+
+def test_combined_mode_takes_the_rise_where_there_is_a_stop2():
+    nan = float("nan")
+    table = [(1.0e-9, 3e-9, nan), (0.5e-9, 5e-9, 0.8e-9), (0.0, 9e-9, 0.4e-9)]
+    # 1.25 ps of delay a ps of rise: 0.6 ns reads 0.25 ns; the width alone would read 0.5 ns
+    echoes = [(0.3e-9, 5e-9, 0.6e-9), (0.9e-9, 3.4e-9, nan), (0.1e-9, 9e-9, 0.2e-9)]
+    found = bench.table_residuals(table, echoes, "combined")
+    assert found[0] == pytest.approx(0.05e-9, abs=2e-12)
+    by_width = 0.9e-9 - walk.pchip([3e-9, 5e-9, 9e-9], [1.0e-9, 0.5e-9, 0.0], 3.4e-9)
+    assert found[1] == pytest.approx(by_width, abs=1e-13)
+    assert found[2] == pytest.approx(0.1e-9, abs=1e-13)
+    rise = bench.table_residuals(table, echoes, "rise")
+    assert rise[1] is None and rise[0] == pytest.approx(found[0])
 
 
 def test_residuals_need_a_rising_table_and_every_stop():

@@ -148,3 +148,106 @@ def test_missing_check_echo_at_the_typical_corner_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(MeasureError):
         walk.main(str(tmp_path))
+
+
+def table_rise(k):
+    # rise falls by 0.1 ns a step from 1.3 ns at k = 2, so delay is an exact line in rise too
+    return 1.5e-9 - 0.1e-9 * k if k >= 2 else None
+
+
+def swap_stop1_and_stop2(path):
+    lines = path.read_text().splitlines()
+    rows = [line.split() for line in lines[1:]]
+    path.write_text("\n".join([lines[0]] + [" ".join([row[0], row[2], row[1], row[3]]) for row in rows]) + "\n")
+
+
+def make_rise_run(folder, rise_offsets=None, delay_offsets=None, no_stop2=(), rises=None, swap_check=None):
+    rise_offsets, delay_offsets, rises = rise_offsets or {}, delay_offsets or {}, rises or {}
+    for k in range(13):
+        width = table_width(k)
+        write_echo(folder / f"walk_table_{k:02d}.txt", line_delay(width), width, rise=table_rise(k))
+    for k in range(12):
+        width = table_width(k + 0.5)
+        rise = table_rise(k + 0.5)
+        if rise is not None:
+            rise += rise_offsets.get(k, 0.0)
+        rise = rises.get(k, rise)
+        path = folder / f"walk_check_{k:02d}.txt"
+        write_echo(path, line_delay(width) + delay_offsets.get(k, 0.0), width, rise=None if k in no_stop2 else rise)
+        if k == swap_check:
+            swap_stop1_and_stop2(path)
+
+
+def test_exact_lines_leave_no_rise_or_combined_residual(tmp_path, capsys, monkeypatch):
+    make_rise_run(tmp_path)
+    found = figures(capsys, tmp_path, monkeypatch)
+    assert found["rise_checks"] == 10
+    assert found["residual_walk_rise_ps"] == pytest.approx(0.0, abs=0.05)
+    assert found["residual_walk_combined_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offsets", [{4: 50e-12, 7: -20e-12}, {4: -20e-12, 7: 50e-12}])
+def test_rise_error_moves_the_rise_and_combined_modes_alone(tmp_path, capsys, monkeypatch, offsets):
+    # 0.2 ps of delay for each ps of rise, so 50 ps of rise reads 10 ps
+    make_rise_run(tmp_path, rise_offsets=offsets)
+    found = figures(capsys, tmp_path, monkeypatch)
+    assert found["residual_walk_ps"] == pytest.approx(0.0, abs=0.05)
+    assert found["residual_walk_rise_ps"] == pytest.approx(10.0, abs=0.1)
+    assert found["residual_walk_combined_ps"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_echo_without_stop2_takes_the_width_table(tmp_path, capsys, monkeypatch):
+    make_rise_run(tmp_path, delay_offsets={6: 30e-12}, no_stop2=(6,))
+    found = figures(capsys, tmp_path, monkeypatch)
+    assert found["rise_checks"] == 9
+    assert found["residual_walk_rise_ps"] == pytest.approx(0.0, abs=0.05)
+    assert found["residual_walk_combined_ps"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_rise_beyond_the_longest_takes_the_width_table(tmp_path, capsys, monkeypatch):
+    make_rise_run(tmp_path, rises={1: 1.6e-9}, delay_offsets={1: -12e-12})
+    found = figures(capsys, tmp_path, monkeypatch)
+    assert found["rise_checks"] == 10
+    assert found["residual_walk_combined_ps"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_rise_below_the_shortest_is_looked_up_at_its_entry(tmp_path, capsys, monkeypatch):
+    # the shortest entry is 0.3 ns at k = 12 with delay line_delay(table_width(12)); check 11 sits half a step above it
+    make_rise_run(tmp_path, rises={11: 0.1e-9})
+    found = figures(capsys, tmp_path, monkeypatch)
+    expected = line_delay(table_width(11.5)) - line_delay(table_width(12))
+    assert found["residual_walk_rise_ps"] == pytest.approx(expected * 1e12, abs=0.05)
+
+
+def test_swapped_stop1_and_stop2_stop_the_rise_modes(tmp_path, capsys, monkeypatch):
+    make_rise_run(tmp_path, swap_check=5)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    assert walk.main(str(tmp_path)) == 0
+    captured = capsys.readouterr()
+    found = printed_figures(captured.out)
+    assert "residual_walk_combined_ps" not in found
+    assert "residual_walk_rise_ps" not in found
+    assert "stop2 comes before its stop1" in captured.err
+
+
+def test_rise_table_that_does_not_fall_stops_the_rise_modes(tmp_path):
+    table = [(1e-9, 3e-9, np.nan), (0.8e-9, 4e-9, 1.0e-9), (0.6e-9, 5e-9, 1.1e-9), (0.4e-9, 6e-9, 0.5e-9)]
+    with pytest.raises(MeasureError):
+        walk.rise_table(table)
+
+
+def test_allchecks_runs_the_checks_at_another_temperature(tmp_path, capsys, monkeypatch):
+    make_rise_run(tmp_path, delay_offsets={2: 7e-12})
+    monkeypatch.setenv("SIGNOFF_ALLCHECKS", "1")
+    found = figures(capsys, tmp_path, monkeypatch, "1.2", "85")
+    assert found["residual_walk_ps"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_garbled_allchecks_fails(tmp_path, monkeypatch):
+    make_rise_run(tmp_path)
+    monkeypatch.setenv("SIGNOFF_ALLCHECKS", "yes")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    with pytest.raises(MeasureError):
+        walk.main(str(tmp_path))
