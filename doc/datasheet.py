@@ -44,7 +44,10 @@ PRINTED = [
     ("background.background_shot_na", "Shot noise of 100 uA of background over the channel's noise bandwidth", "nA"),
     ("light_step.light_step_shift_10us_ps", "stop1 shift of a 2 uA echo 10 us after 100 uA of background is switched on or off", "ps"),
     ("startup.ready_us", "Time from the release of the bias until the stops and the hold stay at rest", "us"),
+    ("walk.residual_walk_rise_ps", "Residual walk after the Walk_vs_Risetime table, check amplitudes with a stop2", "ps"),
     ("model_walk.residual_temp_ps", "Residual walk at -40 and 85 C with the 27 C table, 116 amplitudes, make model-walk", "ps"),
+    ("model_walk.residual_temp_rise_ps", "Residual walk at -40 and 85 C with the 27 C Walk_vs_Risetime table, amplitudes with a stop2, make model-walk", "ps"),
+    ("model_walk.residual_temp_combined_ps", "Residual walk at -40 and 85 C with the 27 C tables in the combined mode, 116 amplitudes, make model-walk", "ps"),
     ("model_walk.transfer_plus9_ps", "Residual walk, table of a channel without offset applied to one with +9 mV low comparator offset, 27 C", "ps"),
     ("model_walk.transfer_minus9_ps", "Residual walk, table of a channel without offset applied to one with -9 mV low comparator offset, 27 C", "ps"),
 ]
@@ -67,6 +70,7 @@ PARAMETERS = {
     "width_table": "Table amplitudes with one stop1 and one stop3, of 13",
     "width_rising": "Rising width steps between table amplitudes, of 12",
     "residual_walk": "Residual walk after the table, 12 check amplitudes",
+    "residual_walk_combined": "Residual walk in the combined mode, 12 check amplitudes",
     "function_typical": "Correct echo windows, of 7, typical corner",
     "function": "Correct echo windows, of 7",
     "power": "Idle power",
@@ -97,7 +101,8 @@ GROUPS = [
     ("Thresholds and comparators", ["threshold_low", "threshold_high", "dac_codes", "offset_low", "offset_high",
                                     "comparator_offset", "dac_dnl", "weak_echo", "weak_echo_low_supply",
                                     "weak_echo_crossing"]),
-    ("Timing and walk", ["width_table", "width_rising", "residual_walk", "walk.walk_range_ps", "function_typical",
+    ("Timing and walk", ["width_table", "width_rising", "residual_walk", "walk.residual_walk_rise_ps",
+                         "residual_walk_combined", "walk.walk_range_ps", "function_typical",
                          "function", "echo.recovery_shift_ps"]),
     ("Echo environment", ["pair_detect", "pair_walk", "echo_pair.pair_walk_50_ps", "echo_pair.pair_outside_table",
                           "ground_bump", "ground_bump_pair", "ground_bump_mismatch", "bump.bump_clean_mv",
@@ -107,7 +112,8 @@ GROUPS = [
     ("Supply and bias", ["power", "bias_startup", "bias_startup_off", "hold_armed", "channel_ready",
                          "startup.ready_us"]),
     ("Model", ["model_stop1", "model_transimpedance", "model_tia_transimpedance", "residual_walk_temperature",
-               "model_walk.residual_temp_ps", "model_walk.transfer_plus9_ps", "model_walk.transfer_minus9_ps"]),
+               "model_walk.residual_temp_ps", "model_walk.residual_temp_rise_ps", "model_walk.residual_temp_combined_ps",
+               "model_walk.transfer_plus9_ps", "model_walk.transfer_minus9_ps"]),
 ]
 
 NOT_MEASURED = "not measured"
@@ -451,13 +457,25 @@ def render(channel, core, crossings, model_walk):
         "## Timing interface and walk compensation",
         "",
         "For every echo the TDC records the rising edges of stop1, stop2 and stop3. stop1 and stop3 come from the "
-        "low comparator at Vth_L, and stop2 from the high comparator at Vth_U. The width, stop3 minus stop1, rises "
-        "strictly with echo amplitude and selects the stop1 correction from the Walk_vs_Width table. The table "
-        "holds 13 pairs of width and stop1 delay, measured at the calibration amplitudes 2 uA x 5000^(k/12) for "
-        "k = 0 to 12, and the correction is interpolated between them with a monotone piecewise cubic. The "
-        "corrected arrival time is stop1 minus the interpolated delay. Widths outside the table lie outside the "
-        "calibrated range. The rise, stop2 minus stop1, exists only for echoes that cross Vth_U and gives a second "
-        "amplitude measure for larger echoes.",
+        "low comparator at Vth_L, and stop2 from the high comparator at Vth_U. Two tables, both built from the "
+        "calibration amplitudes 2 uA x 5000^(k/12) for k = 0 to 12, map a measured echo to its stop1 delay, and the "
+        "corrected arrival time is stop1 minus that delay. Each table is interpolated with a monotone piecewise "
+        "cubic and never extrapolated.",
+        "",
+        "| Mode | Measure | Table | Used for |",
+        "|---|---|---|---|",
+        "| width | stop3 minus stop1 | Walk_vs_Width, 13 entries | every echo |",
+        "| rise-time | stop2 minus stop1 | Walk_vs_Risetime, the entries with one stop2 | echoes with one stop2 |",
+        "| combined | rise where the rise-time table applies, width otherwise | both | every echo |",
+        "",
+        "The width rises strictly with amplitude over the whole range. Above about 1 mA most of it is the channel's "
+        "recovery from overload, which drifts with temperature, so a 0.1 ns change of width there moves the "
+        "correction by about 20 ps. The rise exists only for echoes that cross Vth_U and comes from the leading "
+        "edge, which stays in the linear range. In the combined mode the TDC takes the rise-time table for an echo "
+        "with exactly one stop2 whose rise is no longer than the table's longest (a rise shorter than its shortest "
+        "takes that entry), and the width table for every other echo. The width mode is the one the residual walk "
+        "row binds. The combined mode is meant for a TDC that records all three stops and ranges over temperature "
+        "with a table built at one temperature.",
         "",
         "Each channel needs its own table, built at its own corner. Delays below are from the echo's half-rise "
         "point to stop1.",

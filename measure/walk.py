@@ -147,9 +147,13 @@ def at_typical():
 def checks_run():
     """True where the deck ran its check echoes: at the typical corner, or wherever allchecks=1."""
     flag = os.environ.get("SIGNOFF_ALLCHECKS", "0")
-    if flag not in ("0", "1"):
+    try:
+        value = float(flag)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
         raise MeasureError(f"allchecks is {flag!r}, not 0 or 1")
-    return at_typical() or flag == "1"
+    return at_typical() or value == 1.0
 
 
 def run_timings(folder, vdd, checks=True):

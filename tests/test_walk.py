@@ -237,16 +237,18 @@ def test_rise_table_that_does_not_fall_stops_the_rise_modes(tmp_path):
         walk.rise_table(table)
 
 
-def test_allchecks_runs_the_checks_at_another_temperature(tmp_path, capsys, monkeypatch):
+@pytest.mark.parametrize("flag", ["1", "1.0"])
+def test_allchecks_runs_the_checks_at_another_temperature(tmp_path, capsys, monkeypatch, flag):
     make_rise_run(tmp_path, delay_offsets={2: 7e-12})
-    monkeypatch.setenv("SIGNOFF_ALLCHECKS", "1")
+    monkeypatch.setenv("SIGNOFF_ALLCHECKS", flag)
     found = figures(capsys, tmp_path, monkeypatch, "1.2", "85")
     assert found["residual_walk_ps"] == pytest.approx(7.0, abs=0.05)
 
 
-def test_garbled_allchecks_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("flag", ["yes", "2", ""])
+def test_garbled_allchecks_fails(tmp_path, monkeypatch, flag):
     make_rise_run(tmp_path)
-    monkeypatch.setenv("SIGNOFF_ALLCHECKS", "yes")
+    monkeypatch.setenv("SIGNOFF_ALLCHECKS", flag)
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
     with pytest.raises(MeasureError):
