@@ -801,3 +801,77 @@ Held operating point at ss_cold fails with the boosted loop
    gate now lets the held operating point converge: the core starts in 0.0135 us at ss_cold, while the
    dark echo 2 us after the release comes 701 ps early and the echo under light gives no stop
    (``startup``, ss_cold).
+
+Overload width over temperature
+-------------------------------
+
+Figures in this section are from tt transistors at 1.2 V with the drawn core extracted. The stage
+figures come from channel transients of one 10 mA and one 400 uA echo of the ``walk`` shape at
+-40, 27 and 85 C, and the residuals from ``walk`` runs at each temperature with ``allchecks=1``, the
+27 C width table applied to the other two.
+
+Overload width followed the TIA's rest point
+   With the 27 C Walk_vs_Width table the channel left -176.9 ps at -40 C (10 mA) and 214.1 ps at
+   85 C (410 uA), and the width of a 10 mA echo read 12.68, 14.61 and 16.79 ns at -40, 27 and 85 C
+   (400 uA: 11.45, 12.90 and 14.50 ns). The stop3 edge of each echo was traced back through the
+   chain, each stage taken at the time its own output is back near rest. The change of width against
+   27 C splits as follows (ns):
+
+   ===================================================== ======= ======= ======= =======
+   stage                                                 10 mA   10 mA   400 uA  400 uA
+                                                         -40 C   85 C    -40 C   85 C
+   ===================================================== ======= ======= ======= =======
+   TIA input back within 50 mV of its rest               -1.36   +1.31   -0.93   +0.77
+   TIA output from there to within 5 mV of its rest      -0.50   +0.81   -0.46   +0.78
+   post-amp, hold and threshold network                  0.00    -0.01   0.00    -0.01
+   low comparator, input crossing to stop3               -0.02   +0.07   -0.02   +0.06
+   stop1                                                 -0.04   +0.01   -0.03   0.00
+   width                                                 -1.93   +2.18   -1.45   +1.60
+   ===================================================== ======= ======= ======= =======
+
+   The post-amp comes out of saturation once the TIA output is within a few millivolts of rest, and
+   the hold's gates close at the fall of stop2, 0.3 to 0.8 ns before stop3, so that group takes the
+   same 0.44 ns at every temperature. The drift is the TIA's recovery. After a 10 mA echo the clamp
+   lets go of the input (20 uA) at 0.684, 0.695 and 0.700 V, while the input's rest point, the V_GS
+   of the input device, is 0.505, 0.476 and 0.449 V. R_F then drains 0.179, 0.219 and 0.251 V of
+   excess from the input node into the clipped output, at a rate that falls with the rest point
+   too. The old gate replica held the clamp's own onset steady, but its 40 kOhm offset carried a
+   mirror current that rises with temperature, so the offset above the rest point grew by 110 mV
+   from -40 to 85 C. At 400 uA the clamp barely conducts, and the input's excursion and the slower
+   discharge at 85 C set the stretch and move its onset.
+
+Clamp gate from an ideal source
+   With the gate held at 0.435 V at -40 C and 0.327 V at 85 C (0.381 V at 27 C, where the
+   channel is unchanged) the 10 mA width read 14.87 and 13.32 ns, so a gate that falls with
+   temperature holds the width, and this slope overshoots at 85 C by 1.3 ns. At 400 uA the -40 C
+   width moved only from 11.45 to 12.56 ns, because the clamp there barely conducts.
+
+Gate diode drawn as eight fingers
+   The gate is now a diode-connected NMOS in weak inversion on the 5 uA mirror with an rppd under
+   its source. On single-finger devices 48 um with 19 kOhm gave 0.404, 0.382 and 0.362 V and 10 mA
+   widths within +0.09 and -0.05 ns of 27 C (transients). Written as eight fingers, the same width
+   stood 41 mV higher (0.445, 0.423, 0.404 V) because of the narrower fingers, and ``walk`` gave
+   15.45 ns at -40 C and 15.64 ns at 85 C at 10 mA, 0.8 and 1.0 ns above the old 27 C curve, with
+   the input peak at 10 mA at 1.271 V at ss_cold (``clamp``). That run at 27 C was stopped, and the
+   diode is 160 um in eight fingers with 23 kOhm.
+
+Overload width after the new gate
+   The gate reads 0.406, 0.383 and 0.363 V. The 10 mA width is 14.73, 14.61 and 14.59 ns at -40,
+   27 and 85 C (410 uA: 12.66, 13.01 and 13.15 ns), and the 27 C table is the same as before within
+   15 ps of width and 0.1 ps of delay. With the 27 C width table the residual is 65.4 ps at -40 C
+   (1.7 mA) against -176.9 ps, and from 287 uA up at 85 C it is within 22.8 ps against 214.1 ps.
+   The worst at 85 C is now 150.8 ps at 16.8 uA (156.7 ps before), where weak echoes come late and
+   wide, which the clamp does not reach. At -40 C the echoes from 0.6 to 10 mA are 0.12 to 0.17 ns
+   wider than at 27 C and their stop1 comes 33 to 40 ps later. The rise-time and combined modes are
+   unchanged: -77.4 ps at -40 C (10 mA) and 115.4 ps at 85 C (2 uA).
+
+   The clamp no longer follows the PMOS corner, because the old replica's PMOS is gone. At rest the
+   clamp carries 2.4 uA at ff_hot (0.08 uA before) and 0.1 nA at ss_cold, and the input peak at
+   10 mA is 1.231 V at ss_cold (1.043 V before) and 0.956 V at ff_hot (1.125 V before). At ff_hot the
+   rest current costs 0.4 kOhm of transimpedance and 5.3 nA of noise (114.0 against 108.7 nA). A
+   gate that falls with temperature and also follows the PMOS corner would win back that margin.
+
+   The echo environment's rows hold with the new gate. ``echo_pair`` gives 10 of 10 pairs and 17.2 ps
+   from 100 ns at tt and 20.6 ps at ff_hot (17.1 and 45.3 ps before), and 77.1 and 170.1 ps from
+   50 ns. ``background`` at ff_hot gives 4 of 4 windows and a 13.1 ps shift (14.2 ps before), and
+   ``light_step`` at ff_hot 4 of 4 echoes and -12.6 ps 50 us after a light edge (-14.1 ps before).
