@@ -873,5 +873,7 @@ Overload width after the new gate
 
    The echo environment's rows hold with the new gate. ``echo_pair`` gives 10 of 10 pairs and 17.2 ps
    from 100 ns at tt and 20.6 ps at ff_hot (17.1 and 45.3 ps before), and 77.1 and 170.1 ps from
-   50 ns. ``background`` at ff_hot gives 4 of 4 windows and a 13.1 ps shift (14.2 ps before), and
+   50 ns. At ss_hot it gives 41.0 ps (40.9 ps before), and at ss_cold 44.8 ps against 30.9 ps,
+   where the clamp's gate stands at 0.447 V against 0.259 V and the 10 mA echo drives the input
+   higher. ``background`` at ff_hot gives 4 of 4 windows and a 13.1 ps shift (14.2 ps before), and
    ``light_step`` at ff_hot 4 of 4 echoes and -12.6 ps 50 us after a light edge (-14.1 ps before).
