@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(stop1) v(stop2) v(stop3)
-tran 0.2n 110.1u 0 5n
+tran 0.2n 110.1u 0 10n
 wrdata light_step.txt v(stop1) v(stop2) v(stop3)
 .endc
 .end
