@@ -1,6 +1,6 @@
 CORNER ?= tt
 CONFIG := signoff/tokstop.toml
-BENCHES := ac noise clamp walk offset power startup echo weak_echo echo_pair bump bump_pair background light_step model model_tia
+BENCHES := ac noise clamp walk offset power startup ready echo weak_echo echo_pair bump bump_pair background light_step model model_tia
 DRAWN := comparator threshold_dac
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -43,7 +43,7 @@ test:
 
 # crossed corners, once outside ci (make -j7 crossings): each block's bench, the short channel benches and background
 CROSSINGS := ss_cold_hv ff_hot_lv ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot sf_cold sf_hot fs_cold fs_hot
-CROSSING_BENCHES := tia_block postamp_block bias_block comparator_block ac clamp startup background
+CROSSING_BENCHES := tia_block postamp_block bias_block comparator_block ac clamp startup ready background
 
 crossings: $(addprefix crossings-,$(CROSSING_BENCHES))
 

@@ -6,20 +6,22 @@ import numpy as np
 from measure.walk import ECHO_START, echo_timing
 from measure.waves import MeasureError, read_waves, rising_edges, run_post, supply_volts
 
-# release at t = 0 and a 2 uA echo, as in benches/startup.sp
+# release at t = 0 in benches/startup.sp, and a 2 uA echo 2 us later in benches/ready.sp
 ECHO_AT = 2e-6
 RUN_AFTER_ECHO = 40e-9
 DARK_RUN = 12e-6
 STOP1_MATCH = 20e-12
 
+ARM_COLUMNS = ("time", "v(xdut.arm)")
 COLUMNS = ("time", "v(stop1)", "v(stop2)", "v(stop3)", "v(xdut.track)", "v(xdut.hold)", "v(xdut.arm)")
 REST_HIGH = {"v(stop1)": False, "v(stop2)": False, "v(stop3)": True, "v(xdut.track)": True, "v(xdut.hold)": False}
-CASES = (("dark", "startup_dark.txt", DARK_RUN, "steady_dark.txt"),
-         ("light", "startup_light.txt", ECHO_AT + RUN_AFTER_ECHO, "steady_light.txt"))
+# case, release, steady run, and the ready time printed for a case not at rest when the echo arrives
+CASES = (("dark", "release_dark.txt", "steady_dark.txt", DARK_RUN),
+         ("light", "release_light.txt", "steady_light.txt", ECHO_AT + RUN_AFTER_ECHO))
 
 
-def read_run(path, end):
-    waves = read_waves(path, COLUMNS)
+def read_run(path, end, columns=COLUMNS):
+    waves = read_waves(path, columns)
     if waves["time"][-1] < end - 1e-12:
         raise MeasureError(f"{path}: the run ends at {waves['time'][-1] * 1e6:.3f} us, before {end * 1e6:.3f} us")
     return waves
@@ -81,19 +83,28 @@ def judge(released, steady, vdd):
 
 def main(folder):
     vdd = supply_volts()
-    runs = {}
-    for case, released, end, steady in CASES:
-        runs[case] = (read_run(os.path.join(folder, released), end),
-                      read_run(os.path.join(folder, steady), ECHO_AT + RUN_AFTER_ECHO))
+    armed = arm_time(read_run(os.path.join(folder, "startup_dark.txt"), DARK_RUN, ARM_COLUMNS), vdd)
+    if armed is None:
+        print("the hold was armed at the release or never is", file=sys.stderr)
+        armed = DARK_RUN
+    print(f"arm_us = {armed * 1e6:.4f}")
+    return 0
+
+
+def ready_cases(folder):
+    vdd = supply_volts()
+    end = ECHO_AT + RUN_AFTER_ECHO
+    runs = {case: (read_run(os.path.join(folder, released), end), read_run(os.path.join(folder, steady), end))
+            for case, released, steady, _ in CASES}
 
     passed = 0
     readiness = []
-    for case, _, end, _ in CASES:
+    for case, _, _, unready in CASES:
         ready, shift, good = judge(*runs[case], vdd)
         passed += good
         if ready is None:
             print(f"{case}: stops or hold not at rest when the echo arrives", file=sys.stderr)
-            ready = end
+            ready = unready
         if shift is None:
             print(f"{case}: no stop1 shift, the echo lacks one stop1 and one stop3 after the release or in the steady run",
                   file=sys.stderr)
@@ -103,14 +114,11 @@ def main(folder):
         readiness.append(ready)
     print(f"ready_us = {max(readiness) * 1e6:.4f}")
     print(f"channel_ready = {passed}")
-
-    armed = arm_time(runs["dark"][0], vdd)
-    if armed is None:
-        print("the hold was armed at the release or never is", file=sys.stderr)
-        armed = DARK_RUN
-    print(f"arm_us = {armed * 1e6:.4f}")
     return 0
 
 
 if __name__ == "__main__":
-    run_post(main, "startup")
+    if sys.argv[1:] == ["ready"]:
+        run_post(ready_cases, "ready")
+    else:
+        run_post(main, "startup")

@@ -109,7 +109,7 @@ A lidar pixel sees a strong return (cover glass, a near object, fog) before the 
 
 **Light steps.** The `light_step` bench switches 100 uA of background on and, 60 us later, off (each edge 10 ns), with 2 uA echoes 10 us and 50 us after each edge and one in the dark before the light. Its rows ask for all four echoes ranged and for the two 50 us echoes within 20 ps of the dark one, at every corner.
 
-**Power-up.** At power-up the high comparator trips before the thresholds build, and the hold used to open every coupling within 30 ns of the bias starting and stay so until its 0.4 us timer ran out. The bias block now drives `arm`, which a quarter of a DAC reference unit raises about 1 us after the core starts, once the high threshold is over 90% built; the hold cannot open a coupling before. The `startup` bench holds the bias core off with the supply up, releases it, and ranges a 2 uA echo 2 us later, in the dark and under 100 uA of background present from before the release, against the same echo from the operating point.
+**Power-up.** At power-up the high comparator trips before the thresholds build, and the hold used to open every coupling within 30 ns of the bias starting and stay so until its 0.4 us timer ran out. The bias block now drives `arm`, which a quarter of a DAC reference unit raises about 1 us after the core starts, once the high threshold is over 90% built; the hold cannot open a coupling before. The `startup` bench holds the bias core off with the supply up and releases it in the dark, which gives the start-up time, the start-up branch's share at the end and the time at which `arm` rises. The `ready` bench releases the core the same way and ranges a 2 uA echo 2 us later, in the dark and under 100 uA of background present from before the release, against the same echo from the operating point.
 
 ## Model
 
@@ -177,7 +177,7 @@ Build the drawn core, run the measurement tests and then `signoff run` whole on 
 
     make check
 
-`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `echo`, `weak_echo`, `echo_pair`, `bump`, `bump_pair`, `background`, `light_step`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 22 minutes on 8 cores). `make -j7 crossings` runs each block's bench and the `ac`, `clamp`, `startup` and `background` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
+`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `ready`, `echo`, `weak_echo`, `echo_pair`, `bump`, `bump_pair`, `background`, `light_step`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 22 minutes on 8 cores). `make -j7 crossings` runs each block's bench and the `ac`, `clamp`, `startup`, `ready` and `background` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
 
 `make datasheet` writes `doc/datasheet.md` and its plots (`doc/zt.png`, `noise.png`, `offset.png`, `residual_temp.png` and `walk_tt.png`) from the outputs of `signoff run` on the three configurations in `build/signoff/` and of `make model-walk`. Where one of them is missing it first builds the drawn core and makes that run, which takes about 30 minutes on 8 cores for `signoff/tokstop.toml`.
 
