@@ -40,9 +40,9 @@ let pg_op = v(xdut.xbias.pg)
 set ng_working = $&ng_op
 set pg_working = $&pg_op
 
-* release in the dark, the first 2.04 us of the startup bench's run at its 50 ns bound
+* release in the dark, 12 us as in the startup bench, so that a stop up to 10 us after the echo fails the case
 save v(stop1) v(stop2) v(stop3) v(xdut.track) v(xdut.hold) v(xdut.arm)
-tran 1n 2.04u 0 50n
+tran 1n 12u 0 50n
 wrdata release_dark.txt v(stop1) v(stop2) v(stop3) v(xdut.track) v(xdut.hold) v(xdut.arm)
 destroy all
 

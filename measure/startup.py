@@ -15,9 +15,8 @@ STOP1_MATCH = 20e-12
 ARM_COLUMNS = ("time", "v(xdut.arm)")
 COLUMNS = ("time", "v(stop1)", "v(stop2)", "v(stop3)", "v(xdut.track)", "v(xdut.hold)", "v(xdut.arm)")
 REST_HIGH = {"v(stop1)": False, "v(stop2)": False, "v(stop3)": True, "v(xdut.track)": True, "v(xdut.hold)": False}
-# case, release, steady run, and the ready time printed for a case not at rest when the echo arrives
-CASES = (("dark", "release_dark.txt", "steady_dark.txt", DARK_RUN),
-         ("light", "release_light.txt", "steady_light.txt", ECHO_AT + RUN_AFTER_ECHO))
+CASES = (("dark", "release_dark.txt", DARK_RUN, "steady_dark.txt"),
+         ("light", "release_light.txt", ECHO_AT + RUN_AFTER_ECHO, "steady_light.txt"))
 
 
 def read_run(path, end, columns=COLUMNS):
@@ -93,18 +92,19 @@ def main(folder):
 
 def ready_cases(folder):
     vdd = supply_volts()
-    end = ECHO_AT + RUN_AFTER_ECHO
-    runs = {case: (read_run(os.path.join(folder, released), end), read_run(os.path.join(folder, steady), end))
-            for case, released, steady, _ in CASES}
+    runs = {}
+    for case, released, end, steady in CASES:
+        runs[case] = (read_run(os.path.join(folder, released), end),
+                      read_run(os.path.join(folder, steady), ECHO_AT + RUN_AFTER_ECHO))
 
     passed = 0
     readiness = []
-    for case, _, _, unready in CASES:
+    for case, _, end, _ in CASES:
         ready, shift, good = judge(*runs[case], vdd)
         passed += good
         if ready is None:
             print(f"{case}: stops or hold not at rest when the echo arrives", file=sys.stderr)
-            ready = unready
+            ready = end
         if shift is None:
             print(f"{case}: no stop1 shift, the echo lacks one stop1 and one stop3 after the release or in the steady run",
                   file=sys.stderr)

@@ -52,11 +52,11 @@ def write_arm(path, arm=(0.8e-6,), arm_high=False, end=startup.DARK_RUN):
 
 def write_case(folder, case, shift=0.0, ready=0.3e-6, steady=True, **changes):
     """A released run of the ready bench that rests from ready on and ranges its echo, and its steady run."""
-    released, steady_name = {name: (released, steady) for name, released, steady, _ in startup.CASES}[case]
+    released, end, steady_name = {name: (released, end, steady) for name, released, end, steady in startup.CASES}[case]
     run = {"stop1": [ready - 0.1e-6, ready] + echo(shift), "stop3": [ready - 0.1e-6, ready] + echo(shift),
            "arm": [0.8e-6]}
     run.update(changes)
-    write_run(folder / released, RUN_END, **run)
+    write_run(folder / released, end, **run)
     if steady:
         write_run(folder / steady_name, RUN_END, stop1=echo(), stop3=echo(), released=False)
 
@@ -109,8 +109,9 @@ def test_missed_echo_under_background(tmp_path, capsys, monkeypatch):
     assert "ready_shift_light_ps" not in found
 
 
-def test_second_stop1_after_the_echo_in_the_dark_run(tmp_path, capsys, monkeypatch):
-    write_case(tmp_path, "dark", stop1=[0.2e-6, 0.3e-6] + echo() + [2.02e-6, 2.022e-6])
+@pytest.mark.parametrize("late", [2.02e-6, 6e-6])
+def test_second_stop1_after_the_echo_in_the_dark_run(tmp_path, capsys, monkeypatch, late):
+    write_case(tmp_path, "dark", stop1=[0.2e-6, 0.3e-6] + echo() + [late, late + 2e-9])
     write_case(tmp_path, "light")
     found = figures(tmp_path, capsys, monkeypatch)
     assert found["channel_ready"] == 1
@@ -156,11 +157,12 @@ def test_steady_run_without_its_echo_fails_the_case(tmp_path, capsys, monkeypatc
     assert "ready_shift_light_ps" not in found
 
 
-@pytest.mark.parametrize("name", ["release_dark.txt", "release_light.txt", "steady_dark.txt", "steady_light.txt"])
-def test_short_ready_run_fails(tmp_path, monkeypatch, name):
+@pytest.mark.parametrize("name, end", [("release_dark.txt", RUN_END), ("release_light.txt", 2.003e-6),
+                                       ("steady_dark.txt", 2.003e-6), ("steady_light.txt", 2.003e-6)])
+def test_short_ready_run_fails(tmp_path, monkeypatch, name, end):
     write_case(tmp_path, "dark")
     write_case(tmp_path, "light")
-    write_run(tmp_path / name, 2.003e-6, released=name.startswith("release"))
+    write_run(tmp_path / name, end, stop1=echo(), stop3=echo(), released=name.startswith("release"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError):
         startup.ready_cases(str(tmp_path))
