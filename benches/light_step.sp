@@ -15,8 +15,8 @@ iph 0 pd pwl(0 0
 + 110u 0 110.0015u 2u 110.003u 2u 110.0045u 0)
 
 * breakpoints every 100 ps through each echo, as in the echo pair bench; between echoes the step
-* may grow to 10 ns, since the loop moves over microseconds; with 20 ns ss_cold stopped with timestep
-* too small where the boost started
+* may grow to 20 ns, since the loop moves over microseconds; before the loop's detector nodes had
+* their 25 fF, 20 ns stopped ss_cold with timestep too small where the boost started
 vgrid_dark grid_dark 0 pulse(0 0 2u 0.1n 0.1n 0.1n 0.4n 20)
 vgrid_on_10 grid_on_10 0 pulse(0 0 15u 0.1n 0.1n 0.1n 0.4n 20)
 vgrid_on_50 grid_on_50 0 pulse(0 0 55u 0.1n 0.1n 0.1n 0.4n 20)
@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(stop1) v(stop2) v(stop3)
-tran 0.2n 110.1u 0 10n
+tran 0.2n 110.1u 0 20n
 wrdata light_step.txt v(stop1) v(stop2) v(stop3)
 .endc
 .end

@@ -196,4 +196,4 @@ The channel holds no clocked logic: the DAC codes are static pins and the hold i
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`), the drawn core (`core.toml`) and the crossed corners that bind a row (`crossings.toml`), the blocks they share (`parts/cells.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-21 at commit 2f4707e, whose figures the tables above give, took 1,889 s of wall time on 8 cores (under the plan's 35 minutes), and its simulations used 12,119 s of CPU time (user and system), past the plan's 10,000 s, so `signoff/pending` lists the miss (`ci-budget`) with its shares and levers; a 2-core machine would need about 100 minutes for the simulations alone. The run before, at commit 0d20eaa, took 2,912 s and 14,896 s. The `dummy_to_vss` fault now runs the 0.6 us `bump_pair` bench (182 s against 1,999 s), and the echo, background and bump benches take coarse steps between breakpoint grids through each echo or bump, while the walk bench keeps its 10 ps bound at tt and takes 40 ps at the other corners, where its rows count stops and rising widths. The new `light_step` bench (about 1,430 s) and the larger `startup` bench with the `guard_inverted` fault (about 1,280 s) use most of what was saved.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-21 at commit 2f4707e, whose figures the tables above give, took 1,889 s of wall time on 8 cores (under the plan's 35 minutes), and its simulations used 12,119 s of CPU time (user and system), past the plan's 10,000 s, so `signoff/pending` lists the miss (`ci-budget`) with its shares and levers; a 2-core machine would need about 100 minutes for the simulations alone. The run before, at commit 0d20eaa, took 2,912 s and 14,896 s. The `dummy_to_vss` fault now runs the 0.6 us `bump_pair` bench (182 s against 1,999 s), and the echo, background and bump benches take coarse steps between breakpoint grids through each echo or bump, while the walk bench keeps its 10 ps bound at tt and takes 40 ps at the other corners, where its rows count stops and rising widths. The new `light_step` bench (about 1,430 s) and the larger `startup` bench with the `guard_inverted` fault (about 1,280 s) use most of what was saved. Since that run the `light_step` bench takes steps of up to 20 ns between its echoes, which cut its CPU time over the five corners from 1,584 s (5 ns) to 727 s, with every stop1 and width within 0.3 ps (10 ns gave 1,017 s and 0.2 ps). The echo after the release moved from `startup` to a bench of its own, `ready`, so the `startup_cut` and `guard_inverted` faults now rerun only the 12 us dark release: 367 to 189 s and 464 to 233 s over the five corners, against 459 s for the old `startup` bench and 214 s plus 505 s for `startup` and `ready` in a clean run. These figures are user and system time of each `signoff sim` run on this machine while other simulations shared it, not of a clean-clone run.
