@@ -801,3 +801,122 @@ Held operating point at ss_cold fails with the boosted loop
    gate now lets the held operating point converge: the core starts in 0.0135 us at ss_cold, while the
    dark echo 2 us after the release comes 701 ps early and the echo under light gives no stop
    (``startup``, ss_cold).
+
+Delay and rise over temperature
+-------------------------------
+
+Figures in this section are from the tt process at 1.2 V with the drawn core extracted. Walk figures
+are ``walk`` runs with ``allchecks=1`` at 27, -40 and 85 C, judged against the 27 C tables by
+``measure.walk_temperature``. The block shares come from channel transients of the four table echoes
+named below (2, 8.27, 34.2 uA and 10 mA), in which one block's devices run at -40 or 85 C through the
+kit's device temperature offset and every other block stays at 27 C. Probes marked "ideal" add an
+ideal current to a bias output in a scratch copy of the bias block, to learn which law a block needs.
+None of them is in the product.
+
+Weak echoes late at 85 C
+   With the 27 C tables the combined mode left 114.9 ps at 85 C (2 uA, width table) and -77.5 ps at
+   -40 C (10 mA, rise-time table), and the width mode 214.1 ps (85 C, 410 uA) and -176.9 ps
+   (-40 C, 10 mA). The 2 uA echo at 85 C came 114.9 ps late and 93 ps narrower. A width below the
+   table's first entry takes that entry, so none of the delay was taken back. The shares of the stop1
+   shift (ps, stop1/rise) were:
+
+   ========  ==========  ============  ===========  ===========
+   block     2 uA        8.27 uA       34.2 uA      10 mA
+   ========  ==========  ============  ===========  ===========
+   85 C
+   bias      -190.8      -103.4/-200.8  -71.1/-45.4  -36.5/-23.9
+   tia       75.2        40.7/79.9     25.3/22.9    4.5/0.2
+   postamp   188.3       68.3/550.3    36.8/55.0    6.2/5.6
+   dac       20.0        8.4/27.5      4.7/6.9      1.5/6.4
+   comparator 42.9       33.6/17.2     26.6/6.3     16.3/18.3
+   rest      -0.7        -0.7/27.1     -0.6/8.1     -0.2/2.7
+   channel   114.9       46.0/289.4    21.8/49.5    -7.4/1.5
+   -40 C
+   bias      349.2       168.2/836.3   112.8/103.7  59.2/60.6
+   tia       -54.2       -31.0/-49.9   -19.4/-16.1  -3.1/0.1
+   postamp   -152.7      -60.6/-226.7  -32.2/-43.1  -4.2/-3.2
+   dac       -18.7       -7.9/-26.5    -4.3/-6.8    -1.3/-5.6
+   comparator -41.1      -29.2/-18.8   -22.3/-7.4   -12.2/-19.2
+   rest      1.2         1.2/-24.5     1.1/-8.6     0.4/-3.1
+   channel   28.0        29.8/2.3      30.8/10.8    39.3/26.0
+   ========  ==========  ============  ===========  ===========
+
+   "Rest" is the ambient loop, the hold and the TDC inverters. The shares do not add up, because the
+   bias sets the current of every other block. The core is a beta multiplier near weak inversion, so its
+   current is close to PTAT (15.3, 19.8 and 24.0 uA at -40, 27 and 85 C). That holds the
+   transconductance of a device in weak inversion but not of the post-amp and comparator pairs or the
+   TIA's input device, which run in moderate to strong inversion, where mobility falls faster than the
+   current rises. At 85 C the channel's midband gain at 2 uA fell 7% (124.3 to 115.6 mV at the low
+   comparator input), which alone moved the 2 uA stop1 by about 64 ps, and two pure delays, which no
+   table takes back, added the rest: the TIA's output crossed 19 ps later (bandwidth 337 to 298 MHz in
+   ``tia_block``, loop gain 33.0 to 31.6 dB) and the low comparator's own delay at 2 uA grew by 38 ps
+   (preamplifier 4, first limiter 5, third stage 23, each driver inverter 3 ps). The thresholds held (Vth_L 56.3, 55.9 and 56.3 mV at -40, 27 and
+   85 C in these runs) and the DAC's share is its coupling's, not its reference's.
+
+Rise at 10 mA long at -40 C
+   At 10 mA the rise from stop1 to stop2 read 294.6 ps at -40 C against 268.6 ps at 27 C, and the
+   rise-time table is flat there (5.6 ps of delay per ps of rise between 4.9 and 10 mA), so 26 ps of
+   rise left -77.5 ps. Only the bias moved it (60.6 ps of rise alone). Its PTAT current lowers the
+   post-amp's tail current and with it the clipped output swing I x R_L2, 736 mV against 851 mV at 27 C,
+   and the high comparator input reaches 400 mV 56 ps later on the same edge. With the post-amp alone
+   given its 27 C current at -40 C (ideal) the rise read 235.9 ps and the residual +18.5 ps, while the
+   comparators alone at their 27 C current made it -142.1 ps, because stop1 then comes earlier.
+
+Attempts at the cause
+   Each line is one probe or circuit, judged by the four echoes above (ps, residual against the 27 C
+   width table, or rise-time table where given):
+
+   * TIA cascode gate resistor 17.1 to 14.07 um at 85 C, so the cascode keeps its 27 C margin: 2 uA
+     124.9 and 8.27 uA 118.1 against 114.9 and 106.3. The cascode is only 39 mV from triode at 85 C
+     (118 mV at 27 C), but the lower gate pushes the input device into triode in its place.
+   * TIA cascode 140 um with its replica widened alike: the 2 uA stop1 moved 104 ps from 27 to 85 C
+     against 115 ps, and the TIA was 26 ps slower at 27 C from the drain capacitance. Not kept.
+   * TIA current 15% over the core's at 85 C (ideal): 2 uA 103.8, 8.27 uA 112.2. The TIA's own share
+     is mostly its damping. The cascode's output conductance rises 47% at 85 C, and from the operating
+     point the amplifier's gain falls from about 47 to 39 while its output pole rises, so the phase
+     margin grows (67.1 to 71.5 deg) and the closed loop slows more than the crossover (217 to 200 MHz).
+   * TIA current held at its 27 C value at 85 C (ideal): 2 uA 151.0, worse.
+   * Comparator current 15% over the core's at 85 C (ideal): 2 uA 103.8, 8.27 uA 98.3.
+   * Post-amp current held at its 27 C value at 85 C (ideal): 2 uA 287.4. The post-amp's gain is what
+     the PTAT core barely holds.
+   * Post-amp current 10% and 20% over the core's at 85 C (ideal): 2 uA 59.8 and 59.7, the 2 uA echo
+     back inside the table; 10 mA rise-time residual -13.5 ps.
+   * Post-amp second stage alone held at its 27 C current (ideal): -40 C 2 uA 14.4, rise-time 21.4 to
+     27.7 ps from 8.27 uA to 10 mA, but 85 C 2 uA 203.2 ps.
+   * Both post-amp stages at their 27 C current at -40 C (ideal): rise-time residual 18.5 ps at 10 mA
+     but 51.9 and 49.4 ps at 8.27 and 34.2 uA, where the higher gain shortens the rise.
+   * Post-amp 15.6% and comparators 15.5% under the core's at -40 C, and 10% and 9.1% over it at 85 C
+     (ideal, a steeper law for the comparators): -40 C rise-time residual 62.4, 60.9 and 48.5 ps, 85 C
+     2 uA 52.3 ps. Not kept.
+
+   So the post-amp needs more current than the core gives at both ends, about 15% more at -40 C for
+   its swing and 10% more at 85 C for its gain, and neither a PTAT nor a constant law gives both.
+
+Post-amp current from two laws
+   The bias block now feeds the post-amp from three parts: 8 core units (PTAT), 10 units of a copy of
+   the DAC reference (about constant, about 11 uA), and 1.4 times the excess of a core copy over a
+   reference copy, which is zero at -40 C and 1 uA at 27 C. The post-amp's current reads 17.85, 20.40 and
+   27.50 uA at -40, 27 and 85 C, against 15.6, 20.1 and 24.4 uA from the core alone, so about 14% more
+   than the core gives when cold and 13% more when hot. Every other output of the bias block is as
+   before. The reference copy starts only once the DAC reference has built, so while it builds the
+   excess path can give the post-amp about twice its current (from the sizes, not simulated apart).
+
+   ========================================  ==========  ==========
+   walk over temperature (ps)                before      after
+   ========================================  ==========  ==========
+   27 C residual walk, width table           7.92        7.93
+   27 C residual, combined                   4.6         4.59
+   85 C width mode, largest                  214.1       204.0
+   85 C rise-time mode, largest              -29.1       58.0
+   85 C combined mode, largest               114.9       108.5
+   85 C combined, 2 uA                       114.9       59.8
+   85 C combined, 4.07 to 8.27 uA            77 to 106   80 to 109
+   ========================================  ==========  ==========
+
+   At 85 C the 2 uA echo is back inside the table and its residual halves, but the echoes from 2.85 to
+   8.27 uA, which have no stop2 or a rise longer than the table's, still leave 67 to 109 ps. Their
+   width grows at 85 C while their stop1 barely moves, from the TIA's slower loop and the comparator's
+   longer recovery (their shares at 8.27 uA above), which no bias law of the post-amp reaches. The
+   larger swing also shortens the rise of the clipped echoes at 85 C (265.8 ps at 2.4 mA against 279.1 ps
+   at 27 C), so the rise-time mode now leaves up to 58.0 ps between 1.2 and 3.4 mA, where the
+   table is flat. A smaller excess gain trades the 2 uA echo against those rises.
