@@ -820,26 +820,26 @@ Weak echoes late at 85 C
    table's first entry takes that entry, so none of the delay was taken back. The shares of the stop1
    shift (ps, stop1/rise) were:
 
-   ========  ==========  ============  ===========  ===========
-   block     2 uA        8.27 uA       34.2 uA      10 mA
-   ========  ==========  ============  ===========  ===========
+   ==========  ======  =============  ===========  ===========
+   block       2 uA    8.27 uA        34.2 uA      10 mA
+   ==========  ======  =============  ===========  ===========
    85 C
-   bias      -190.8      -103.4/-200.8  -71.1/-45.4  -36.5/-23.9
-   tia       75.2        40.7/79.9     25.3/22.9    4.5/0.2
-   postamp   188.3       68.3/550.3    36.8/55.0    6.2/5.6
-   dac       20.0        8.4/27.5      4.7/6.9      1.5/6.4
-   comparator 42.9       33.6/17.2     26.6/6.3     16.3/18.3
-   rest      -0.7        -0.7/27.1     -0.6/8.1     -0.2/2.7
-   channel   114.9       46.0/289.4    21.8/49.5    -7.4/1.5
+   bias        -190.8  -103.4/-200.8  -71.1/-45.4  -36.5/-23.9
+   tia         75.2    40.7/79.9      25.3/22.9    4.5/0.2
+   postamp     188.3   68.3/550.3     36.8/55.0    6.2/5.6
+   dac         20.0    8.4/27.5       4.7/6.9      1.5/6.4
+   comparator  42.9    33.6/17.2      26.6/6.3     16.3/18.3
+   rest        -0.7    -0.7/27.1      -0.6/8.1     -0.2/2.7
+   channel     114.9   46.0/289.4     21.8/49.5    -7.4/1.5
    -40 C
-   bias      349.2       168.2/836.3   112.8/103.7  59.2/60.6
-   tia       -54.2       -31.0/-49.9   -19.4/-16.1  -3.1/0.1
-   postamp   -152.7      -60.6/-226.7  -32.2/-43.1  -4.2/-3.2
-   dac       -18.7       -7.9/-26.5    -4.3/-6.8    -1.3/-5.6
-   comparator -41.1      -29.2/-18.8   -22.3/-7.4   -12.2/-19.2
-   rest      1.2         1.2/-24.5     1.1/-8.6     0.4/-3.1
-   channel   28.0        29.8/2.3      30.8/10.8    39.3/26.0
-   ========  ==========  ============  ===========  ===========
+   bias        349.2   168.2/836.3    112.8/103.7  59.2/60.6
+   tia         -54.2   -31.0/-49.9    -19.4/-16.1  -3.1/0.1
+   postamp     -152.7  -60.6/-226.7   -32.2/-43.1  -4.2/-3.2
+   dac         -18.7   -7.9/-26.5     -4.3/-6.8    -1.3/-5.6
+   comparator  -41.1   -29.2/-18.8    -22.3/-7.4   -12.2/-19.2
+   rest        1.2     1.2/-24.5      1.1/-8.6     0.4/-3.1
+   channel     28.0    29.8/2.3       30.8/10.8    39.3/26.0
+   ==========  ======  =============  ===========  ===========
 
    "Rest" is the ambient loop, the hold and the TDC inverters. The shares do not add up, because the
    bias sets the current of every other block. The core is a beta multiplier near weak inversion, so its
@@ -892,20 +892,25 @@ Attempts at the cause
    So the post-amp needs more current than the core gives at both ends, about 15% more at -40 C for
    its swing and 10% more at 85 C for its gain, and neither a PTAT nor a constant law gives both.
 
-Post-amp current from two laws
-   The bias block now feeds the post-amp from three parts: 8 core units (PTAT), 10 units of a copy of
-   the DAC reference (about constant, about 11 uA), and 1.4 times the excess of a core copy over a
-   reference copy, which is zero at -40 C and 1 uA at 27 C. The post-amp's current reads 17.85, 20.40 and
-   27.50 uA at -40, 27 and 85 C, against 15.6, 20.1 and 24.4 uA from the core alone, so about 14% more
-   than the core gives when cold and 13% more when hot. Every other output of the bias block is as
-   before. The reference copy starts only once the DAC reference has built, so while it builds the
-   excess path can give the post-amp about twice its current (from the sizes, not simulated apart).
+Overload width follows the TIA's current
+   The 10 mA width runs 12.68, 14.61 and 16.79 ns at -40, 27 and 85 C. With the TIA alone given its
+   27 C current (ideal) it read 13.63 ns at -40 C and 15.74 ns at 85 C, so about half of that spread
+   comes from the TIA's PTAT current. Nothing was changed for it here.
+
+Post-amp current from two laws, first cut
+   The first cut fed the post-amp from three parts: 8 core units (PTAT), 10 units of a copy of the DAC
+   reference (about constant, 11 uA), and 1.4 times the excess of a core copy over a reference copy,
+   which is zero at -40 C and 1 uA at 27 C. The post-amp's current read 17.85, 20.40 and 27.50 uA at
+   -40, 27 and 85 C, against 15.6, 20.1 and 24.4 uA from the core alone (14% and 13% more than the core
+   gives at the two ends).
 
    ========================================  ==========  ==========
-   walk over temperature (ps)                before      after
+   walk over temperature (ps)                before      first cut
    ========================================  ==========  ==========
    27 C residual walk, width table           7.92        7.93
    27 C residual, combined                   4.6         4.59
+   -40 C width mode, largest                 -176.9      -187.1
+   -40 C combined mode, largest              -77.5       59.4
    85 C width mode, largest                  214.1       204.0
    85 C rise-time mode, largest              -29.1       58.0
    85 C combined mode, largest               114.9       108.5
@@ -913,10 +918,59 @@ Post-amp current from two laws
    85 C combined, 4.07 to 8.27 uA            77 to 106   80 to 109
    ========================================  ==========  ==========
 
-   At 85 C the 2 uA echo is back inside the table and its residual halves, but the echoes from 2.85 to
-   8.27 uA, which have no stop2 or a rise longer than the table's, still leave 67 to 109 ps. Their
-   width grows at 85 C while their stop1 barely moves, from the TIA's slower loop and the comparator's
-   longer recovery (their shares at 8.27 uA above), which no bias law of the post-amp reaches. The
-   larger swing also shortens the rise of the clipped echoes at 85 C (265.8 ps at 2.4 mA against 279.1 ps
-   at 27 C), so the rise-time mode now leaves up to 58.0 ps between 1.2 and 3.4 mA, where the
-   table is flat. A smaller excess gain trades the 2 uA echo against those rises.
+   Both ends overshot in the rise-time table. At -40 C every echo with a stop2 now came 35 to 59 ps
+   late for its rise (59.4 ps at 3.4 mA, 28.7 ps at 10 mA), because the extra current raises the
+   post-amp's gain as well as its swing. At 85 C the larger swing shortened the rise of the clipped
+   echoes (265.8 ps at 2.4 mA against 279.1 ps at 27 C), where the table is flat, and left up to 58.0 ps
+   between 1.2 and 3.4 mA. The 2 uA echo at 85 C is back inside the table, but the echoes from 2.85 to
+   8.27 uA, which have no stop2 or a rise longer than the table's, still leave 67 to 109 ps. Their width
+   grows at 85 C while their stop1 barely moves, from the TIA's slower loop and the comparator's longer
+   recovery (their shares at 8.27 uA above), which no bias law of the post-amp reaches. The ``startup``
+   run at tt read ``channel_ready`` 0 of 2 against 1 of 2 before, the dark echo 2 us after the release
+   coming 20.4 ps early. The reference copy starts only once the DAC reference has built, and until then
+   the excess path gives the post-amp 1.4 times the core copy's 27 uA (from the sizes, not simulated
+   apart).
+
+Post-amp current from two laws
+   The post-amp now takes 14 core units (PTAT), 5 units of the reference copy (5.7 uA) and 0.7 times
+   the core copy's excess over the reference copy (0.65 uA at 27 C, 3.7 uA at 85 C). Its current reads
+   16.74, 20.42 and 26.40 uA at -40, 27 and 85 C, 7% over the core alone when cold and 8% when hot.
+   Every other output of the bias block is as before.
+
+   ========================================  ==========  ==========  ==========
+   walk over temperature (ps)                before      first cut   now
+   ========================================  ==========  ==========  ==========
+   27 C residual walk, width table           7.92        7.93        7.95
+   27 C residual, combined                   4.6         4.59        4.58
+   -40 C width mode, largest                 -176.9      -187.1      -181.6
+   -40 C combined mode, largest              -77.5       59.4        38.7
+   -40 C combined, 10 mA                     -77.5       28.7        -19.0
+   85 C width mode, largest                  214.1       204.0       207.8
+   85 C rise-time mode, largest              -29.1       58.0        33.0
+   85 C combined mode, largest               114.9       108.5       108.0
+   85 C combined, 2 uA                       114.9       59.8        65.5
+   ========================================  ==========  ==========  ==========
+
+   At -40 C the combined mode is within 50 ps at every echo (38.7 ps at 11.8 uA). At 85 C the
+   rise-time mode stays within 33.0 ps. The 2 uA echo leaves 65.5 ps, because it is 9 ps narrower than
+   the table's first entry and none of its delay is taken back, and the echoes from 2.85 to 8.27 uA
+   still leave 67 to 108 ps in the width table, as in the first cut. So the combined mode misses its
+   50 ps at 85 C, and the width mode its 100 ps at both ends. The width mode at -40 C is set by the
+   overload width of the largest echoes (12.68 against 14.61 ns at 10 mA), which this change does not
+   touch, and at 85 C by the onset of the overload stretch near 410 uA.
+
+   The locked rows after the change (drawn core extracted), against the clean-clone run before it:
+
+   =====================================  =============================  =============================
+   row, tt/ss_cold/ss_hot/ff_cold/ff_hot  before                         after
+   =====================================  =============================  =============================
+   transimpedance (kOhm)                  64.35/68.74/67.64/60.62/55.64  65.07/74.79/68.72/62.69/60.50
+   bandwidth (MHz)                        250.5/248.9/225.8/275.3/216.0  250.6/248.9/225.9/275.5/217.2
+   TIA phase margin (deg)                 73.1/69.7/74.2/71.8/79.7       73.1/69.6/74.2/71.7/79.6
+   noise (nA rms)                         106.0/90.5/104.8/103.5/108.7   106.0/90.2/104.7/103.4/108.9
+   input peak at 10 mA (V)                1.088/1.043/1.149/1.012/1.125  1.088/1.043/1.149/1.012/1.125
+   =====================================  =============================  =============================
+
+   At tt the power reads 9.69 mW (9.64 before), and ``echo`` gives 7 of 7 windows at tt, ss_cold and
+   ff_hot (shifts -0.3, -0.4 and -0.2 ps). The cold corners gain most transimpedance because the
+   post-amp's current no longer falls with the core's there.

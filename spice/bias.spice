@@ -63,8 +63,8 @@ xmcasd ib_tia_d vcas sinkd vss sg13_lv_nmos w=10u l=1u
 xmalc ib_alc ng vss vss sg13_lv_nmos w=1u l=1u
 
 * sourced currents
-* 8 ua ptat, the rest of the post-amp's 20 ua
-xmpa ib_pa pg vdd vdd sg13_lv_pmos w=2u l=2u m=8
+* 14 ua ptat, most of the post-amp's 20 ua
+xmpa ib_pa pg vdd vdd sg13_lv_pmos w=2u l=2u m=14
 * 20 ua
 xmcmpl ib_cmp_l pg vdd vdd sg13_lv_pmos w=2u l=2u m=20
 * 20 ua
@@ -91,9 +91,9 @@ xmrefl iref_l refe vdd vdd sg13_lv_pmos w=4u l=8u m=1
 xmrefh iref_h refe vdd vdd sg13_lv_pmos w=4u l=8u m=4
 
 * post-amp bias law
-* the ptat core alone leaves the post-amp short of swing when cold and of gain when hot, so about half
-* its current comes from a copy of the dac reference, and the core's excess over that copy is added
-* when hot
+* the ptat core alone leaves the post-amp short of swing when cold and of gain when hot, so over a quarter
+* of its current comes from a copy of the dac reference, and part of the core's excess over that copy
+* is added when hot
 * two reference units, 2 ua
 xmcfeed cdn refe vdd vdd sg13_lv_pmos w=4u l=8u m=2
 * long, 2 ua
@@ -102,15 +102,15 @@ xmcdn cdn cdn vss vss sg13_lv_nmos w=2u l=4u m=2
 xmcsink cp cdn vss vss sg13_lv_nmos w=2u l=4u m=10
 * core unit size, so its copies match the core's
 xmcp cp cp vdd vdd sg13_lv_pmos w=2u l=2u m=10
-* 11 ua from the reference, just over half of the post-amp's 20 ua
-xmpac ib_pa cp vdd vdd sg13_lv_pmos w=2u l=2u m=10
+* 5.7 ua from the reference
+xmpac ib_pa cp vdd vdd sg13_lv_pmos w=2u l=2u m=5
 * two core fingers, 27 ua at its high vds
 xmexcp rh ng vss vss sg13_lv_nmos w=10u l=1u m=2
 * 27 ua from the reference, equal to the core copy at 27 c
 xmexcc rh cp vdd vdd sg13_lv_pmos w=2u l=2u m=24
 * takes the core copy's excess, off while the reference is larger
-xmexcd rh rh vdd vdd sg13_lv_pmos w=2u l=2u m=5
-* 1.4 times the excess, 6.4 ua at 85 c
+xmexcd rh rh vdd vdd sg13_lv_pmos w=2u l=2u m=10
+* 0.7 times the excess, 3.7 ua at 85 c
 xmexco ib_pa rh vdd vdd sg13_lv_pmos w=2u l=2u m=7
 
 * common-mode references
