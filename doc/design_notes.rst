@@ -926,8 +926,8 @@ Post-amp current from two laws, first cut
    8.27 uA, which have no stop2 or a rise longer than the table's, still leave 67 to 109 ps. Their width
    grows at 85 C while their stop1 barely moves, from the TIA's slower loop and the comparator's longer
    recovery (their shares at 8.27 uA above), which no bias law of the post-amp reaches. The ``startup``
-   run at tt read ``channel_ready`` 0 of 2 against 1 of 2 before, the dark echo 2 us after the release
-   coming 20.4 ps early. The reference copy starts only once the DAC reference has built, and until then
+   run at tt read ``channel_ready`` 0 of 2, the dark echo 2 us after the release coming 20.4 ps early
+   against 19.3 ps (1 of 2) on the circuit before. The reference copy starts only once the DAC reference has built, and until then
    the excess path gives the post-amp 1.4 times the core copy's 27 uA (from the sizes, not simulated
    apart).
 
@@ -971,6 +971,10 @@ Post-amp current from two laws
    input peak at 10 mA (V)                1.088/1.043/1.149/1.012/1.125  1.088/1.043/1.149/1.012/1.125
    =====================================  =============================  =============================
 
-   At tt the power reads 9.69 mW (9.64 before), and ``echo`` gives 7 of 7 windows at tt, ss_cold and
-   ff_hot (shifts -0.3, -0.4 and -0.2 ps). The cold corners gain most transimpedance because the
-   post-amp's current no longer falls with the core's there.
+   The cold corners gain most transimpedance because the post-amp's current no longer falls with the
+   core's there. At tt the power reads 9.69 mW (9.64 before), and ``echo`` gives 7 of 7 windows at tt,
+   ss_cold and ff_hot (shifts -0.3, -0.4 and -0.2 ps). The ``startup`` run at tt reads
+   ``channel_ready`` 0 of 2, with the dark echo 20.3 ps early against 19.3 ps (1 of 2) on the circuit
+   before, so that open row lost its count at tt by 1 ps. ``hold_armed`` reads 0.90 us (0.88 us before)
+   and the core starts in 0.0117 us. ``startup`` was run at tt alone, and ``offset``, ``weak_echo``,
+   ``echo_pair``, ``background``, ``light_step``, ``bump`` and ``model`` were not run on this change.
