@@ -850,13 +850,13 @@ Weak echoes late at 85 C
    comparator input), which alone moved the 2 uA stop1 by about 64 ps, and two pure delays, which no
    table takes back, added the rest: the TIA's output crossed 19 ps later (bandwidth 337 to 298 MHz in
    ``tia_block``, loop gain 33.0 to 31.6 dB) and the low comparator's own delay at 2 uA grew by 38 ps
-   (preamplifier 4, first limiter 5, third stage 23, each driver inverter 3 ps). The thresholds held (Vth_L 56.3, 55.9 and 56.3 mV at -40, 27 and
-   85 C in these runs) and the DAC's share is its coupling's, not its reference's.
+   (preamplifier 4, first limiter 5, third stage 23, each driver inverter 3 ps). The thresholds held
+   (Vth_L 56.3, 55.9 and 56.3 mV at -40, 27 and 85 C in these runs).
 
 Rise at 10 mA long at -40 C
    At 10 mA the rise from stop1 to stop2 read 294.6 ps at -40 C against 268.6 ps at 27 C, and the
    rise-time table is flat there (5.6 ps of delay per ps of rise between 4.9 and 10 mA), so 26 ps of
-   rise left -77.5 ps. Only the bias moved it (60.6 ps of rise alone). Its PTAT current lowers the
+   rise left -77.5 ps. The bias moved it most (60.6 ps of rise alone, the comparators -19.2 ps). Its PTAT current lowers the
    post-amp's tail current and with it the clipped output swing I x R_L2, 736 mV against 851 mV at 27 C,
    and the high comparator input reaches 400 mV 56 ps later on the same edge. With the post-amp alone
    given its 27 C current at -40 C (ideal) the rise read 235.9 ps and the residual +18.5 ps, while the
@@ -885,12 +885,12 @@ Attempts at the cause
      27.7 ps from 8.27 uA to 10 mA, but 85 C 2 uA 203.2 ps.
    * Both post-amp stages at their 27 C current at -40 C (ideal): rise-time residual 18.5 ps at 10 mA
      but 51.9 and 49.4 ps at 8.27 and 34.2 uA, where the higher gain shortens the rise.
-   * Post-amp 15.6% and comparators 15.5% under the core's at -40 C, and 10% and 9.1% over it at 85 C
-     (ideal, a steeper law for the comparators): -40 C rise-time residual 62.4, 60.9 and 48.5 ps, 85 C
-     2 uA 52.3 ps. Not kept.
+   * Post-amp 15.6% over and comparators 15.5% under the core's at -40 C, and both 10% and 9.1% over
+     it at 85 C (ideal, a steeper law for the comparators): -40 C rise-time residual 62.4, 60.9 and
+     48.5 ps, 85 C 2 uA 52.3 ps. Not kept.
 
-   So the post-amp needs more current than the core gives at both ends, about 15% more at -40 C for
-   its swing and 10% more at 85 C for its gain, and neither a PTAT nor a constant law gives both.
+   So the post-amp needs more current than the core gives at both ends, for its swing when cold and
+   for its gain when hot, and neither a PTAT nor a constant law gives both.
 
 Overload width follows the TIA's current
    The 10 mA width runs 12.68, 14.61 and 16.79 ns at -40, 27 and 85 C. With the TIA alone given its
