@@ -1054,3 +1054,131 @@ Post-amp current from two laws
    before, so that open row lost its count at tt by 1 ps. ``hold_armed`` reads 0.90 us (0.88 us before)
    and the core starts in 0.0117 us. ``startup`` was run at tt alone, and ``offset``, ``weak_echo``,
    ``echo_pair``, ``background``, ``light_step``, ``bump`` and ``model`` were not run on this change.
+
+TIA cascode over temperature
+----------------------------
+
+Figures in this section are from the tt process at 1.2 V. The operating points, bandwidths and
+loop gains are from ``tia_block`` and scratch copies of it (bias and TIA schematics), and the echo
+transients and walk figures from channel runs with the drawn core extracted. The walk residuals are
+``walk`` runs with ``allchecks=1`` judged against each circuit's own 27 C tables by
+``measure.walk_temperature``. Probes marked "ideal" replace a device by an ideal source in a scratch
+copy and are not in the product.
+
+Headroom of the gain stage
+   The TIA's output rests at the input's rest point, the V_GS of the input device, and that voltage
+   is shared between the V_DS of the input device and that of the cascode. From -40 to 85 C the rest
+   point falls by 56 mV while the V_DSAT of both devices rises with the PTAT current, so the headroom
+   left above both saturation voltages falls from 220 to 70 mV. The margins (V_DS - V_DSAT, mV) were:
+
+   ==========================  ======  ======  ======
+   margin (mV)                 -40 C   27 C    85 C
+   ==========================  ======  ======  ======
+   input device, before        16      28      34
+   cascode, before             203     116     40
+   input device, after         53      70      79
+   cascode, after              275     175     88
+   ==========================  ======  ======  ======
+
+Cascode gate alone
+   With an ideal source in place of the 9 kOhm under the gate replica, the middle node was swept
+   from 0.15 to 0.23 V. At 85 C the bandwidth read 281.5, 298.6, 302.6 and 296.8 MHz at 0.149, 0.175,
+   0.201 and 0.226 V, and at 27 C 327.2, 340.0, 343.6 and 341.2 MHz at 0.150, 0.177, 0.204 and
+   0.230 V. The gate network puts the middle node at 0.174 V at 27 C and 0.200 V at 85 C (336.8 and
+   298.6 MHz), so it is within 4 and 7 MHz of the best split at both temperatures. A gate that follows
+   V_GS only moves the same 70 mV between the two devices at 85 C, and was not built.
+
+   The transconductance of the input device rises with temperature (27.4, 29.9 and 31.3 mS at -40,
+   27 and 85 C), but the output conductance of the cascoded pair, g_ds,cas x g_ds,in / g_m,cas,
+   rises from 0.17 to 0.26 and 0.41 mS as both devices near triode. Against the load's 0.19 to
+   0.24 mS and the shunt's 0.17 mS it sets the TIA's gain, so the loop gain falls (33.0 to 31.0 dB)
+   and the phase margin grows (67.1 to 71.6 deg). With an ideal 20 uA sink at the input, which lifts
+   the output by about 100 mV through R_F, the bandwidth at 85 C read 312 to 315 MHz over the same
+   sweep of the gate.
+
+Input shunt
+   A 24 kOhm rppd from the input to ground (``xrin``) draws V_GS / 24 kOhm through R_F, so the output
+   rests 1.2 times above the input, and the cascode gate resistor is 11 kOhm (9 kOhm before) to share
+   the added room. Both TIAs take the change, so the ambient loop and the post-amp's coupling see the
+   same common-mode step on both sides. The midband loop gain falls by about 2 dB because of the
+   shunt's divider with R_F, while at the crossover the 2 pF of the detector sets the input impedance.
+
+   ==========================  ==============  ==============
+   ``tia_block``, tt           27 C            85 C
+                               before / after  before / after
+   ==========================  ==============  ==============
+   input rest (V)              0.476 / 0.470   0.449 / 0.442
+   output rest (V)             0.476 / 0.571   0.452 / 0.540
+   bandwidth (MHz)             336.8 / 340.9   298.6 / 311.9
+   loop gain (dB)              33.0 / 30.7     31.0 / 29.2
+   phase margin (deg)          67.1 / 67.3     71.6 / 71.0
+   noise (nA rms)              103.5 / 105.4   104.7 / 108.6
+   ==========================  ==============  ==============
+
+   The TIA bandwidth now falls by 29 MHz from 27 to 85 C against 38 MHz. Transients of single echoes
+   of the ``walk`` shape gave the change from 27 to 85 C (ps):
+
+   ==================  ===============  ===============
+   echo                stop1            width
+                       before / after   before / after
+   ==================  ===============  ===============
+   8.27 uA             25.9 / 19.0      138.2 / 96.5
+   34.2 uA             9.9 / 6.1        410.7 / 236.7
+   ==================  ===============  ===============
+
+   The overload width is also shorter. At 10 mA it reads 13.28 ns at 27 C and 13.34 ns at 85 C,
+   against 14.61 and 14.59 ns.
+
+   ========================================  ====================  ====================
+   walk over temperature (ps)                before                after
+   ========================================  ====================  ====================
+   27 C residual walk, width table           7.9                   3.4
+   27 C residual, combined                   4.6                   4.7
+   85 C width mode, largest                  149.3 (16.8 uA)       117.6 (24.0 uA)
+   85 C rise-time mode, largest              33.2 (3.4 mA)         38.3 (3.4 mA)
+   85 C combined mode, largest               103.9 (8.27 uA)       74.9 (8.27 uA)
+   85 C combined, 2 to 5.8 uA                64.7 to 87.8          47.3 to 64.2
+   -40 C width mode, largest                 61.4 (1.7 mA)         -36.3 (69.5 uA)
+   -40 C combined mode, largest              38.7 (11.8 uA)        38.8 (11.8 uA)
+   ========================================  ====================  ====================
+
+   The combined mode at 85 C is 29 ps closer to its 50 ps but still misses it from 2.85 to 8.27 uA,
+   and the width mode misses its 100 ps from 16.8 to 34.2 uA. The rise-time mode lost 5 ps at 3.4 mA.
+   At -40 C the width mode is now within 36.3 ps (29.4 to 35.9 ps from 0.6 to 10 mA against 34.2 to
+   61.4 ps before), and the combined mode is unchanged.
+   The TIA's gain at 85 C still falls with the output conductance of the l = 0.13 um pair, which the
+   headroom alone does not restore (312 MHz against 341 MHz at 27 C), and the comparator's share at
+   8.27 uA is not addressed here.
+
+   The locked rows after the change (drawn core extracted), against runs of the circuit before it:
+
+   =====================================  =============================  =============================
+   row, tt/ss_cold/ss_hot/ff_cold/ff_hot  before                         after
+   =====================================  =============================  =============================
+   transimpedance (kOhm)                  65.08/74.83/68.72/62.70/60.04  64.49/74.02/67.91/62.20/59.81
+   bandwidth (MHz)                        250.5/248.9/225.9/275.5/223.7  253.5/243.8/219.7/283.2/245.0
+   TIA phase margin (deg)                 73.1/69.5/74.2/71.7/79.6       73.4/70.8/75.6/71.4/78.0
+   noise (nA rms)                         106.0/90.0/104.7/103.4/114.1   108.3/90.1/104.7/106.4/121.7
+   input peak at 10 mA (V)                1.088/1.231/1.151/1.040/0.956  1.087/1.231/1.151/1.040/0.956
+   =====================================  =============================  =============================
+
+   With the lower loop gain the channel bandwidth at the slow corners falls by 5 and 6 MHz, while
+   ff_hot gains 21 MHz. Noise rises by 2.3 nA at tt and 7.6 nA at ff_hot, the shunt's own current
+   noise at the input. At tt the power reads 9.60 mW (9.69 mW before), and ``echo`` gives 7 of 7
+   windows at tt, ss_cold and ff_hot (shifts -0.4, -0.5 and -0.1 ps). The output's higher rest point
+   moves the ambient loop's sensing pair closer to its tail: at ss_cold the tail's V_DS is 113 mV
+   against a V_DSAT of 93 mV (208 mV before), with 31.3 nA against 31.9 nA. ``background`` was run
+   at ss_cold alone, for the ambient loop's tail, and gives 4 of 4 windows and a 2.2 ps shift.
+   ``light_step``, ``echo_pair``, ``startup``, ``offset``, ``weak_echo``, ``bump`` and ``model``
+   were not run on this change, nor ``echo`` at ss_hot and ff_cold.
+
+Input shunt not kept
+   Runs of the shunt's circuit at the corners the echo environment binds gave ``pair_walk`` 51.7 ps
+   at ss_cold (44.8 ps before it, limit 50 ps), 45.8 ps at ss_hot and 15.6 ps at ff_hot, with 10 of 10
+   pairs at each; ``light_step`` at ss_cold 4 of 4 echoes and 3.0 ps, ``background`` at ss_cold 4 of
+   4 windows and 2.2 ps, and the dark echo 2 us after the release 5.1 ps from its steady value at tt
+   (``ready``). The shorter overload width moves the 27 C table, and a 2 uA echo 100 ns after a
+   10 mA echo at ss_cold then lands 51.7 ps off it. Because ``pair_walk`` was met before, the shunt was
+   taken out again, and the channel keeps the TIA of the two sections above. A shunt that holds the
+   cascode's headroom without shortening the overload, or a hold that keeps ss_cold's pairs inside
+   the table, is where a next attempt would start.

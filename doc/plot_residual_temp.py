@@ -11,14 +11,17 @@ def main(folder):
     if not os.path.exists(path):
         raise MeasureError(f"no model_walk run at tt, {path} is missing")
     curves = read_residual(path)
+    combined = read_residual(path.replace("model_walk_residual.txt", "model_walk_combined.txt"))
     figure, axis = plotting.new_figure()
     for temperature, (amplitudes, residuals) in curves.items():
-        axis.semilogx(amplitudes, residuals, label=f"{temperature:g} C")
+        line, = axis.semilogx(amplitudes, residuals, label=f"{temperature:g} C, width")
+        if temperature != 27:
+            axis.semilogx(*combined[temperature], color=line.get_color(), linestyle="--", label=f"{temperature:g} C, combined")
     for bound in (100, -100):
         axis.axhline(bound, color="tab:red", linestyle=":")
     axis.set_xlabel("echo amplitude (uA)")
     axis.set_ylabel("residual walk (ps)")
-    axis.set_title("Residual walk with the 27 C table, tt, 116 amplitudes")
+    axis.set_title("Residual walk with the 27 C tables, tt, 116 amplitudes")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     plotting.save(figure, "residual_temp.png", "plot_residual_temp.py", folder, "model_walk bench, model")

@@ -111,6 +111,25 @@ A lidar pixel sees a strong return (cover glass, a near object, fog) before the 
 
 **Power-up.** At power-up the high comparator trips before the thresholds build, and the hold used to open every coupling within 30 ns of the bias starting and stay so until its 0.4 us timer ran out. The bias block now drives `arm`, which a quarter of a DAC reference unit raises about 1 us after the core starts, once the high threshold is over 90% built; the hold cannot open a coupling before. The `startup` bench holds the bias core off with the supply up and releases it in the dark, which gives the start-up time, the start-up branch's share at the end and the time at which `arm` rises. The `ready` bench releases the core the same way and ranges a 2 uA echo 2 us later, in the dark and under 100 uA of background present from before the release, against the same echo from the operating point.
 
+## Walk over temperature
+
+The TDC removes walk with tables built at 27 C, in one of two modes. The width mode looks up stop1's delay from the width (stop3 minus stop1) in the Walk_vs_Width table, and the specification's stretch row judges it at -40 and 85 C. The combined mode looks up an echo with exactly one stop2 in the Walk_vs_Risetime table, from its rise (stop2 minus stop1), and every other echo in the width table; a rise longer than the table's longest also goes to the width table. The rise comes from the leading edge, which stays in the linear range, while above about 1 mA most of the width is the channel's recovery from overload. The walk bench prints `residual_walk_rise_ps` and `residual_walk_combined_ps` beside `residual_walk_ps` at tt, and the own row `residual_walk_combined` holds the combined mode within 50 ps there (4.6 ps in the runs below).
+
+`make -j3 walk-temperature` runs the walk bench at tt process with all 25 echoes at 27, -40 and 85 C (`allchecks=1`), applies the 27 C tables to the other two with `measure/walk_temperature.py` (widths outside the width table take its end entries), and compares the model's stop1 at each temperature with the transistors', from the table file of `make model-walk`. Both ran on 2026-12-21 at commit 32aeb83 (drawn core extracted, the rest schematic); "before" is the same sweep at commit df85a2b, before the clamp gate and the post-amp bias below.
+
+| largest residual with the 27 C tables (ps) | -40 C | 85 C | before, -40 C | before, 85 C |
+|---|---|---|---|---|
+| width mode, transistors | 61.4 (1.7 mA) | 149.3 (16.8 uA) | -176.9 (10 mA) | 214.1 (410 uA) |
+| rise-time mode, transistors, echoes with a stop2 | 38.7 (11.8 uA) | 33.2 (3.4 mA) | -77.5 (10 mA) | -29.1 (24 uA) |
+| combined mode, transistors | 38.7 (11.8 uA) | 103.9 (8.27 uA) | -77.5 (10 mA) | 114.9 (2 uA) |
+| width mode, model, 116 amplitudes | 69.8 (65 uA) | 129.5 (21.4 uA) | 195.4 | 198.5 |
+| rise-time mode, model | 93.4 (10 mA) | 39.8 |  |  |
+| combined mode, model | 93.4 (10 mA) | 90.6 (8.8 uA) |  |  |
+
+At 27 C the same tables leave 7.9 ps (width) and 4.6 ps (combined) on transistors and 7.7 and 9.9 ps on the model. The model's "before" figures come from its run at commit 0b7e8ab. The model's stop1 lies within 29.9 ps of the transistors' over the 13 table amplitudes at 27 C, 27.7 ps at -40 C (at 10 mA) and 25.8 ps at 85 C (at 16.8 uA), so the model holds its agreement over temperature; these are recorded here and gate nothing.
+
+Two causes were mended in the circuit (design notes, Overload width over temperature and Delay and rise over temperature). The overload width followed the TIA input's rest point, which falls with temperature while the clamp let go at a fixed level. The clamp gate is now a diode in weak inversion whose voltage falls with temperature, and the width of a 10 mA echo reads 14.73, 14.61 and 14.59 ns at -40, 27 and 85 C (12.68, 14.61 and 16.79 ns before). The post-amp's current was PTAT from the bias core, so its clipped swing, and with it the rise of the largest echoes, shrank when cold. It now comes from three parts (the core, a copy of the DAC reference, and the core's excess over that copy when hot), 16.7, 20.4 and 26.4 uA at -40, 27 and 85 C. The stretch row is still missed at 85 C. Echoes from about 3 to 50 uA come out wider there while their stop1 barely moves, from the TIA's lower loop gain and bandwidth when hot and the comparator's slower recovery. A third attempt, a shunt at the TIA input that lifts the output's rest point for the cascode's headroom, brought the 85 C width mode to 117.6 ps and the combined mode to 74.9 ps, but raised `pair_walk` to 51.7 ps at ss_cold, so it was not kept. The row and the plan's combined-mode goal stand in `signoff/pending`.
+
 ## Model
 
 `model/tokstop.sv` is a real-number SystemVerilog model of the channel with timed edges, run in Icarus Verilog. Detector current (`iin`, a real in amperes) drives the 2 pF, 20 Ohm photodiode into a model of the TIA (its input node with the clamp, the amplifier's static law from a dc sweep into one pole, R_F, and an input capacitance whose Miller part goes with the amplifier's own gain, so it leaves in overload). The TIA output reaches the post-amp gates through the coupling high-pass and a biquad for the dummy TIA's own motion, each post-amp stage is its static law into two poles and a zero, and each threshold network is a gain with its high-pass less the threshold `code * LSB`. Each comparator output (out and outb of each comparator) is a path of three stage laws, each into its own lag, and switches a fixed delay after the third stage crosses the output inverter's level. `stop1`, `stop2` and `stop3` are timed edges placed between the model's 1 ps steps.
@@ -145,7 +164,7 @@ Agreement with the transistor channel at tt, from the `model` bench of the run a
 
 The largest stop1 difference is 29.94 ps against the specification's 40 ps (24.67 ps in the run before, 14.94 ps before the echo environment's changes), and the model's own midband transimpedance is 63.92 kOhm against 64.35 kOhm on transistors. The model's post-amp deck carries the hold, disarmed, as a load on the post-amp outputs, because the hold's overload detector sits there in the channel; in a run before the new ambient loop was merged the difference read 32.05 ps without that load and 25.37 ps with it. The model holds neither the baseline hold nor the ambient light loop, and the transistors' overload widths run up to 0.56 ns (4%) longer than the model's.
 
-The `model_walk` bench, run by `make model-walk` outside CI, characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C Walk_vs_Width table of the 13 table amplitudes to all three; widths outside the table take its end entry. Its last run, of 2026-12-20 (`make model-walk` at commit 0b7e8ab, drawn core extracted), was made on the design before the hold's new trigger, the larger post-amp couplings and the new ambient loop, and was not repeated on this one. It gave 7.8 ps at 27 C, 195.4 ps at -40 C (at 10 mA) and 198.5 ps at 85 C (at 446 uA), so the stretch row (100 ps) is not met and stands in `signoff/pending`; the run before the echo environment's changes gave 180.8 and 203.5 ps. At 85 C the stop1 of echoes from 2 to 33 uA comes 53 to 138 ps later than the 27 C table gives for its width, and the steep part of the width curve (the onset of the overload stretch, near 300 to 500 uA) moves, so the table maps those widths to the wrong delays; at -40 C the largest echoes come early.
+The `model_walk` bench, run by `make model-walk` outside CI, characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C tables of the 13 table amplitudes to all three in the width, rise-time and combined modes; widths outside the width table take its end entry. Its figures are in Walk over temperature above.
 
 The same bench applies the 27 C table of a channel whose low comparator has no offset to the model with +9 mV and -9 mV of input offset on that comparator (3 sigma of the specification's 3 mV). The residual reaches 172.3 ps with +9 mV, at the weakest echoes, whose crossing moves most with the threshold, and 45.6 ps with -9 mV (same run). So a table made on one channel does not carry over, at the weakest echoes, to a channel whose offset is 9 mV away. No row binds these two figures, and the offset trim is the later work that answers them.
 
@@ -177,7 +196,7 @@ Build the drawn core, run the measurement tests and then `signoff run` whole on 
 
     make check
 
-`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `ready`, `echo`, `weak_echo`, `echo_pair`, `bump`, `bump_pair`, `background`, `light_step`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 22 minutes on 8 cores). `make -j7 crossings` runs each block's bench and the `ac`, `clamp`, `startup`, `ready` and `background` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
+`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `ready`, `echo`, `weak_echo`, `echo_pair`, `bump`, `bump_pair`, `background`, `light_step`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 22 minutes on 8 cores), and `make -j3 walk-temperature` the walk bench at -40, 27 and 85 C with the model's comparison, outside CI (about 20 minutes on three cores after `make model-walk`). `make -j7 crossings` runs each block's bench and the `ac`, `clamp`, `startup`, `ready` and `background` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
 
 `make datasheet` writes `doc/datasheet.md` and its plots (`doc/zt.png`, `noise.png`, `offset.png`, `residual_temp.png` and `walk_tt.png`) from the outputs of `signoff run` on the three configurations in `build/signoff/` and of `make model-walk`. Where one of them is missing it first builds the drawn core and makes that run, which takes about 30 minutes on 8 cores for `signoff/tokstop.toml`.
 
