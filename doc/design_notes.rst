@@ -1177,8 +1177,8 @@ Input shunt not kept
    at ss_cold (44.8 ps before it, limit 50 ps), 45.8 ps at ss_hot and 15.6 ps at ff_hot, with 10 of 10
    pairs at each; ``light_step`` at ss_cold 4 of 4 echoes and 3.0 ps, ``background`` at ss_cold 4 of
    4 windows and 2.2 ps, and the dark echo 2 us after the release 5.1 ps from its steady value at tt
-   (``ready``). The shorter overload width moves the 27 C table, and a 2 uA echo 100 ns after a
-   10 mA echo at ss_cold then lands 51.7 ps off it. Because ``pair_walk`` was met before, the shunt was
-   taken out again, and the channel keeps the TIA of the two sections above. A shunt that holds the
+   (``ready``). The pair's cause was not run apart; the shunt also shortens the overload width, which
+   moves the 27 C table that the pairs are judged by. Because ``pair_walk`` was met before, the shunt
+   was taken out again, and the channel keeps the TIA of the two sections above. A shunt that holds the
    cascode's headroom without shortening the overload, or a hold that keeps ss_cold's pairs inside
    the table, is where a next attempt would start.
