@@ -878,6 +878,19 @@ Overload width after the new gate
    higher. ``background`` at ff_hot gives 4 of 4 windows and a 13.1 ps shift (14.2 ps before), and
    ``light_step`` at ff_hot 4 of 4 echoes and -12.6 ps 50 us after a light edge (-14.1 ps before).
 
+Clamp gate not kept
+   In the clean-clone run with this gate and the post-amp bias of the next section, the ``startup``
+   bench stopped at ss_cold: the operating point of the held bias core did not converge, so
+   ``bias_startup``, ``bias_startup_off`` and ``hold_armed`` had no value, and ``ready`` stopped the
+   same way there. ``light_step`` at tt stopped with timestep too small at the photodiode node 3.2 us
+   after the light went off, at a 20 ns and at a 5 ns step bound, and passed at 10 ns. With the old
+   gate and the new post-amp bias, ``startup`` at ss_cold and ``light_step`` at tt (20 ns) both ran;
+   with the new gate and the old bias, ``startup`` at ss_cold stopped at 0.94 us with timestep too
+   small at the photodiode node. The gate was taken out again, so the overload width drifts with
+   temperature as before (12.68, 14.61 and 16.79 ns at 10 mA), and why the gate stalls the solver
+   there was not found. A gate that falls with temperature and keeps the clamp off while the input
+   node slews after a light edge or at power-up is where a next attempt would start.
+
 Delay and rise over temperature
 -------------------------------
 

@@ -33,14 +33,14 @@ xrcs cs vss vss rppd w=0.5u l=17.1u b=0
 xccg cg vss cap_cmim w=20u l=20u
 
 * clamp gate
-* the gate falls about 0.35 mV/K, so the clamp lets go of the input closer to its rest point when hot,
-* which holds the overload recovery, and with it the width of a clipped echo, over temperature
 * about 5 uA from the load mirror
-xmpk gk pg vdd vdd sg13_lv_pmos w=0.25u l=0.3u ng=1
-* weak inversion at 5 uA for a falling vgs, width sets 0.38 V at 27 C
-xmkd gk gk ks vss sg13_lv_nmos w=160u l=0.13u ng=8
-* 23k, its ptat drop trims the slope of the gate
-xrks ks vss vss rppd w=0.5u l=44u b=0
+xmpk ca pg vdd vdd sg13_lv_pmos w=0.25u l=0.3u ng=1
+* clamp replica, moderate inversion at 5 uA
+xmkp gk gk ca ca sg13_lv_pmos w=20u l=0.13u ng=4
+* input device replica at its density
+xmkn gk ca ks vss sg13_lv_nmos w=1.1u l=0.13u ng=1
+* 40k, sets clamp vsg near 0.1 V at rest
+xrks ks vss vss rppd w=0.5u l=77u b=0
 * 2.4 pF, holds clamp gate during the echo
 xcgk gk vss cap_cmim w=40u l=40u
 
