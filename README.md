@@ -37,45 +37,45 @@ Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | before | bench |
 |---|---|---|---|---|---|---|---|---|
-| transimpedance at the low comparator input (kOhm) | >= 40 | 64.35 | 68.74 | 67.64 | 60.62 | 55.64 | 52.2 | `ac` |
-| bandwidth with 2 pF (MHz) | >= 150 | 250.5 | 248.9 | 225.8 | 275.3 | 216.0 | 218 | `ac` |
-| TIA loop phase margin (deg) | >= 55 | 73.1 | 69.7 | 74.2 | 71.8 | 79.7 | 69.2 | `ac` |
-| ambient light loop phase margin, 100 uA of background (deg) | >= 55 (own) | 89.0 | 89.1 | 89.3 | 88.3 | 89.4 | 88.1 | `ac` |
+| transimpedance at the low comparator input (kOhm) | >= 40 | 65.07 | 74.79 | 68.72 | 62.69 | 60.50 | 55.64 to 68.74 | `ac` |
+| bandwidth with 2 pF (MHz) | >= 150 | 250.6 | 248.9 | 225.9 | 275.5 | 217.2 | 216.0 to 275.3 | `ac` |
+| TIA loop phase margin (deg) | >= 55 | 73.1 | 69.6 | 74.2 | 71.7 | 79.6 | 69.7 to 79.7 | `ac` |
+| ambient light loop phase margin, 100 uA of background (deg) | >= 55 (own) | 89.0 | 89.1 | 89.3 | 88.3 | 89.3 | 88.3 to 89.4 | `ac` |
 | Vth_L at code 28 (mV) | 45 to 67 (own) | 55.9 | 59.1 | 58.0 | 53.6 | 55.1 | 53.6 to 59.1 | `ac` |
 | Vth_U at code 50 (mV) | 320 to 480 (own) | 395 | 416 | 408 | 379 | 387 | 379 to 416 | `ac` |
 | DAC codes within tolerance, of 14 | 14 (own) | 14 | 14 | 14 | 14 | 14 | 14 | `ac` |
-| input-referred noise to 1 GHz, dark (nA rms) | <= 200 | 106.0 | 90.5 | 104.8 | 103.5 | 108.7 | 103.0 | `noise` |
-| input peak at 10 mA (V) | <= 1.32 | 1.088 | 1.043 | 1.149 | 1.012 | 1.125 | 1.149 | `clamp` |
-| post-amp input high-pass corner (kHz) | < 1000 (own) | 731 | 602 | 596 | 908 | 893 | 878 | `postamp_block` |
+| input-referred noise to 1 GHz, dark (nA rms) | <= 200 | 106.0 | 90.2 | 104.7 | 103.4 | 108.9 | 90.5 to 108.7 | `noise` |
+| input peak at 10 mA (V) | <= 1.32 | 1.088 | 1.043 | 1.149 | 1.012 | 1.125 | 1.012 to 1.149 | `clamp` |
+| post-amp input high-pass corner (kHz) | < 1000 (own) | 731 | 601 | 596 | 907 | 891 | 596 to 908 | `postamp_block` |
 | table amplitudes with one stop1 and one stop3, of 13 | 13 | 13 | 13 | 13 | 13 | 13 | 13 | `walk` |
 | rising width steps, of 12 | 12 | 12 | 12 | 12 | 12 | 12 | 12 | `walk` |
-| residual walk after the table (ps) | <= 50 at tt | 7.92 |  |  |  |  | 7.61 | `walk` |
-| residual walk in the combined mode (ps) | <= 50 at tt (own) | 4.62 |  |  |  |  |  | `walk` |
-| walk before compensation, 2 uA to 10 mA (ps) | printed | 1910 | 1949 | 2041 | 1817 | 2066 | 2121 | `walk` |
+| residual walk after the table (ps) | <= 50 at tt | 7.95 |  |  |  |  | 7.92 | `walk` |
+| residual walk in the combined mode (ps) | <= 50 at tt (own) | 4.58 |  |  |  |  |  | `walk` |
+| walk before compensation, 2 uA to 10 mA (ps) | printed | 1900 | 1880 | 2026 | 1790 | 1976 | 1817 to 2066 | `walk` |
 | correct echo windows, of 7 | 7 | 7 | 7 | 7 | 7 | 7 | 7 | `echo` |
-| stop1 shift of a 2 uA echo 1 us after an overload (ps) | printed | -0.3 | -0.4 | -0.6 | -0.1 | -0.2 | 6.0 | `echo` |
+| stop1 shift of a 2 uA echo 1 us after an overload (ps) | printed | -0.3 | -0.4 | -0.6 | -0.1 | -0.2 | -0.6 to -0.1 | `echo` |
 | 2 uA echoes 50 to 400 ns after a 10 mA or 1 mA echo with one stop1 and one stop3, of 10 | 10 (own) | 10 | 10 | 10 | 10 | 10 | 10 | `echo_pair` |
-| residual walk of those echoes from 100 ns, table's rule (ps) | <= 50 (own) | 17.1 | 30.9 | 40.9 | 5.0 | 45.3 | 115 at tt, same rule | `echo_pair` |
-| the same from 50 ns (ps) | printed | 77.5 | 49.8 | 106.2 | 46.4 | 166.3 |  | `echo_pair` |
-| pairs from 100 ns narrower than the first table width, of 6 | printed | 2 | 2 | 4 | 1 | 2 |  | `echo_pair` |
+| residual walk of those echoes from 100 ns, table's rule (ps) | <= 50 (own) | 16.7 | 28.2 | 39.8 | 3.8 | 40.1 | 5.0 to 45.3 | `echo_pair` |
+| the same from 50 ns (ps) | printed | 76.0 | 43.0 | 104.6 | 41.6 | 145.5 | 46.4 to 166.3 | `echo_pair` |
+| pairs from 100 ns narrower than the first table width, of 6 | printed | 2 | 2 | 3 | 1 | 2 | 1 to 4 | `echo_pair` |
 | stop edges from 10 mV ground bumps, matched photodiode | 0 (own) | 0 | 0 | 0 | 0 | 0 | 0 | `bump` |
-| the same, one bump of each sign in one short run | 0 (own) | 0 | 0 | 0 | 0 | 0 |  | `bump_pair` |
+| the same, one bump of each sign in one short run | 0 (own) | 0 | 0 | 0 | 0 | 0 | 0 | `bump_pair` |
 | stop edges from 4 mV ground bumps, photodiode 10% off | 0 (own) | 0 | 0 | 0 | 0 | 0 | 0 | `bump` |
-| largest matched bump with no stop edge (mV) | printed | 20 | 10 | 10 | 20 | 20 | 20 | `bump` |
+| largest matched bump with no stop edge (mV) | printed | 20 | 10 | 10 | 20 | 20 | 10 to 20 | `bump` |
 | correct windows with 100 uA of background, of 4 | 4 (own) | 4 | 4 | 4 | 4 | 4 | 4 | `background` |
-| stop1 shift of a 2 uA echo under 100 uA of background (ps) | within 20 (own) | 2.9 | 2.5 | 3.4 | 2.3 | 14.2 | 4.6 at tt (71.9 at ff_hot) | `background` |
-| input-referred noise with 100 uA of background, with its shot noise (nA rms) | printed | 146.6 | 135.1 | 142.6 | 147.7 | 145.0 |  | `background` |
-| of that, the background's shot noise (nA rms) | printed | 92.8 | 92.0 | 88.4 | 97.0 | 87.9 |  | `background` |
-| 2 uA echoes 10 and 50 us after 100 uA is switched on or off, ranged, of 4 | 4 (own) | 4 | 4 | 4 | 4 | 4 |  | `light_step` |
-| stop1 shift of the echoes 50 us after a light edge (ps) | within 20 (own) | 2.7 | 2.9 | 3.6 | 2.5 | -14.1 |  | `light_step` |
-| the same 10 us after a light edge (ps) | printed, goal 20 | 17.6 | 451.8 | 35.3 | 2.0 | -18.2 |  | `light_step` |
-| start-up from a held core (us) | <= 10 | 0.012 | 0.013 | 0.018 | 0.008 | 0.011 | 0.018 | `startup` |
-| start-up branch share at the end (%) | <= 1 | 0.14 | 0.19 | 0.08 | 0.27 | 0.15 | 0.27 | `startup` |
-| hold armed after the release (us) | <= 2 (own) | 0.88 | 0.99 | 1.04 | 0.73 | 0.76 |  | `startup` |
-| 2 uA echo 2 us after the release ranged within 20 ps, dark and under 100 uA, of 2 | 2 (own), open | 1 | 0 | 0 | 1 | 0 |  | `ready` |
-| idle power (mW) | <= 16 at tt | 9.64 |  |  |  |  | 8.63 | `power` |
-| model stop1 delay against the transistors, largest of 13 table amplitudes (ps, model) | <= 40 at tt | 29.94 |  |  |  |  | 24.67 | `model` |
-| model transimpedance at the low comparator input (kOhm, model) | >= 40 at tt (own) | 63.92 |  |  |  |  | 60.56 | `model` |
+| stop1 shift of a 2 uA echo under 100 uA of background (ps) | within 20 (own) | 2.7 | 2.5 | 3.1 | 2.4 | 12.5 | 2.3 to 14.2 | `background` |
+| input-referred noise with 100 uA of background, with its shot noise (nA rms) | printed | 146.6 | 134.9 | 142.6 | 147.7 | 145.2 | 135.1 to 147.7 | `background` |
+| of that, the background's shot noise (nA rms) | printed | 92.8 | 92.0 | 88.4 | 97.1 | 88.1 | 87.9 to 97.0 | `background` |
+| 2 uA echoes 10 and 50 us after 100 uA is switched on or off, ranged, of 4 | 4 (own) | 4 | 4 | 4 | 4 | 4 | 4 | `light_step` |
+| stop1 shift of the echoes 50 us after a light edge (ps) | within 20 (own) | 2.7 | 2.4 | 3.5 | 2.1 | -12.6 | -14.1 to 3.6 | `light_step` |
+| the same 10 us after a light edge (ps) | printed, goal 20 | 17.6 | 426.0 | 35.1 | 1.7 | -16.4 | -18.2 to 451.8 | `light_step` |
+| start-up from a held core (us) | <= 10 | 0.012 | 0.014 | 0.018 | 0.008 | 0.011 | 0.008 to 0.018 | `startup` |
+| start-up branch share at the end (%) | <= 1 | 0.14 | 0.19 | 0.08 | 0.27 | 0.15 | 0.08 to 0.27 | `startup` |
+| hold armed after the release (us) | <= 2 (own) | 0.90 | 1.01 | 1.06 | 0.75 | 0.78 | 0.73 to 1.04 | `startup` |
+| 2 uA echo 2 us after the release ranged within 20 ps, dark and under 100 uA, of 2 | 2 (own), open | 0 | no value | 0 | 1 | 0 | 0 to 1 | `ready` |
+| idle power (mW) | <= 16 at tt | 9.69 |  |  |  |  | 9.64 | `power` |
+| model stop1 delay against the transistors, largest of 13 table amplitudes (ps, model) | <= 40 at tt | 29.85 |  |  |  |  | 29.94 | `model` |
+| model transimpedance at the low comparator input (kOhm, model) | >= 40 at tt (own) | 64.64 |  |  |  |  | 63.92 | `model` |
 | model TIA dc transimpedance (kOhm, model) | >= 4 at tt (own) | 4.809 |  |  |  |  | 4.809 | `model_tia` |
 
 Mismatch, fixed seeds, same run:
