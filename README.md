@@ -33,7 +33,7 @@ The channel is built for the conditions of a lidar pixel. A baseline hold keeps 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-21 at commit 2f4707e, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's. The last column gives the run before this one (commit 0d20eaa) where the row existed then, at its worst corner.
+Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-21 at commit 0b75f81, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's. The last column gives the run before this one (commit 2f4707e) as its range over the corners, where the row existed then.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | before | bench |
 |---|---|---|---|---|---|---|---|---|
@@ -92,7 +92,7 @@ Mismatch, fixed seeds, same run:
 
 The comparator-alone sigma moved from 2.36 to 2.43 mV to 2.18 to 2.20 mV with no change to the comparator: its bench now carries the bias block's guard, and the fixed seeds then draw each device's mismatch in another order.
 
-`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. In `signoff run signoff/tokstop.toml` 35 of its 41 spec items passed, the stretch row among them as not measured; the five rows of the trim logic, which is not built, and `channel_ready` failed, and all seven planted faults were caught: `clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, `guard_inverted` (the power-up guard's output of the wrong sense) on `hold_armed`, `dummy_to_vss` on `ground_bump_pair`, `rf_half` on `transimpedance` and `rf_half_model` on the model TIA's own transimpedance. `channel_ready` was not yet in `signoff/pending` at that commit, so that configuration read SIGNOFF FAIL and the run "check: 4 passed, 1 failed"; the row now stands there with its figures. A second clean-clone run at commit d1f4dd6, which adds that row and documents, gave the same figures from every bench, SIGNOFF OPEN on `signoff/tokstop.toml`, SIGNOFF PASS on the other two and "check: 5 passed, 0 failed" (1,888 s of wall, 12,252 s of CPU); `doc/datasheet.md` and its plots are generated from that run. The power-up row is open because the ambient loop, which now rests where its own 5.6 uA dark current sets it, starts from the wrong end after the release and needs its boost, which waits for about 2 us of persistent error; three attempts at an acquisition while the hold is not armed are in the design notes. Under 100 uA of background at the release no corner ranges the echo 2 us later. The goals of the plan that are missed (pairs from 50 ns within 50 ps, pairs from 100 ns inside the table, 20 ps 10 us after a light edge at the slow corners, 200 uA of background at ff_hot) stand in `signoff/pending` with their figures. Ten crossed corners were run with `background` at 100 uA outside CI on the ambient loop of this run before the hold's new trigger and time-out were merged: 4 of 4 windows at each, and shifts of 2.2 (ss_cold_hv), 15.0 (ff_hot_lv), 4.0 (ss_bcs_cold), 5.2 (ss_bcs_hot), 2.2 (ff_wcs_cold), 13.7 (ff_wcs_hot), 3.0 (sf_cold), 5.2 (sf_hot), 2.9 (fs_cold) and 9.1 ps (fs_hot), against up to 66.5 ps before. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, and `model_walk`, which was not run again on this design.
+`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. In `signoff run signoff/tokstop.toml` every spec item that failed stands in `signoff/pending` (the five rows of the trim logic, which is not built, and `channel_ready`), the stretch row was not measured, and the seven planted faults are `clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, `guard_inverted` on `hold_armed`, `dummy_to_vss` on `ground_bump_pair`, `rf_half` on `transimpedance` and `rf_half_model` on the model TIA's own transimpedance. The figures above are those of the run's sign-off part; its planted faults were still running when this was written, so their verdicts, the run's last line, its wall and CPU time, and `doc/datasheet.md` (last generated from the run at d1f4dd6) are not from it. The plots `zt.png`, `noise.png` and `walk_tt.png` are. The post-amp's new bias raised the transimpedance at the cold corners (74.79 kOhm at ss_cold against 68.74) and the power at tt to 9.69 mW. The power-up row is open because the ambient loop starts from the wrong end after the release and needs its boost, which waits for about 2 us of persistent error; three attempts at an acquisition while the hold is not armed are in the design notes. The goals of the plan that are missed (pairs from 50 ns within 50 ps, pairs from 100 ns inside the table, 20 ps 10 us after a light edge at the slow corners, 200 uA of background at ff_hot, the combined mode within 50 ps at 85 C) stand in `signoff/pending` with their figures. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, `model_walk` and the walk over temperature.
 
 The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_FOLDER` from the edge files of the walk run at tt (extracted core). Its caption names the run, and `make datasheet` draws it again with the other plots.
 
