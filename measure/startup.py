@@ -117,8 +117,10 @@ def ready_cases(folder):
     return 0
 
 
+POSTS = {"startup": main, "ready": ready_cases}
+
 if __name__ == "__main__":
-    if sys.argv[1:] == ["ready"]:
-        run_post(ready_cases, "ready")
-    else:
-        run_post(main, "startup")
+    which = sys.argv[1] if len(sys.argv) > 1 else "startup"
+    if which not in POSTS or len(sys.argv) > 2:
+        sys.exit(f"measure.startup: unknown post {' '.join(sys.argv[1:])!r}, expected startup or ready")
+    run_post(POSTS[which], which)

@@ -1,4 +1,7 @@
+import os
 import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -234,3 +237,10 @@ def test_dark_run_with_the_ready_columns_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     with pytest.raises(MeasureError):
         startup.main(str(tmp_path))
+
+
+def test_unknown_post_name_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "measure.startup", "reday"], cwd=Path(__file__).parent.parent, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"})
+    assert done.returncode != 0
+    assert "unknown post" in done.stderr
