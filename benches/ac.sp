@@ -1,5 +1,7 @@
 tokstop ac: transimpedance, bandwidth, tia and ambient loop gains and dac thresholds
 .include $ROOT/benches/channel.inc
+* 1 pS from every node to ground: with most dac bits off the operating point is near singular
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 iph 0 pd dc 0 ac 1

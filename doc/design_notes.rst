@@ -329,6 +329,16 @@ Held-off operating point did not converge
    ``startup`` deck sets ``rshunt`` to 1 TOhm, a picoampere a node against the core's 117 nA of
    leakage, and the held core then starts in 11 ns there.
 
+Threshold operating point lost with a dac fault
+   The planted ``dac_bits_swapped`` copy stopped the ``ac`` bench at ff_cold: at code 2 with every
+   other bit off, dynamic and true gmin stepping, source stepping and the transient fallback all
+   failed, with the matrix near singular at the dac's resistor string, so ``dac_codes`` gave no
+   value instead of failing. The product run there had needed gmin stepping at every code, and at
+   ss_hot the transient fallback. The ``ac`` deck sets ``rshunt`` to 1 TOhm, as ``startup`` does:
+   the fault's code 2 then solves in 7.6 s and ``dac_codes`` reads 10 of 14 at ff_cold, and the
+   product's 29 printed figures moved by at most 9e-5 of their value at the five corners (runs of
+   2026-12-21, extracted core).
+
 High comparator never tripped in ``offset``
    The controlled sources that add the fixed shift for the high comparator had their gain signs
    reversed, so its differential swept away from the threshold and the measure found nothing. The
