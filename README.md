@@ -116,17 +116,18 @@ A lidar pixel sees a strong return (cover glass, a near object, fog) before the 
 
 The TDC removes walk with tables built at 27 C, in one of two modes. The width mode looks up stop1's delay from the width (stop3 minus stop1) in the Walk_vs_Width table, and the specification's stretch row judges it at -40 and 85 C. The combined mode looks up an echo with exactly one stop2 in the Walk_vs_Risetime table, from its rise (stop2 minus stop1), and every other echo in the width table; a rise longer than the table's longest also goes to the width table. The rise comes from the leading edge, which stays in the linear range, while above about 1 mA most of the width is the channel's recovery from overload. The walk bench prints `residual_walk_rise_ps` and `residual_walk_combined_ps` beside `residual_walk_ps` at tt, and the own row `residual_walk_combined` holds the combined mode within 50 ps there (4.6 ps in the runs below).
 
-`make -j3 walk-temperature` runs the walk bench at tt process with all 25 echoes at 27, -40 and 85 C (`allchecks=1`), applies the 27 C tables to the other two with `measure/walk_temperature.py` (widths outside the width table take its end entries), and compares the model's stop1 at each temperature with the transistors', from the table file of `make model-walk`. The transistor figures below come from three such walk runs on 2026-12-21, judged by the same script, at commit dcb1f22, whose blocks equal those of this commit (drawn core extracted, the rest schematic); "before" is the same sweep at commit df85a2b, before the post-amp bias below. The model was run by `make model-walk` at commit 32aeb83 alone, which still held the clamp gate described below; its run on this commit was stopped for lack of time, so the model rows are of that design.
+`make -j3 walk-temperature` runs the walk bench at tt process with all 25 echoes at 27, -40 and 85 C (`allchecks=1`), applies the 27 C tables to the other two with `measure/walk_temperature.py` (widths outside the width table take its end entries), and compares the model's stop1 at each temperature with the transistors', from the table file of `make model-walk`. The transistor figures below come from three such walk runs on 2026-12-21, judged by the same script, at commit dcb1f22, whose blocks equal those of this commit (drawn core extracted, the rest schematic); "before" is the same sweep at commit df85a2b, before the post-amp bias below. The model rows come from `make model-walk` at commit db9e843 (24 minutes of wall and 4,962 s of CPU, user and system, with four workers), whose blocks are those of this commit.
 
 | largest residual with the 27 C tables (ps) | -40 C | 85 C | before, -40 C | before, 85 C |
 |---|---|---|---|---|
 | width mode, transistors | -181.6 (10 mA) | 207.8 (410 uA) | -176.9 (10 mA) | 214.1 (410 uA) |
 | rise-time mode, transistors, echoes with a stop2 | 38.7 (11.8 uA) | 33.0 (3.4 mA) | -77.5 (10 mA) | -29.1 (24 uA) |
 | combined mode, transistors | 38.7 (11.8 uA) | 108.0 (8.27 uA) | -77.5 (10 mA) | 114.9 (2 uA) |
-| width mode, model, 116 amplitudes, commit 32aeb83 | 69.8 (65 uA) | 129.5 (21.4 uA) | 195.4 | 198.5 |
-| combined mode, model, commit 32aeb83 | 93.4 (10 mA) | 90.6 (8.8 uA) |  |  |
+| width mode, model, 116 amplitudes | -196.9 (10 mA) | 191.7 (446 uA) | 195.4 | 198.5 |
+| rise-time mode, model | -93.3 (10 mA) | 40.6 |  |  |
+| combined mode, model | -93.3 (10 mA) | 92.5 (8.8 uA) |  |  |
 
-At 27 C the same tables leave 7.9 ps (width) and 4.6 ps (combined) on transistors. On the model of commit 32aeb83 they leave 7.7 and 9.9 ps, its rise-time mode 93.4 ps at -40 C (10 mA) and 39.8 ps at 85 C, and its stop1 lies within 29.9 ps of the transistors' of that commit over the 13 table amplitudes at 27 C, 27.7 ps at -40 C (at 10 mA) and 25.8 ps at 85 C (at 16.8 uA). These agreement figures are recorded here and gate nothing; the model's "before" figures are from its run at commit 0b7e8ab.
+At 27 C the same tables leave 7.9 ps (width) and 4.6 ps (combined) on transistors. On the model they leave 7.7 and 9.9 ps, and its stop1 lies within 29.8 ps of the transistors' over the 13 table amplitudes at 27 C (at 16.8 uA), 27.7 ps at -40 C (at 10 mA) and 26.4 ps at 85 C (at 16.8 uA), from `measure/walk_temperature.py` on the three transistor runs above with that model run's table file. These agreement figures are recorded here and gate nothing; the model's "before" figures are from its run at commit 0b7e8ab. With the clamp gate described below, the model (commit 32aeb83) gave 69.8 ps at -40 C and 129.5 ps at 85 C in the width mode and 93.4 and 90.6 ps in the combined mode.
 
 The rise of the largest echoes was mended in the circuit (design notes, Delay and rise over temperature). The post-amp's current was PTAT from the bias core, so its clipped swing, and with it the rise of the largest echoes, shrank when cold. It now comes from three parts (the core, a copy of the DAC reference, and the core's excess over that copy when hot), 16.7, 20.4 and 26.4 uA at -40, 27 and 85 C, and the combined mode at -40 C is within 38.7 ps. The width mode is set by the overload width, which follows the TIA input's rest point while the clamp lets go at a fixed level: a 10 mA echo is 12.68, 14.61 and 16.79 ns wide at -40, 27 and 85 C. A clamp gate that falls with temperature held that width within 0.14 ns and brought the width mode to 61.4 ps at -40 C and 149.3 ps at 85 C, but with it the start-up bench at ss_cold and the light step at tt stopped with timestep too small, so it was taken out (design notes, Overload width over temperature). A shunt at the TIA input, which lifts the output's rest point for the cascode's headroom when hot, brought the 85 C width mode to 117.6 ps and the combined mode to 74.9 ps on that clamp gate, but raised `pair_walk` to 51.7 ps at ss_cold, so it was not kept either (design notes, TIA cascode over temperature). At 85 C the echoes from about 3 to 50 uA come out wider while their stop1 barely moves, from the TIA's lower loop gain and bandwidth when hot and the comparator's slower recovery, and the combined mode misses its 50 ps there. The stretch row and the plan's combined-mode goal stand in `signoff/pending`.
 
@@ -166,9 +167,9 @@ The largest stop1 difference is 29.94 ps against the specification's 40 ps (24.6
 
 The `model_walk` bench, run by `make model-walk` outside CI, characterises the blocks again at -40, 27 and 85 C (tt process), runs the model at 116 amplitudes from 2 uA to 10 mA at each, and applies the 27 C tables of the 13 table amplitudes to all three in the width, rise-time and combined modes; widths outside the width table take its end entry. Its figures are in Walk over temperature above.
 
-The same bench applies the 27 C table of a channel whose low comparator has no offset to the model with +9 mV and -9 mV of input offset on that comparator (3 sigma of the specification's 3 mV). The residual reaches 172.3 ps with +9 mV, at the weakest echoes, whose crossing moves most with the threshold, and 45.6 ps with -9 mV (same run). So a table made on one channel does not carry over, at the weakest echoes, to a channel whose offset is 9 mV away. No row binds these two figures, and the offset trim is the later work that answers them.
+The same bench applies the 27 C table of a channel whose low comparator has no offset to the model with +9 mV and -9 mV of input offset on that comparator (3 sigma of the specification's 3 mV). The residual reaches 160.0 ps with +9 mV, at the weakest echoes, whose crossing moves most with the threshold, and 45.5 ps with -9 mV (same run, commit db9e843). So a table made on one channel does not carry over, at the weakest echoes, to a channel whose offset is 9 mV away. No row binds these two figures, and the offset trim is the later work that answers them.
 
-`doc/residual_temp.png` plots the model's residuals of that run at commit 32aeb83 (width mode at all three temperatures, combined mode at -40 and 85 C).
+`doc/residual_temp.png` plots the model's residuals of that run at commit db9e843 (width mode at all three temperatures, combined mode at -40 and 85 C).
 
 ![residual walk over temperature](doc/residual_temp.png)
 
