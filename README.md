@@ -33,14 +33,14 @@ The channel is built for the conditions of a lidar pixel. A baseline hold keeps 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-21 at commit 0b75f81, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's. The last column gives the run before this one (commit 2f4707e) as its range over the corners, where the row existed then.
+Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-21 at commit 309f72b, at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's. The last column gives the run before this one (commit 2f4707e) as its range over the corners, where the row existed then.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | before | bench |
 |---|---|---|---|---|---|---|---|---|
 | transimpedance at the low comparator input (kOhm) | >= 40 | 65.07 | 74.79 | 68.72 | 62.69 | 60.50 | 55.64 to 68.74 | `ac` |
 | bandwidth with 2 pF (MHz) | >= 150 | 250.6 | 248.9 | 225.9 | 275.5 | 217.2 | 216.0 to 275.3 | `ac` |
 | TIA loop phase margin (deg) | >= 55 | 73.1 | 69.6 | 74.2 | 71.7 | 79.6 | 69.7 to 79.7 | `ac` |
-| ambient light loop phase margin, 100 uA of background (deg) | >= 55 (own) | 89.0 | 89.1 | 89.3 | 88.3 | 89.3 | 88.3 to 89.4 | `ac` |
+| ambient light loop phase margin, 100 uA of background (deg) | >= 55 (own) | 89.0 | 89.1 | 89.3 | 88.3 | 89.4 | 88.3 to 89.4 | `ac` |
 | Vth_L at code 28 (mV) | 45 to 67 (own) | 55.9 | 59.1 | 58.0 | 53.6 | 55.1 | 53.6 to 59.1 | `ac` |
 | Vth_U at code 50 (mV) | 320 to 480 (own) | 395 | 416 | 408 | 379 | 387 | 379 to 416 | `ac` |
 | DAC codes within tolerance, of 14 | 14 (own) | 14 | 14 | 14 | 14 | 14 | 14 | `ac` |
@@ -82,17 +82,17 @@ Mismatch, fixed seeds, same run:
 
 | figure | limit | result | bench |
 |---|---|---|---|
-| comparator offset sigma, one comparator alone, extracted, 30 samples | <= 3 mV | 2.18 to 2.20 mV over tt, ss_cold and ff_hot | `comparator_offset` (`signoff/core.toml`) |
+| comparator offset sigma, one comparator alone, extracted, 30 samples | <= 3 mV | 1.99 to 2.04 mV over tt, ss_cold and ff_hot | `comparator_offset` (`signoff/core.toml`) |
 | low comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.71 mV | `offset` |
 | high comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.12 mV | `offset` |
-| 2 uA echo with exactly one stop1 and one stop3, 10 samples each at tt, ss_cold, ff_hot | every sample (own) | 30 of 30; narrowest width 2.72 ns (ff_hot) | `weak_echo` |
-| the same at ff_hot with 1.14 V, the lowest transimpedance, 10 samples | every sample (own) | 10 of 10; narrowest width 2.65 ns | `weak_echo` |
-| the same with ss transistors and bcs passives at 1.14 V, -40 C and 85 C, 10 samples each | every sample (own) | 20 of 20; narrowest width 2.20 ns | `weak_echo` (`signoff/crossings.toml`) |
+| 2 uA echo with exactly one stop1 and one stop3, 10 samples each at tt, ss_cold, ff_hot | every sample (own) | 30 of 30; narrowest width 2.91 ns (ff_hot) | `weak_echo` |
+| the same at ff_hot with 1.14 V, the lowest transimpedance, 10 samples | every sample (own) | 10 of 10; narrowest width 2.83 ns | `weak_echo` |
+| the same with ss transistors and bcs passives at 1.14 V, -40 C and 85 C, 10 samples each | every sample (own) | 20 of 20; narrowest width 2.23 ns | `weak_echo` (`signoff/crossings.toml`) |
 | DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own) | 0.0019 LSB worst (ss_cold) | `dac_block` (`signoff/core.toml`) |
 
-The comparator-alone sigma moved from 2.36 to 2.43 mV to 2.18 to 2.20 mV with no change to the comparator: its bench now carries the bias block's guard, and the fixed seeds then draw each device's mismatch in another order.
+The comparator-alone sigma has moved from 2.36 to 2.43 mV to 2.18 to 2.20 mV and now to 1.99 to 2.04 mV with no change to the comparator. Its bench carries the bias block, which first gained the guard and then the post-amp's new bias branches, so the fixed seeds draw each device's mismatch in another order and the bias block's own mismatch reaches the comparator's current; the two were not run apart.
 
-`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. In `signoff run signoff/tokstop.toml` every spec item that failed stands in `signoff/pending` (the five rows of the trim logic, which is not built, and `channel_ready`), the stretch row was not measured, and the seven planted faults are `clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, `guard_inverted` on `hold_armed`, `dummy_to_vss` on `ground_bump_pair`, `rf_half` on `transimpedance` and `rf_half_model` on the model TIA's own transimpedance. The figures above are those of the run's sign-off part; its planted faults were still running when this was written, so their verdicts, the run's last line, its wall and CPU time, and `doc/datasheet.md` (last generated from the run at d1f4dd6) are not from it. The plots `zt.png`, `noise.png` and `walk_tt.png` are. The post-amp's new bias raised the transimpedance at the cold corners (74.79 kOhm at ss_cold against 68.74) and the power at tt to 9.69 mW. The power-up row is open because the ambient loop starts from the wrong end after the release and needs its boost, which waits for about 2 us of persistent error; three attempts at an acquisition while the hold is not armed are in the design notes. The goals of the plan that are missed (pairs from 50 ns within 50 ps, pairs from 100 ns inside the table, 20 ps 10 us after a light edge at the slow corners, 200 uA of background at ff_hot, the combined mode within 50 ps at 85 C) stand in `signoff/pending` with their figures. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, `model_walk` and the walk over temperature.
+`signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. `signoff run signoff/tokstop.toml` gave SIGNOFF OPEN: every item that failed stands in `signoff/pending` (the five rows of the trim logic, which is not built, and `channel_ready`), the stretch row was not measured, and all seven planted faults were caught: `clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, `guard_inverted` on `hold_armed`, `dummy_to_vss` on `ground_bump_pair`, `rf_half` on `transimpedance` and `rf_half_model` on the model TIA's own transimpedance. The run ended "check: 5 passed, 0 failed", and `doc/datasheet.md` and its plots `zt.png`, `noise.png`, `offset.png` and `walk_tt.png` are generated from it. The post-amp's new bias raised the transimpedance at the cold corners (74.79 kOhm at ss_cold against 68.74) and the power at tt to 9.69 mW. The power-up row is open because the ambient loop starts from the wrong end after the release and needs its boost, which waits for about 2 us of persistent error; three attempts at an acquisition while the hold is not armed are in the design notes. The goals of the plan that are missed (pairs from 50 ns within 50 ps, pairs from 100 ns inside the table, 20 ps 10 us after a light edge at the slow corners, 200 uA of background at ff_hot, the combined mode within 50 ps at 85 C) stand in `signoff/pending` with their figures. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, `model_walk` and the walk over temperature.
 
 The walk at tt is plotted in `doc/walk_tt.png` by `python3 doc/plot_walk.py RUN_FOLDER` from the edge files of the walk run at tt (extracted core). Its caption names the run, and `make datasheet` draws it again with the other plots.
 
@@ -199,7 +199,7 @@ Build the drawn core, run the measurement tests and then `signoff run` whole on 
 
     make check
 
-`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `ready`, `echo`, `weak_echo`, `echo_pair`, `bump`, `bump_pair`, `background`, `light_step`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 22 minutes on 8 cores), and `make -j3 walk-temperature` the walk bench at -40, 27 and 85 C with the model's comparison, outside CI (about 20 minutes on three cores after `make model-walk`). `make -j7 crossings` runs each block's bench and the `ac`, `clamp`, `startup`, `ready` and `background` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
+`make check` ends on a line that counts the core build, the test suite and each configuration as passed or failed, after the open items, the wall time and the CPU time of every run. The other benches run alone as `make ac`, `noise`, `clamp`, `offset`, `power`, `startup`, `ready`, `echo`, `weak_echo`, `echo_pair`, `bump`, `bump_pair`, `background`, `light_step`, `model` and `model_tia`. `make model-walk` runs the `model_walk` bench at tt from `benches/model_walk.toml`, outside CI (about 24 minutes with its four workers), and `make -j3 walk-temperature` the walk bench at -40, 27 and 85 C with the model's comparison, outside CI (about 20 minutes on three cores after `make model-walk`). `make -j7 crossings` runs each block's bench and the `ac`, `clamp`, `startup`, `ready` and `background` benches once at the ten crossed corners of `benches/crossings.toml`, outside CI, with a log a bench in `build/`.
 
 `make datasheet` writes `doc/datasheet.md` and its plots (`doc/zt.png`, `noise.png`, `offset.png`, `residual_temp.png` and `walk_tt.png`) from the outputs of `signoff run` on the three configurations in `build/signoff/` and of `make model-walk`. Where one of them is missing it first builds the drawn core and makes that run, which takes about 30 minutes on 8 cores for `signoff/tokstop.toml`.
 
@@ -218,4 +218,4 @@ The channel holds no clocked logic: the DAC codes are static pins and the hold i
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`), the drawn core (`core.toml`) and the crossed corners that bind a row (`crossings.toml`), the blocks they share (`parts/cells.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-21 at commit 2f4707e, whose figures the tables above give, took 1,889 s of wall time on 8 cores (under the plan's 35 minutes), and its simulations used 12,119 s of CPU time (user and system), past the plan's 10,000 s, so `signoff/pending` lists the miss (`ci-budget`) with its shares and levers; a 2-core machine would need about 100 minutes for the simulations alone. The run before, at commit 0d20eaa, took 2,912 s and 14,896 s. The `dummy_to_vss` fault now runs the 0.6 us `bump_pair` bench (182 s against 1,999 s), and the echo, background and bump benches take coarse steps between breakpoint grids through each echo or bump, while the walk bench keeps its 10 ps bound at tt and takes 40 ps at the other corners, where its rows count stops and rising widths. The new `light_step` bench (about 1,430 s) and the larger `startup` bench with the `guard_inverted` fault (about 1,280 s) use most of what was saved. Since that run the `light_step` bench takes steps of up to 20 ns between its echoes, which cut its CPU time over the five corners from 1,584 s (5 ns) to 727 s, with every stop1 and width within 0.3 ps (10 ns gave 1,017 s and 0.2 ps). The echo after the release moved from `startup` to a bench of its own, `ready`, so the `startup_cut` and `guard_inverted` faults now rerun only the 12 us dark release: 367 to 189 s and 464 to 233 s over the five corners, against 459 s for the old `startup` bench and 214 s plus 505 s for `startup` and `ready` in a clean run. These figures are user and system time of each `signoff sim` run on this machine while other simulations shared it, not of a clean-clone run.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-21 at commit 309f72b, whose figures the tables above give, took 2,085 s of wall time on 8 cores, under the plan's 35 minutes, and 13,080 s of simulator CPU time (user and system, the `times` line that `make check` prints), past the plan's 10,000 s, so `signoff/pending` lists the miss (`ci-budget`) with its shares. The run before, at commit 2f4707e, took 1,889 s and 12,119 s. Since then the `light_step` bench takes steps of up to 20 ns between its echoes (1,584 s to 727 s over the five corners in runs beside other work, every stop1 and width within 0.3 ps), and the echo after the release moved from `startup` to the `ready` bench, so the `startup_cut` and `guard_inverted` faults rerun only the 12 us dark release of `startup` (367 to 189 s and 464 to 233 s). The `ready` bench runs its own 12 us dark release, so that release is simulated twice in a clean run; a shorter one missed stray stops up to 1.7 us after the echo at ss_hot. The `ac` bench puts 1 TOhm from every node to ground, after the `dac_bits_swapped` copy lost its operating point at ff_cold and spent about 6 minutes failing (design notes, Benches). Every fault reruns a short bench: `clamp` for `clamp_gate_to_vdd`, `ac` for `dac_bits_swapped` and `rf_half`, `startup` for `startup_cut` and `guard_inverted`, `bump_pair` for `dummy_to_vss` and `model_tia` for `rf_half_model`.
