@@ -116,6 +116,28 @@ GROUPS = [
                "model_walk.transfer_plus9_ps", "model_walk.transfer_minus9_ps"]),
 ]
 
+# conditions a bench holds fixed, which the run does not print
+HELD = {
+    "offset_low": "code 0",
+    "offset_high": "code 0",
+}
+
+# text after a group's table
+NOTES = {
+    "Thresholds and comparators": (
+        "Each offset figure is the sigma of 30 fixed-seed samples. With no change to the comparator, the "
+        "comparator-alone figure read 2.36 to 2.43 mV in the clean-clone run of 2026-12-20, 2.18 to 2.20 mV in the "
+        "one at commit 2f4707e and 1.99 to 2.04 mV in the one at commit 83867ea, 1.99 to 2.43 mV in all. "
+        "The in-network rows are taken at code 0, where the DAC steers no current through R_B, so Vth_L and Vth_U "
+        "at the nominal codes also carry the DAC's gain mismatch (its reference, mirrors and R_B), which grows "
+        "with the code and is in no offset row."),
+    "Supply and bias": (
+        "The start-up and readiness rows come from the `startup` and `ready` benches, which release the bias core "
+        "with the supply already up, and are for that release alone. After a slow supply ramp in the dark the "
+        "ambient loop's boost does not start, so the loop settles only slowly, and until it has, weak echoes at "
+        "fast, hot silicon come late against the Walk_vs_Width table; no channel bench ramps the supply."),
+}
+
 NOT_MEASURED = "not measured"
 
 
@@ -208,6 +230,7 @@ def row_lines(run, row, corners):
         raise MeasureError(f"{run.folder}/spec/table.md: no line for the measured row {row['name']}")
     lines = []
     for condition, summary in found:
+        condition = ", ".join(part for part in (HELD.get(row["name"]), condition) if part)
         lines.append([parameter, conditions(summary, corners, condition), number(summary["least"]),
                       number(summary["typical"]), number(summary["greatest"]), summary["unit"] or row.get("unit", ""),
                       limit(row), source(run, bench, summary["netlist"]), origin, status])
@@ -263,6 +286,8 @@ def electrical(channel, core, crossings, model_walk):
             continue
         missing += [line[0] for line in lines if line[3] == NOT_MEASURED]
         text += [f"### {title}", "", table(header, lines), ""]
+        if title in NOTES:
+            text += [NOTES[title], ""]
     if missing:
         text += ["These were not measured in the runs, so no value is given:", ""]
         text += [f"- {parameter}" for parameter in missing] + [""]

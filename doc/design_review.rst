@@ -376,7 +376,7 @@ covers it now. P2, P3 and P5 concern the offset trim, which is not built yet.
      - not built yet (offset trim)
    * - P3
      - At code 0 the search sees the comparator's offset alone; at the nominal code the threshold also
-       carries the DAC reference's and mirrors' mismatch, 0.49 mV sigma at code 28 and about 2 mV at 50.
+       carries the DAC reference's and mirrors' mismatch, 0.49 mV sigma at code 28, growing with the code.
      - degrades a margin
      - Reference devices and mirrors four times larger; the trimmed rows are taken at the nominal code.
      - not built yet (offset trim)
@@ -435,10 +435,12 @@ cases that failed or that no bench exercised.
        networks, and only the hold's 0.4 us time-out ended that state. Every bench but ``startup``
        starts from the operating point, and ``startup`` watched bias currents alone.
      - a gap in verification
-     - The bias block's output ``arm`` keeps the hold off until the thresholds have built. ``startup``
+     - The bias block's output ``arm`` keeps the hold off until the thresholds have built. ``ready``
        records the stops and the hold and ranges a 2 uA echo 2 us after the release, in the dark and
        under 100 uA.
-     - ``startup`` at every corner, rows ``channel_ready`` and ``hold_armed``; fault ``guard_inverted``
+     - ``startup`` at every corner, row ``hold_armed``, fault ``guard_inverted``; ``ready`` at every
+       corner, row ``channel_ready``. Both release the bias core with the supply up; a supply ramp from
+       zero is not covered yet.
    * - R14
      - The shift row bound at tt alone (4.6 ps). At ff_hot the loop's built-in offset and the leakage
        of the device that held the sink's gate left about 25 mV at the TIA output, and a 2 uA echo moved

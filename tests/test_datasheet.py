@@ -175,3 +175,19 @@ def test_command_line_gives_a_one_line_reason(runs, tmp_path, capsys):
     assert result.returncode == 1
     assert result.stderr.count("\n") == 1 and result.stderr.startswith("datasheet: ")
     assert not os.path.exists(tmp_path / "datasheet.md")
+
+
+def test_offset_rows_name_code_0_and_the_notes_follow_their_tables(runs, tmp_path):
+    channel, core = runs()
+    with open(channel / "spec" / "values.csv", "a") as handle:
+        handle.write("offset_low,\"tt, sigma of 30 samples\",2.713,mV,layout\n")
+    with open(channel / "spec" / "table.md", "a") as handle:
+        handle.write("| input-referred untrimmed offset of the low (stop1, stop3) comparator, drawn and extracted "
+                     "| at most 3 | 2.713 | mV | tt | 2.713 | 2.713 | met |\n")
+    text = generate(channel, core, tmp_path / "datasheet.md")
+    assert line_of(text, datasheet.PARAMETERS["offset_low"])[1:3] == ["tt, code 0, sigma of 30 samples", "2.713"]
+    assert line_of(text, datasheet.PARAMETERS["transimpedance"])[1] == "all corners"
+    sections = text.split("### ")
+    for title, note in datasheet.NOTES.items():
+        found = [part for part in sections if note in part]
+        assert len(found) == 1 and found[0].startswith(title)

@@ -83,14 +83,14 @@ Mismatch, fixed seeds, same run:
 | figure | limit | result | bench |
 |---|---|---|---|
 | comparator offset sigma, one comparator alone, extracted, 30 samples | <= 3 mV | 1.99 to 2.04 mV over tt, ss_cold and ff_hot | `comparator_offset` (`signoff/core.toml`) |
-| low comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.71 mV | `offset` |
-| high comparator offset sigma in its threshold network, extracted core, 30 samples at tt | <= 3 mV | 2.12 mV | `offset` |
+| low comparator offset sigma in its threshold network at code 0, extracted core, 30 samples at tt | <= 3 mV | 2.71 mV | `offset` |
+| high comparator offset sigma in its threshold network at code 0, extracted core, 30 samples at tt | <= 3 mV | 2.12 mV | `offset` |
 | 2 uA echo with exactly one stop1 and one stop3, 10 samples each at tt, ss_cold, ff_hot | every sample (own) | 30 of 30; narrowest width 2.91 ns (ff_hot) | `weak_echo` |
 | the same at ff_hot with 1.14 V, the lowest transimpedance, 10 samples | every sample (own) | 10 of 10; narrowest width 2.83 ns | `weak_echo` |
 | the same with ss transistors and bcs passives at 1.14 V, -40 C and 85 C, 10 samples each | every sample (own) | 20 of 20; narrowest width 2.23 ns | `weak_echo` (`signoff/crossings.toml`) |
 | DAC alone, largest DNL over codes 0 to 63, extracted, nominal | <= 0.5 LSB (own) | 0.0019 LSB worst (ss_cold) | `dac_block` (`signoff/core.toml`) |
 
-The comparator-alone sigma has moved from 2.36 to 2.43 mV to 2.18 to 2.20 mV and now to 1.99 to 2.04 mV with no change to the comparator. Its bench carries the bias block, which first gained the guard and then the post-amp's new bias branches, so the fixed seeds draw each device's mismatch in another order and the bias block's own mismatch reaches the comparator's current; the two were not run apart.
+Each offset figure is the sigma of 30 fixed-seed samples. With no change to the comparator, the comparator-alone figure read 2.36 to 2.43 mV in the clean-clone run of 2026-12-20, 2.18 to 2.20 mV in the one at commit 2f4707e and 1.99 to 2.04 mV in this one, 1.99 to 2.43 mV in all. Its bench carries the bias block, which first gained the guard and then the post-amp's new bias branches, so the fixed seeds draw each device's mismatch in another order and the bias block's own mismatch reaches the comparator's current; the two were not run apart. The in-network rows are taken at code 0, where the DAC steers no current through R_B, so Vth_L and Vth_U at the nominal codes also carry the DAC's gain mismatch (its reference, mirrors and R_B), which grows with the code and is in no offset row.
 
 `signoff run signoff/core.toml` gave SIGNOFF PASS (DRC, LVS, extraction, both rows and the layout fault) and `signoff run signoff/crossings.toml` SIGNOFF PASS. `signoff run signoff/tokstop.toml` gave SIGNOFF OPEN: every item that failed stands in `signoff/pending` (the five rows of the trim logic, which is not built, and `channel_ready`), the stretch row was not measured, and all seven planted faults were caught: `clamp_gate_to_vdd` on `input_clamp`, `dac_bits_swapped` on `dac_codes`, `startup_cut` on `bias_startup`, `guard_inverted` on `hold_armed`, `dummy_to_vss` on `ground_bump_pair`, `rf_half` on `transimpedance` and `rf_half_model` on the model TIA's own transimpedance. The run ended "check: 5 passed, 0 failed", and `doc/datasheet.md` and its plots `zt.png`, `noise.png`, `offset.png` and `walk_tt.png` are generated from it. The post-amp's new bias raised the transimpedance at the cold corners (74.79 kOhm at ss_cold against 68.74) and the power at tt to 9.69 mW. The power-up row is open because the ambient loop starts from the wrong end after the release and needs its boost, which waits for about 2 us of persistent error; three attempts at an acquisition while the hold is not armed are in the design notes. The goals of the plan that are missed (pairs from 50 ns within 50 ps, pairs from 100 ns inside the table, 20 ps 10 us after a light edge at the slow corners, 200 uA of background at ff_hot, the combined mode within 50 ps at 85 C) stand in `signoff/pending` with their figures. Not run in CI: the block benches (`tia_block`, `bias_block`, `comparator_block`), which no row uses, the channel benches at the crossed corners except `weak_echo`, the model at any corner but tt, `model_walk` and the walk over temperature.
 
@@ -110,7 +110,7 @@ A lidar pixel sees a strong return (cover glass, a near object, fog) before the 
 
 **Light steps.** The `light_step` bench switches 100 uA of background on and, 60 us later, off (each edge 10 ns), with 2 uA echoes 10 us and 50 us after each edge and one in the dark before the light. Its rows ask for all four echoes ranged and for the two 50 us echoes within 20 ps of the dark one, at every corner.
 
-**Power-up.** At power-up the high comparator trips before the thresholds build, and the hold used to open every coupling within 30 ns of the bias starting and stay so until its 0.4 us timer ran out. The bias block now drives `arm`, which a quarter of a DAC reference unit raises about 1 us after the core starts, once the high threshold is over 90% built; the hold cannot open a coupling before. The `startup` bench holds the bias core off with the supply up and releases it in the dark, which gives the start-up time, the start-up branch's share at the end and the time at which `arm` rises. The `ready` bench releases the core the same way and ranges a 2 uA echo 2 us later, in the dark and under 100 uA of background present from before the release, against the same echo from the operating point.
+**Power-up.** At power-up the high comparator trips before the thresholds build, and the hold used to open every coupling within 30 ns of the bias starting and stay so until its 0.4 us timer ran out. The bias block now drives `arm`, which a quarter of a DAC reference unit raises about 1 us after the core starts, once the high threshold is over 90% built; the hold cannot open a coupling before. The `startup` bench holds the bias core off with the supply up and releases it in the dark, which gives the start-up time, the start-up branch's share at the end and the time at which `arm` rises. The `ready` bench releases the core the same way and ranges a 2 uA echo 2 us later, in the dark and under 100 uA of background present from before the release, against the same echo from the operating point. Their figures hold for that release alone. After a slow supply ramp in the dark the ambient loop's boost does not start, so the loop settles only slowly, and until it has, weak echoes at fast, hot silicon come late against the Walk_vs_Width table; no channel bench ramps the supply.
 
 ## Walk over temperature
 

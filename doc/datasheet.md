@@ -100,13 +100,15 @@ Min and Max are the least and the greatest value over the corners and samples in
 | Vth_L at code 28 | all corners | 53.57 | 55.91 | 59.07 | mV | 45 to 67 (own row) | extracted core | `ac` | met |
 | Vth_U at code 50 | all corners | 378.7 | 394.6 | 415.7 | mV | 320 to 480 (own row) | extracted core | `ac` | met |
 | DAC codes within tolerance, of 14 | all corners | 14 | 14 | 14 |  | >= 14 (own row) | extracted core | `ac` | met |
-| Low comparator offset sigma, in its threshold network | tt, sigma of 30 samples | 2.713 | 2.713 | 2.713 | mV | <= 3 | extracted core | `offset` | met |
-| High comparator offset sigma, in its threshold network | tt, sigma of 30 samples | 2.122 | 2.122 | 2.122 | mV | <= 3 | extracted core | `offset` | met |
+| Low comparator offset sigma, in its threshold network | tt, code 0, sigma of 30 samples | 2.713 | 2.713 | 2.713 | mV | <= 3 | extracted core | `offset` | met |
+| High comparator offset sigma, in its threshold network | tt, code 0, sigma of 30 samples | 2.122 | 2.122 | 2.122 | mV | <= 3 | extracted core | `offset` | met |
 | Comparator offset sigma, one comparator alone | tt, ss_cold, ff_hot, sigma of 30 samples | 1.986 | 1.986 | 2.035 | mV | <= 3 | extracted core | `comparator_offset`, core | met |
 | DAC largest DNL over codes 0 to 63, one DAC alone | tt, ss_cold, ff_hot | 0.001387 | 0.001615 | 0.001883 | LSB | <= 0.5 (own row) | extracted core | `dac_block`, core | met |
 | 2 uA echo with exactly one stop1 and one stop3 (1 when it has) | tt, ss_cold, ff_hot, 10 samples each | 1 | 1 | 1 |  | >= 1 (own row) | extracted core | `weak_echo` | met |
 | 2 uA echo with exactly one stop1 and one stop3 (1 when it has), 1.14 V | ff_hot, vdd=1.14, 10 samples each | 1 |  | 1 |  | >= 1 (own row) | extracted core | `weak_echo` | met |
 | 2 uA echo with exactly one stop1 and one stop3 (1 when it has), ss with bcs passives, 1.14 V | ss_bcs_cold, ss_bcs_hot, 10 samples each | 1 |  | 1 |  | >= 1 (own row) | extracted core | `weak_echo`, crossings | met |
+
+Each offset figure is the sigma of 30 fixed-seed samples. With no change to the comparator, the comparator-alone figure read 2.36 to 2.43 mV in the clean-clone run of 2026-12-20, 2.18 to 2.20 mV in the one at commit 2f4707e and 1.99 to 2.04 mV in the one at commit 83867ea, 1.99 to 2.43 mV in all. The in-network rows are taken at code 0, where the DAC steers no current through R_B, so Vth_L and Vth_U at the nominal codes also carry the DAC's gain mismatch (its reference, mirrors and R_B), which grows with the code and is in no offset row.
 
 ### Timing and walk
 
@@ -153,6 +155,8 @@ Min and Max are the least and the greatest value over the corners and samples in
 | Time from the release of the bias until the hold is armed | all corners | 0.749 | 0.9027 | 1.065 | us | <= 2 (own row) | extracted core | `startup` | met |
 | 2 uA echo 2 us after the bias is released, ranged within 20 ps, dark and under 100 uA, of 2 |  |  | not measured |  |  | >= 2 (own row) | extracted core | `ready` | not measured |
 | Time from the release of the bias until the stops and the hold stay at rest | tt, ss_hot, ff_cold, ff_hot | 0.8669 | 1.214 | 12 | us | printed | extracted core | `ready.ready_us` | printed |
+
+The start-up and readiness rows come from the `startup` and `ready` benches, which release the bias core with the supply already up, and are for that release alone. After a slow supply ramp in the dark the ambient loop's boost does not start, so the loop settles only slowly, and until it has, weak echoes at fast, hot silicon come late against the Walk_vs_Width table; no channel bench ramps the supply.
 
 ### Model
 
@@ -305,7 +309,7 @@ These items of `signoff/pending` were open when the datasheet was generated:
 
 | Item | Reason |
 |---|---|
-| `tokstop:spec:channel_ready` | unmet, best figure 1 of 2 (ready, 2026-12-21 clean-clone run at commit 0b75f81, extracted core): a 2 uA echo 2 us after the bias is released is ranged within 20 ps in the dark at ff_cold (-4.0 ps) and missed it at tt (-20.3 ps, the post-amp's new bias moved it from -19.3 ps); at ss_cold the run gave no value, its 12 us dark release stopping with timestep too small at the photodiode node 6.9 us in; under 100 uA of background no corner ranges the echo. The ambient loop, which rests at a working point set by its own 5.6 uA dark current, starts from the wrong end after the release and needs its boost, which waits about 2 us for a persistent error. Three recorded attempts at an acquisition while arm is low (boost forced on; boost with a larger tail and a sink diode; wide copies on the integrator) reached 1 of 2 at tt at best, and the two that reached it lost the ff_cold run to timestep too small, so none was kept (design notes, Power-up) |
+| `tokstop:spec:channel_ready` | unmet, best figure 1 of 2 (ready, 2026-12-21 clean-clone run at commit 0b75f81, extracted core): a 2 uA echo 2 us after the bias is released is ranged within 20 ps in the dark at ff_cold (-4.0 ps) and missed it at tt (-20.3 ps, the post-amp's new bias moved it from -19.3 ps); at ss_cold the run gave no value, its 12 us dark release stopping with timestep too small at the photodiode node 6.9 us in; under 100 uA of background no corner ranges the echo. The ambient loop, which rests at a working point set by its own 5.6 uA dark current, starts from the wrong end after the release and needs its boost, which waits about 2 us for a persistent error. Three recorded attempts at an acquisition while arm is low (boost forced on; boost with a larger tail and a sink diode; wide copies on the integrator) reached 1 of 2 at tt at best, and the two that reached it lost the ff_cold run to timestep too small, so none was kept (design notes, Power-up); all these figures are for a release of the bias core with the supply already up: after a slow supply ramp in the dark the boost does not start, so the loop settles only slowly, and until it has, weak echoes at fast, hot silicon come late against the Walk_vs_Width table (no channel bench ramps the supply) |
 | `tokstop:spec:trim_logic` | not built: the trim logic (rtl/trim.sv), its self-checking bench around the model, its reset test and its flow script come with the on-chip offset trim, later work of the specification |
 | `tokstop:spec:trim_reset` | not built: the trim logic (rtl/trim.sv), its self-checking bench around the model, its reset test and its flow script come with the on-chip offset trim, later work of the specification |
 | `tokstop:spec:trim_setup_slack` | not built: the trim logic (rtl/trim.sv), its self-checking bench around the model, its reset test and its flow script come with the on-chip offset trim, later work of the specification |
