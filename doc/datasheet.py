@@ -196,13 +196,14 @@ def limit(row):
     return f"{text} ({', '.join(notes)})" if notes else text
 
 
-def conditions(summary, corners, condition=""):
-    """Where a figure was measured; corners are those of the channel, which 'all corners' stands for."""
+def conditions(summary, corners, *held):
+    """Where a figure was measured, with the conditions held, empty ones left out; corners are those of the
+    channel, which 'all corners' stands for."""
     if summary["corners"] == corners:
         where = "all corners"
     else:
         where = ", ".join(summary["corners"])
-    parts = [where] + ([condition] if condition else [])
+    parts = [where] + [condition for condition in held if condition]
     if summary["samples"]:
         parts.append(f"{summary['samples']} samples each")
     return ", ".join(parts)
@@ -230,9 +231,8 @@ def row_lines(run, row, corners):
         raise MeasureError(f"{run.folder}/spec/table.md: no line for the measured row {row['name']}")
     lines = []
     for condition, summary in found:
-        condition = ", ".join(part for part in (HELD.get(row["name"]), condition) if part)
-        lines.append([parameter, conditions(summary, corners, condition), number(summary["least"]),
-                      number(summary["typical"]), number(summary["greatest"]), summary["unit"] or row.get("unit", ""),
+        lines.append([parameter, conditions(summary, corners, HELD.get(row["name"]), condition),
+                      number(summary["least"]), number(summary["typical"]), number(summary["greatest"]), summary["unit"] or row.get("unit", ""),
                       limit(row), source(run, bench, summary["netlist"]), origin, status])
     return lines
 
