@@ -376,8 +376,10 @@ CI past its CPU budget with the echo environment
    walk transient about 44 s against 32 s in CI. Walk runs of 32 ns spare a fifth of that bench.
    Bump windows of 100 ns gave the same counts at tt and cut the fault's run there to 118 s, but in
    the next clean-clone run (commit ffe3b52) the 200 ns runs at ff_hot stopped with timestep too
-   small at their last point, so the windows are 300 ns again. The rest stands in
-   ``signoff/pending`` as ``ci-budget``.
+   small at their last point, so the windows are 300 ns again. Later benches' levers brought runs to
+   12,119 to 13,771 s. The clean-clone run of 2026-12-21 at commit c8ae326, with the circuits and
+   benches of the two before it, used 4,874 s and 777 s, within the budget, and the ``ci-budget`` row
+   left the pending list; what moved the CPU by a factor of 2.8 was not run apart.
 
 A transimpedance-only model bench cost more than it spared
    The block runs and the fit, not the 13 transistor echoes, are most of the ``model`` bench: at tt

@@ -33,7 +33,7 @@ The channel is built for the conditions of a lidar pixel. A baseline hold keeps 
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-21 at commit 83867ea (the same figures as the run at 309f72b, whose sources differ only in documents), at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's. The last column gives the run before this one (commit 2f4707e) as its range over the corners, where the row existed then.
+Every figure below comes from one clean-clone run of `.ci/run` (`make check`) on 2026-12-21 at commit c8ae326 (the same figures as the runs at 83867ea and 309f72b, whose circuits and benches are the same), at the five corners of the specification (tt at 1.2 V and 27 C, ss and ff at 1.14 V and 1.26 V, each at -40 C and 85 C). Every channel bench simulates the comparator and the threshold DAC from their extracted layouts (capacitance only, fingers merged) and the TIA, post-amp, bias, ambient light loop and hold from the schematic, so each channel figure is marked "extracted core" here; the sign-off tables say "schematic" for a row while any block in it is a schematic. "Own" marks a row of the project's own; the others are the specification's. The last column gives the run before this one (commit 2f4707e) as its range over the corners, where the row existed then.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | before | bench |
 |---|---|---|---|---|---|---|---|---|
@@ -218,4 +218,4 @@ The channel holds no clocked logic: the DAC codes are static pins and the hold i
 | `signoff/` | the sign-off configurations of the channel (`tokstop.toml`), the drawn core (`core.toml`) and the crossed corners that bind a row (`crossings.toml`), the blocks they share (`parts/cells.toml`), the specification's limits and the list of open items |
 | `doc/` | design review, design notes, the datasheet with its generator, the plots with theirs, and the drawn core |
 
-CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-21 at commit 83867ea, whose figures the tables above give, took 2,154 s of wall time on 8 cores and 13,771 s of simulator CPU time (user and system, the `times` line that `make check` prints), both past the plan's budget of 35 minutes and 10,000 s, so `signoff/pending` lists the miss (`ci-budget`) with its shares. The run before it, at commit 309f72b with the same sources but for documents, took 2,085 s and 13,080 s; the wall lies within a few percent of the budget's edge from run to run. The issue's first run, at commit 2f4707e, took 1,889 s and 12,119 s. Since then the `light_step` bench takes steps of up to 20 ns between its echoes (1,584 s to 727 s over the five corners in runs beside other work, every stop1 and width within 0.3 ps), and the echo after the release moved from `startup` to the `ready` bench, so the `startup_cut` and `guard_inverted` faults rerun only the 12 us dark release of `startup` (367 to 189 s and 464 to 233 s). The `ready` bench runs its own 12 us dark release, so that release is simulated twice in a clean run; a shorter one missed stray stops up to 1.7 us after the echo at ss_hot. The `ac` bench puts 1 TOhm from every node to ground, after the `dac_bits_swapped` copy lost its operating point at ff_cold and spent about 6 minutes failing (design notes, Benches). Every fault reruns a short bench: `clamp` for `clamp_gate_to_vdd`, `ac` for `dac_bits_swapped` and `rf_half`, `startup` for `startup_cut` and `guard_inverted`, `bump_pair` for `dummy_to_vss` and `model_tia` for `rf_half_model`.
+CI runs `.ci/run`, which installs what it uses and then runs `make check`. The clean-clone run of 2026-12-21 at commit c8ae326, whose figures the tables above give, took 777 s of wall time on 8 cores and 4,874 s of simulator CPU time (user and system, the `times` line that `make check` prints), within the plan's budget of 35 minutes and 10,000 s; tokstop's spec part took 547 s of that wall and its faults 134 s. The runs at commits 83867ea and 309f72b, with the same circuits and benches and the same figures, took 2,154 s and 13,771 s and 2,085 s and 13,080 s, past the budget, and the one at commit 2f4707e 1,889 s and 12,119 s. The CPU of a run has thus moved by a factor of 2.8 with no change to what it simulates; the host's load in the earlier runs was not recorded, so the cause was not run apart, and the budget holds only with that margin. Since then the `light_step` bench takes steps of up to 20 ns between its echoes (1,584 s to 727 s over the five corners in runs beside other work, every stop1 and width within 0.3 ps), and the echo after the release moved from `startup` to the `ready` bench, so the `startup_cut` and `guard_inverted` faults rerun only the 12 us dark release of `startup` (367 to 189 s and 464 to 233 s). The `ready` bench runs its own 12 us dark release, so that release is simulated twice in a clean run; a shorter one missed stray stops up to 1.7 us after the echo at ss_hot. The `ac` bench puts 1 TOhm from every node to ground, after the `dac_bits_swapped` copy lost its operating point at ff_cold and spent about 6 minutes failing (design notes, Benches). Every fault reruns a short bench: `clamp` for `clamp_gate_to_vdd`, `ac` for `dac_bits_swapped` and `rf_half`, `startup` for `startup_cut` and `guard_inverted`, `bump_pair` for `dummy_to_vss` and `model_tia` for `rf_half_model`.

@@ -324,4 +324,3 @@ These items of `signoff/pending` were open when the datasheet was generated:
 | `pair-50ns-goal` | goal of the plan unmet: residual walk of the echo pairs from 50 ns within 50 ps; 77.5, 49.8, 106.2, 46.4 and 166.3 ps at tt, ss_cold, ss_hot, ff_cold, ff_hot (echo_pair, pair_walk_50_ps, 2026-12-21 clean-clone run), against 21.5 to 100.6 ps with the new hold before the ambient loop was merged; not run apart |
 | `light-step-goal` | goal of the plan unmet: a 2 uA echo within 20 ps 10 us after each light edge; 451.8 ps at ss_cold and 35.3 ps at ss_hot, met at tt (17.6), ff_cold (2.0) and ff_hot (-18.2) (light_step, light_step_shift_10us_ps, 2026-12-21 clean-clone run). At the slow corners the loop's tail is smallest, so its detector takes longest and its boost slews slowest |
 | `background-200u-goal` | goal of the plan unmet: 200 uA of background within 20 ps at every corner; 66.3 ps at ff_hot, 19.4 at ss_hot, 10.2 at tt, 5.8 at ff_cold, 4.8 at ss_cold (background --at background=200u, run on the ambient loop before the hold's new trigger and time-out were merged; not in CI). At 200 uA the sink's output conductance (259 uS with the TIA input at 0.40 V, ff_hot) leaves the residue; a cascoded sink was not tried |
-| `ci-budget` | the plan's summed simulator CPU (under 10,000 s) and wall (under 35 minutes on 8 cores) are not met: the clean-clone run of 2026-12-21 at commit 83867ea took 13,771 s of CPU and 2,154 s of wall (tokstop's spec part 1,608 s and its faults 263 s of that wall), and the one at commit 309f72b, with the same sources but for documents, 13,080 s and 2,085 s (spec part 1,442 s, faults 408 s), against 12,119 s and 1,889 s at commit 2f4707e; the landing's CI at commit 4c22998 printed 14,710 s and 2,693 s with the dac_bits_swapped fault failing its operating point at ff_cold. Largest shares in the run at 309f72b (run-folder times under load, so above the CPU each run used): walk 2,345 s, echo_pair 2,035 s, model about 2,000 s (four workers), the faults about 2,550 s (rf_half 593, dac_bits_swapped 541, clamp_gate_to_vdd 539, guard_inverted 358, startup_cut 284, dummy_to_vss 238), light_step 839 s, weak_echo 915 s with the crossings, ready 582 s, comparator_offset 584 s, background 531 s, echo 482 s, bump 446 s. Levers taken: dummy_to_vss on the 0.6 us bench bump_pair, breakpoint grids and coarse steps between echoes in echo, echo_pair, background and bump, walk at a 40 ps bound outside tt, weak_echo at 40 ps, light_step at a 20 ns bound between echoes (1,584 to 727 s), the start-up faults on the 12 us dark release alone (ready apart). Levers left: the model bench's 13 transistor echoes run 40 ns where the walk bench showed 32 ns enough, and its four comparator decks run at a 5 ps bound; ready repeats startup's dark release |
